@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -70 80 -70 {}
+L 4 80 -70 80 70 {}
+L 4 80 70 -80 70 {}
+L 4 -80 70 -80 -70 {}
+L 4 100 -50 80 -50 {}
+B 5 97.5 -52.5 102.5 -47.5 {name=IREF dir=inout}
+T {IREF} 75 -56 0 1 0.2 0.2 {}
+L 4 100 -30 80 -30 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=nbias dir=out}
+T {nbias} 75 -36 0 1 0.2 0.2 {}
+L 4 100 -10 80 -10 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=ncas dir=out}
+T {ncas} 75 -16 0 1 0.2 0.2 {}
+L 4 100 10 80 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=pbias dir=out}
+T {pbias} 75 4 0 1 0.2 0.2 {}
+L 4 100 30 80 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=VDD dir=inout}
+T {VDD} 75 24 0 1 0.2 0.2 {}
+L 4 100 50 80 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=VSS dir=inout}
+T {VSS} 75 44 0 1 0.2 0.2 {}
+T {@symname} -80 -90 0 0 0.25 0.25 {}
+T {@name} -80 75 0 0 0.2 0.2 {}

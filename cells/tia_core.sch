@@ -1,0 +1,108 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {TIA core} -400 -1000 0 0 0.6 0.6 {}
+T {vo and fb are separate ports, joined as OUT by the channel} -400 -940 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -880 0 0 {name=p1 lab=inp}
+C {iopin.sym} -400 -850 0 0 {name=p2 lab=inn}
+C {opin.sym} -380 -820 0 0 {name=p3 lab=vo}
+C {iopin.sym} -400 -790 0 0 {name=p4 lab=fb}
+C {ipin.sym} -400 -760 0 0 {name=p5 lab=nbias}
+C {ipin.sym} -400 -730 0 0 {name=p6 lab=pbias}
+C {iopin.sym} -400 -700 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -400 -670 0 0 {name=p8 lab=VSS}
+
+T {level shifters} 0 -740 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -640 0 0 {name=MCA l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -670 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 -640 0 0 {name=l2 lab=pbias}
+C {lab_pin.sym} 20 -610 0 1 {name=l3 lab=inp_s}
+C {lab_pin.sym} 20 -640 0 1 {name=l4 lab=VDD}
+T {1 uA, copy of the PMOS reference diode} 70 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MSA l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -510 0 1 {name=l5 lab=inp_s}
+C {lab_pin.sym} -20 -480 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} 20 -450 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 -480 0 1 {name=l8 lab=inp_s}
+T {n-well at source, shifts 1.2 V up by one Vsg, 40 um2 for flicker noise} 70 -505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -640 0 0 {name=MCB l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -670 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 580 -640 0 0 {name=l10 lab=pbias}
+C {lab_pin.sym} 620 -610 0 1 {name=l11 lab=inn_s}
+C {lab_pin.sym} 620 -640 0 1 {name=l12 lab=VDD}
+T {matches MCA} 670 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -480 0 0 {name=MSB l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -510 0 1 {name=l13 lab=inn_s}
+C {lab_pin.sym} 580 -480 0 0 {name=l14 lab=inn}
+C {lab_pin.sym} 620 -450 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 620 -480 0 1 {name=l16 lab=inn_s}
+T {matches MSA} 670 -505 0 0 0.2 0.2 {}
+
+T {stage 1} 0 -340 0 0 0.3 0.3 {}
+C {ota_stage1.sym} 100 -200 0 0 {name=X1}
+C {lab_pin.sym} 20 -240 0 0 {name=l17 lab=inp_s}
+C {lab_pin.sym} 20 -220 0 0 {name=l18 lab=inn_s}
+C {lab_pin.sym} 180 -200 0 1 {name=l19 lab=x}
+C {lab_pin.sym} 20 -180 0 0 {name=l20 lab=nbias}
+C {lab_pin.sym} 100 -280 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 100 -120 0 1 {name=l22 lab=VSS}
+
+T {start-up} 600 -340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -240 0 0 {name=MSU l=2u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -270 0 1 {name=l23 lab=x}
+C {lab_pin.sym} 580 -240 0 0 {name=l24 lab=inp}
+C {lab_pin.sym} 620 -210 0 1 {name=l25 lab=inn}
+C {lab_pin.sym} 620 -240 0 1 {name=l26 lab=VSS}
+T {Pulls x low while inn is about 1 V below inp, which breaks the latched state with OUT at 0 V.} 670 -265 0 0 0.2 0.2 {}
+T {Off with inn at VREF, body effect keeps its leakage into inn in the fA range.} 670 -245 0 0 0.2 0.2 {}
+
+T {stage 2} 1200 -740 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -640 0 0 {name=MP l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -670 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 1180 -640 0 0 {name=l28 lab=x}
+C {lab_pin.sym} 1220 -610 0 1 {name=l29 lab=vo}
+C {lab_pin.sym} 1220 -640 0 1 {name=l30 lab=VDD}
+T {near weak inversion at 20 uA for gm above 300 uS, output pole above 3 MHz on 12 pF} 1270 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -480 0 0 {name=MSK l=8u w=27u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -510 0 1 {name=l31 lab=vo}
+C {lab_pin.sym} 1180 -480 0 0 {name=l32 lab=nbias}
+C {lab_pin.sym} 1220 -450 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 1220 -480 0 1 {name=l34 lab=VSS}
+T {about 20 uA, shorter L than the reference because its value is not critical} 1270 -505 0 0 0.2 0.2 {}
+
+T {Miller compensation} 1200 -340 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1200 -240 0 0 {name=RZ w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -270 0 1 {name=l35 lab=vo}
+C {lab_pin.sym} 1200 -210 0 1 {name=l36 lab=nz}
+T {5 kOhm, near 1 / gm of MP} 1230 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -80 0 0 {name=CC model=cap_cmim w=85.6u l=85.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -110 0 1 {name=l37 lab=nz}
+C {lab_pin.sym} 1200 -50 0 1 {name=l38 lab=x}
+T {11 pF, GBW near 0.35 MHz with Gm into x of 25 uS} 1230 -90 0 0 0.2 0.2 {}
+
+T {feedback} 1800 -740 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1800 -640 0 0 {name=RF w=1u l=194.34u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -670 0 1 {name=l39 lab=fb}
+C {lab_pin.sym} 1800 -610 0 1 {name=l40 lab=inn}
+T {50 kOhm transimpedance, 1 um wide for matching and low voltage coefficient} 1830 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -480 0 0 {name=CF model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -510 0 1 {name=l41 lab=fb}
+C {lab_pin.sym} 1800 -450 0 1 {name=l42 lab=inn}
+T {15 pF, beta zero below crossover, bandwidth 212 kHz} 1830 -490 0 0 0.2 0.2 {}
+
+T {estimated wire loads} 1800 -340 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 -240 0 0 {name=CWO model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1800 -270 0 1 {name=l43 lab=vo}
+C {lab_pin.sym} 1800 -210 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 -240 0 0 {name=CWF model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 -270 0 1 {name=l45 lab=fb}
+C {lab_pin.sym} 2000 -210 0 1 {name=l46 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 -240 0 0 {name=CWN model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2200 -270 0 1 {name=l47 lab=inn}
+C {lab_pin.sym} 2200 -210 0 1 {name=l48 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2400 -240 0 0 {name=CWX model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2400 -270 0 1 {name=l49 lab=x}
+C {lab_pin.sym} 2400 -210 0 1 {name=l50 lab=VSS}

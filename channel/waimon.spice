@@ -1,0 +1,47 @@
+* waimon channel
+
+* channel with the OTA output and the feedback top apart
+.subckt waimon_open VDD VSS IREF VREF PD vo fb TM1 TM0
+
+* bias and test injectors
+xbias IREF nbias ncas pbias VDD VSS bias
+xtestgen nbias ncas ilo ihi VDD VSS testgen
+xmodedec TM1 TM0 nrm nrmb lo lob hi hib VDD VSS modedec
+
+* OTA and feedback network
+xcore VREF inn vo fb nbias pbias VDD VSS tia_core
+
+* photodiode T: PD to inn in normal mode, midpoint at VREF otherwise
+xs_pd1 PD pd_mid nrm nrmb VDD VSS tgate
+xs_pd2 pd_mid inn nrm nrmb VDD VSS tgate
+xs_mid pd_mid VREF nrmb nrm VDD VSS tgate
+
+* park T: PD to VSS in the test modes, midpoint at VREF in normal mode
+xs_pk1 PD park_mid nrmb nrm VDD VSS tgate
+xs_pk2 park_mid VSS nrmb nrm VDD VSS tgate
+xs_km park_mid VREF nrm nrmb VDD VSS tgate
+
+* 100 nA injector: T into inn in test low, else to VDD
+xs_l1 ilo lo_mid lo lob VDD VSS tgate
+xs_l2 lo_mid inn lo lob VDD VSS tgate
+xs_lm lo_mid VREF lob lo VDD VSS tgate
+xs_lv ilo VDD lob lo VDD VSS tgate
+
+* 10 uA injector: T into inn in test high, else to VDD
+xs_h1 ihi hi_mid hi hib VDD VSS tgate
+xs_h2 hi_mid inn hi hib VDD VSS tgate
+xs_hm hi_mid VREF hib hi VDD VSS tgate
+xs_hv ihi VDD hib hi VDD VSS tgate
+
+* estimated wire loads
+xw_inn inn VSS cparasitic C=40f
+xw_pd pd_mid VSS cparasitic C=10f
+xw_nbias nbias VSS cparasitic C=100f
+xw_pbias pbias VDD cparasitic C=50f
+xw_vref VREF VSS cparasitic C=100f
+.ends waimon_open
+
+* channel as delivered, OUT joins vo and fb
+.subckt waimon VDD VSS IREF VREF PD OUT TM1 TM0
+xopen VDD VSS IREF VREF PD OUT OUT TM1 TM0 waimon_open
+.ends waimon

@@ -1,0 +1,323 @@
+"""Measurement and post-script tests"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from waimon.correction import CalibrationError
+from waimon.measure import (
+    MeasurementError,
+    calibration_figures,
+    final_value,
+    parse_calibration,
+    parse_startup,
+    read_waveform,
+    settle_time,
+    startup_settle_us,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+CAL_HEAD = """\
+cal: vref 0 1.2
+cal: zero 0 1.203
+cal: low 0 1.208
+cal: high 0 1.703
+"""
+
+
+def normal_line(iph, error):
+    return f"cal: normal {iph:e} {1.203 + iph * (1 + error) * 50e3:.9e}\n"
+
+
+def run_post(script, tmp_path, files):
+    for source, target in files.items():
+        shutil.copy(CASES / source, tmp_path / target)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / script)],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+def exponential_start(t0=10e-6, tau=10e-6, final=1.3, step=0.1e-6, stop=200e-6):
+    time = np.arange(0, stop + step / 2, step)
+    value = np.where(time > t0, final * (1 - np.exp(-(time - t0) / tau)), 0.0)
+    return time, value
+
+
+# Calibration lines
+def test_parse_reads_every_float_format():
+    text = "Circuit: x\nnote: cal: ignored\n" + CAL_HEAD.replace("1.703", "1.70300E+00") + "cal: normal 2e-6 1.303\n"
+    readings = parse_calibration(text)
+    assert readings["high"] == [(0.0, 1.703)]
+    assert readings["normal"] == [(2e-6, 1.303)]
+
+
+@pytest.mark.parametrize(
+    "bad",
+    [
+        "cal: normal 2e-6\n",
+        "cal: normal 2e-6 1.303 extra\n",
+        "cal: normal 2e-6 1.3o3\n",
+        "cal: normal 2e-6 nan\n",
+        "cal: bright 2e-6 1.303\n",
+        "cal: normal 0 1.203\n",
+        "cal: high 0 1.703\n",
+    ],
+)
+def test_parse_refuses_a_garbled_line(bad):
+    with pytest.raises(MeasurementError):
+        parse_calibration(CAL_HEAD + normal_line(2e-6, 0) + bad)
+
+
+@pytest.mark.parametrize("mode", ["vref", "zero", "low", "high"])
+def test_parse_refuses_a_missing_mode(mode):
+    text = "".join(line + "\n" for line in CAL_HEAD.splitlines() if f" {mode} " not in line)
+    with pytest.raises(MeasurementError, match=mode):
+        parse_calibration(text + normal_line(2e-6, 0))
+
+
+def test_parse_refuses_no_normal_reading():
+    with pytest.raises(MeasurementError, match="normal"):
+        parse_calibration(CAL_HEAD)
+
+
+# Calibration figures
+def test_figures_known_answer():
+    text = CAL_HEAD + normal_line(5e-9, 0.04) + normal_line(2e-7, -0.005) + normal_line(2e-6, 0.01)
+    figures = calibration_figures(parse_calibration(text + normal_line(2e-5, 0.0025)))
+    assert figures["error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["error_5n_pct"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(3.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_pick_the_worst_in_either_order(order):
+    lines = [normal_line(2e-7, 0.01), normal_line(2e-6, -0.015), normal_line(2e-5, 0.002)]
+    figures = calibration_figures(parse_calibration(CAL_HEAD + "".join(lines[::order])))
+    assert figures["error_pct"] == pytest.approx(1.5, abs=1e-6)
+    assert "error_5n_pct" not in figures
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_pick_the_worst_at_5n_in_either_order(order):
+    lines = [normal_line(5e-9, -0.02), normal_line(5e-9, 0.07)]
+    figures = calibration_figures(parse_calibration(CAL_HEAD + normal_line(2e-6, 0) + "".join(lines[::order])))
+    assert figures["error_5n_pct"] == pytest.approx(7.0, abs=1e-6)
+
+
+def test_figures_keep_band_edges_and_ignore_outside():
+    lines = [normal_line(2e-7, 0.005), normal_line(2e-5, 0.008), normal_line(2e-8, 0.5), normal_line(3e-5, 0.5)]
+    figures = calibration_figures(parse_calibration(CAL_HEAD + "".join(lines)))
+    assert figures["error_pct"] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_figures_refuse_no_reading_in_band():
+    with pytest.raises(MeasurementError, match="200 nA"):
+        calibration_figures(parse_calibration(CAL_HEAD + normal_line(5e-9, 0) + normal_line(3e-5, 0)))
+
+
+def test_figures_refuse_swapped_modes():
+    text = "cal: vref 0 1.2\ncal: zero 0 1.203\ncal: low 0 1.703\ncal: high 0 1.208\n"
+    with pytest.raises(CalibrationError, match="do not rise"):
+        calibration_figures(parse_calibration(text + normal_line(2e-6, 0)))
+
+
+# Start-up log
+def test_startup_log_known_values():
+    values = parse_startup((CASES / "startup.log").read_text())
+    assert values == {"iph": 2e-6, "vref": 1.2, "t0": 1e-5}
+
+
+@pytest.mark.parametrize(
+    "bad",
+    ["startup: t0\n", "startup: t0 1e-5 s\n", "startup: t0 ten\n", "startup: tzero 1e-5\n", "startup: vref 1.2\n"],
+)
+def test_startup_log_refuses_garbled_lines(bad):
+    with pytest.raises(MeasurementError):
+        parse_startup("startup: iph 2e-6\nstartup: vref 1.2\nstartup: t0 1e-5\n" + bad)
+
+
+def test_startup_log_refuses_a_missing_line():
+    with pytest.raises(MeasurementError, match="t0"):
+        parse_startup((CASES / "startup_no_t0.log").read_text())
+
+
+# Waveform files
+def test_waveform_two_columns():
+    time, value = read_waveform(CASES / "startup_settled.txt")
+    assert len(time) == 401
+    assert time[-1] == pytest.approx(200e-6)
+    assert value[-1] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_waveform_takes_the_first_vector_of_two():
+    time, value = read_waveform(CASES / "startup_two_vectors.txt")
+    assert value[-1] == pytest.approx(1.3, abs=1e-6)
+    assert np.max(value) < 1.31
+
+
+def test_waveform_skips_a_header(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(out)\n" + "".join(f"{k * 1e-6:e} {k * 0.1:e}\n" for k in range(20)))
+    time, value = read_waveform(path)
+    assert value[3] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize(
+    "body",
+    [
+        "",
+        "time v(out)\n",
+        "".join(f"{k}e-6 1.0 2.0\n" for k in range(20)),
+        "".join(f"{k}e-6 1.0\n" for k in range(20)) + "1e-5\n",
+        "".join(f"{k}e-6 1.0\n" for k in range(20)) + "2e-5 nan\n",
+        "".join(f"{20 - k}e-6 1.0\n" for k in range(20)),
+        "".join(f"{k}e-6 1.0 {k + 1}e-6 2.0\n" for k in range(20)),
+        "0 0\n1e-6 1\n",
+    ],
+)
+def test_waveform_refuses_garbled_files(tmp_path, body):
+    path = tmp_path / "wave.txt"
+    path.write_text(body)
+    with pytest.raises(MeasurementError):
+        read_waveform(path)
+
+
+def test_waveform_refuses_garbled_case():
+    with pytest.raises(MeasurementError, match="line 41"):
+        read_waveform(CASES / "startup_garbled.txt")
+
+
+def test_waveform_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        read_waveform(tmp_path / "startup.txt")
+
+
+# Settling
+def test_settle_known_exponential():
+    time, value = exponential_start()
+    expected = 10e-6 * math.log(1.3 / 1e-3) + 10e-6
+    assert settle_time(time, value, 1.3) == pytest.approx(expected, abs=2e-9)
+
+
+def test_settle_from_the_ramp_start():
+    time, value = exponential_start(t0=30e-6)
+    settle_us = startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=30e-6)
+    assert settle_us == pytest.approx(10 * math.log(1300), abs=2e-3)
+
+
+def test_settle_falling_edge():
+    time, value = exponential_start()
+    falling = 2.2 - value
+    assert settle_time(time, falling, 0.9) == pytest.approx(10e-6 * math.log(1300) + 10e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("sizes", [(5e-3, 2e-3), (2e-3, 5e-3)])
+def test_settle_takes_the_last_excursion_in_either_order(sizes):
+    time, value = exponential_start()
+    first, second = sizes
+    value = value + np.where((time > 100e-6) & (time < 105e-6), first, 0.0)
+    value = value + np.where((time > 120e-6) & (time < 125e-6), second, 0.0)
+    assert settle_time(time, value, 1.3) == pytest.approx(125e-6, abs=0.1e-6)
+
+
+def test_final_value_is_the_mean_of_the_last_two_percent():
+    value = np.concatenate([np.zeros(98), [1.0, 3.0]])
+    assert final_value(value) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("final", [1.2 + 2e-6 * 44e3 - 21e-3, 1.2 + 2e-6 * 56e3 + 21e-3])
+def test_startup_refuses_a_final_value_outside_the_row(final):
+    time, value = exponential_start(final=final)
+    with pytest.raises(MeasurementError, match="settles at"):
+        startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6)
+
+
+@pytest.mark.parametrize("final", [1.2 + 2e-6 * 44e3 - 19e-3, 1.2 + 2e-6 * 56e3 + 19e-3])
+def test_startup_accepts_a_final_value_inside_the_row(final):
+    time, value = exponential_start(final=final)
+    assert startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6) > 0
+
+
+def test_startup_refuses_a_moving_tail():
+    time, value = exponential_start(tau=40e-6)
+    with pytest.raises(MeasurementError, match="not settled"):
+        startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6)
+
+
+# Calibration post script
+def test_calibration_post_good(tmp_path):
+    result, figures = run_post("calibration_post.py", tmp_path, {"calibration_good.log": "run.log"})
+    assert result.returncode == 0, result.stderr
+    assert list(figures) == ["error_pct", "error_5n_pct", "offset_mv"]
+    assert figures["error_pct"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["error_5n_pct"] == pytest.approx(4.0, abs=1e-4)
+    assert figures["offset_mv"] == pytest.approx(3.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["calibration_worst_first.log", "calibration_worst_last.log"])
+def test_calibration_post_worst_in_either_order(tmp_path, case):
+    result, figures = run_post("calibration_post.py", tmp_path, {case: "run.log"})
+    assert result.returncode == 0, result.stderr
+    assert figures == pytest.approx({"error_pct": 1.5, "offset_mv": 3.0}, abs=1e-4)
+
+
+@pytest.mark.parametrize(
+    "case, reason",
+    [
+        ("calibration_swapped.log", "do not rise"),
+        ("calibration_missing_mode.log", "no 'high' reading"),
+        ("calibration_garbled.log", "not a number"),
+        ("calibration_no_band.log", "200 nA"),
+        (None, "cannot read"),
+    ],
+)
+def test_calibration_post_fails(tmp_path, case, reason):
+    result, figures = run_post("calibration_post.py", tmp_path, {case: "run.log"} if case else {})
+    assert result.returncode != 0
+    assert figures == {}
+    assert reason in result.stderr
+
+
+# Start-up post script
+@pytest.mark.parametrize("case", ["startup_settled.txt", "startup_two_vectors.txt"])
+def test_startup_post_settled(tmp_path, case):
+    result, figures = run_post("startup_post.py", tmp_path, {"startup.log": "run.log", case: "startup.txt"})
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_us"] == pytest.approx(10 * math.log(1300), abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "files, reason",
+    [
+        ({"startup.log": "run.log", "startup_latched.txt": "startup.txt"}, "settles at"),
+        ({"startup.log": "run.log", "startup_drifting.txt": "startup.txt"}, "not settled"),
+        ({"startup.log": "run.log", "startup_garbled.txt": "startup.txt"}, "not numeric"),
+        ({"startup.log": "run.log"}, "cannot read"),
+        ({"startup_no_t0.log": "run.log", "startup_settled.txt": "startup.txt"}, "t0"),
+        ({"startup_settled.txt": "startup.txt"}, "cannot read"),
+    ],
+)
+def test_startup_post_fails(tmp_path, files, reason):
+    result, figures = run_post("startup_post.py", tmp_path, files)
+    assert result.returncode != 0
+    assert figures == {}
+    assert reason in result.stderr

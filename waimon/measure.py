@@ -1,0 +1,249 @@
+"""Bench measurements"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from waimon.correction import RT_MAX_OHM, RT_MIN_OHM, calibrate, correct
+
+CAL_MODES = ("vref", "zero", "low", "high", "normal")
+STARTUP_KEYS = ("iph", "vref", "t0")
+
+# Error bands
+BAND_MIN_A = 200e-9
+BAND_MAX_A = 20e-6
+STRETCH_A = 5e-9
+
+# Start-up
+SETTLE_BAND_V = 1e-3
+FINAL_FRACTION = 0.02
+TAIL_FRACTION = 0.05
+TAIL_MOVEMENT_V = 0.2e-3
+
+# Widen the final-value window by 20 mV, since the OTA's offset moves OUT as a whole.
+OTA_OFFSET_ALLOWANCE_V = 20e-3
+
+# Match printed currents to their nominal within this fraction.
+CURRENT_MATCH = 1e-6
+
+
+class MeasurementError(ValueError):
+    """A bench output that is missing or cannot be read."""
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_text(path):
+    """Whole text of a bench output file."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+
+
+def _tagged_lines(text, tag):
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if fields and fields[0] == tag:
+            yield number, fields[1:]
+
+
+def parse_calibration(text):
+    """Readings by mode from the 'cal: MODE IPH VOUT' lines of a run log."""
+    readings = {mode: [] for mode in CAL_MODES}
+
+    # Collect the lines
+    for number, fields in _tagged_lines(text, "cal:"):
+        where = f"line {number}"
+        if len(fields) != 3:
+            raise MeasurementError(f"{where}: expected 'cal: MODE IPH VOUT', got {fields}")
+        mode, iph, vout = fields
+        if mode not in readings:
+            raise MeasurementError(f"{where}: unknown mode {mode!r}")
+        readings[mode].append((_number(iph, where), _number(vout, where)))
+
+    # Check each mode
+    for mode in CAL_MODES:
+        count = len(readings[mode])
+        if count == 0:
+            raise MeasurementError(f"no '{mode}' reading")
+        if mode != "normal" and count > 1:
+            raise MeasurementError(f"{count} '{mode}' readings, expected one")
+    for iph, _ in readings["normal"]:
+        if iph <= 0:
+            raise MeasurementError(f"normal reading at {iph} A, expected a positive photocurrent")
+
+    return readings
+
+
+def _relative_error_pct(calibration, iph, vout):
+    return abs(correct(calibration, vout) - iph) / iph * 100
+
+
+def calibration_figures(readings):
+    """error_pct, error_5n_pct (if read at 5 nA) and offset_mv from parsed readings."""
+    vref = readings["vref"][0][1]
+    zero = readings["zero"][0][1]
+
+    # Calibrate
+    calibration = calibrate(zero, readings["low"][0][1], readings["high"][0][1], vref=vref)
+
+    # Pick the worst in the band
+    slack = 1 + CURRENT_MATCH
+    band = [
+        _relative_error_pct(calibration, iph, vout)
+        for iph, vout in readings["normal"]
+        if BAND_MIN_A / slack <= iph <= BAND_MAX_A * slack
+    ]
+    if not band:
+        raise MeasurementError("no normal reading between 200 nA and 20 uA")
+    figures = {"error_pct": max(band)}
+
+    # Pick the worst at 5 nA
+    stretch = [
+        _relative_error_pct(calibration, iph, vout)
+        for iph, vout in readings["normal"]
+        if abs(iph / STRETCH_A - 1) <= CURRENT_MATCH
+    ]
+    if stretch:
+        figures["error_5n_pct"] = max(stretch)
+
+    figures["offset_mv"] = (zero - vref) * 1e3
+    return figures
+
+
+def parse_startup(text):
+    """iph, vref and t0 from the 'startup: KEY VALUE' lines of a run log."""
+    values = {}
+    for number, fields in _tagged_lines(text, "startup:"):
+        where = f"line {number}"
+        if len(fields) != 2 or fields[0] not in STARTUP_KEYS:
+            raise MeasurementError(f"{where}: expected 'startup: KEY VALUE', got {fields}")
+        key, value = fields
+        if key in values:
+            raise MeasurementError(f"{where}: '{key}' given twice")
+        values[key] = _number(value, where)
+
+    missing = [key for key in STARTUP_KEYS if key not in values]
+    if missing:
+        raise MeasurementError(f"no 'startup:' line for {', '.join(missing)}")
+    return values
+
+
+def _is_numeric(fields):
+    try:
+        for field in fields:
+            float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def read_waveform(path):
+    """Time and value of the first vector in an ngspice wrdata file."""
+    lines = [
+        (number, line.split())
+        for number, line in enumerate(read_text(path).splitlines(), start=1)
+        if line.strip()
+    ]
+
+    # Skip a header of vector names, which wrdata writes when wr_vecnames is set.
+    if lines and not _is_numeric(lines[0][1]):
+        lines = lines[1:]
+
+    # Parse the rows
+    rows = []
+    for number, fields in lines:
+        if not _is_numeric(fields):
+            raise MeasurementError(f"{path}, line {number}: not numeric: {' '.join(fields)!r}")
+        rows.append([float(field) for field in fields])
+
+    # Check the shape
+    if not rows:
+        raise MeasurementError(f"{path}: no samples")
+    widths = {len(row) for row in rows}
+    if len(widths) != 1:
+        raise MeasurementError(f"{path}: rows have {sorted(widths)} columns")
+    width = widths.pop()
+    if width % 2:
+        raise MeasurementError(f"{path}: {width} columns, expected time and value pairs")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a sample is not finite")
+    if len(data) < 10:
+        raise MeasurementError(f"{path}: only {len(data)} samples")
+
+    # Check the time columns
+    time = data[:, 0]
+    for column in range(2, width, 2):
+        if not np.array_equal(data[:, column], time):
+            raise MeasurementError(f"{path}: time column {column + 1} differs from the first")
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise MeasurementError(f"{path}: time does not increase")
+
+    return time, data[:, 1]
+
+
+def final_value(value):
+    """Mean of the last 2 % of the samples."""
+    count = max(1, int(round(len(value) * FINAL_FRACTION)))
+    return float(np.mean(value[-count:]))
+
+
+def tail_movement(time, value):
+    """Peak-to-peak of the value over the last 5 % of the record."""
+    start = time[-1] - TAIL_FRACTION * (time[-1] - time[0])
+    tail = value[time >= start]
+    return float(np.max(tail) - np.min(tail))
+
+
+def settle_time(time, value, final, band=SETTLE_BAND_V):
+    """Time after which the value stays within band of final."""
+    error = np.abs(value - final)
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasurementError("the value is outside the band at the end of the record")
+
+    # Interpolate the crossing
+    t1, t2 = time[last], time[last + 1]
+    e1, e2 = error[last], error[last + 1]
+    return float(t1 + (e1 - band) / (e1 - e2) * (t2 - t1))
+
+
+def startup_settle_us(time, value, iph, vref, t0):
+    """Settling time in us after the supply ramp starts, checked against VREF + iph Rt."""
+
+    # Check the tail is still
+    movement = tail_movement(time, value)
+    if movement > TAIL_MOVEMENT_V:
+        raise MeasurementError(
+            f"OUT moves {movement * 1e3:.3f} mV in the last 5 % of the record, so it has not settled"
+        )
+
+    # Check the final value
+    final = final_value(value)
+    low = vref + iph * RT_MIN_OHM - OTA_OFFSET_ALLOWANCE_V
+    high = vref + iph * RT_MAX_OHM + OTA_OFFSET_ALLOWANCE_V
+    if not low <= final <= high:
+        raise MeasurementError(
+            f"OUT settles at {final:.4f} V, outside {low:.4f} to {high:.4f} V for iph {iph:g} A"
+        )
+
+    # Measure from the ramp
+    settled = settle_time(time, value, final)
+    if settled < t0:
+        raise MeasurementError(f"OUT is settled at {settled:g} s, before the ramp starts at {t0:g} s")
+    return (settled - t0) * 1e6
