@@ -1,49 +1,68 @@
 * waimon calibration readings
 .include channel/waimon.spice
 .include benches/fixture.inc
+.include benches/pins.inc
+.include benches/sweep.inc
 
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src VDD 1
 xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
 cload OUT 0 10p
 
 .control
 save v(OUT) v(VREF)
+set numdgt = 10
 
-* reference level
+* test zero, low and high, photodiode parked
+alterparam tm1 = 1
+alterparam tm0 = 1
+reset
 op
 let reading = v(VREF)
-echo "cal: vref 0 $&reading"
+echo "cal: vref 0"
+print reading
+let reading = v(OUT)
+echo "cal: zero 0"
+print reading
+alterparam tm1 = 0
+alterparam tm0 = 1
+reset
+op
+let reading = v(OUT)
+echo "cal: low 0"
+print reading
+alterparam tm1 = 1
+alterparam tm0 = 0
+reset
+op
+let reading = v(OUT)
+echo "cal: high 0"
+print reading
 
-* test zero, low and high, photodiode lit and parked
-alterparam tm1=1
-alterparam tm0=1
+* normal readings from sweeps that start at zero supply
+* Plain Newton starts each sweep, because ngspice 45 cannot start a .dc
+* sweep from a transient (design notes, "False operating points").
+alterparam tm1 = 0
+alterparam tm0 = 0
+alterparam ramp_top = 500n
 reset
-op
-let reading = v(OUT)
-echo "cal: zero 0 $&reading"
-alterparam tm1=0
-alterparam tm0=1
+alter iphoto dc = 0
+optran 1 1 1 100n 10u 0
+dc vtri -1 1 0.01
+let reading = v(OUT)[101]
+echo "cal: normal 5e-09"
+print reading
+alterparam ramp_top = 20u
 reset
-op
-let reading = v(OUT)
-echo "cal: low 0 $&reading"
-alterparam tm1=1
-alterparam tm0=0
-reset
-op
-let reading = v(OUT)
-echo "cal: high 0 $&reading"
-
-* normal readings
-alterparam tm1=0
-alterparam tm0=0
-reset
-foreach current 5e-9 2e-7 2e-6 2e-5
-  alter iphoto dc = $current
-  op
-  let reading = v(OUT)
-  echo "cal: normal $current $&reading"
-end
+alter iphoto dc = 0
+optran 1 1 1 100n 10u 0
+dc vtri -1 1 0.01
+let reading = v(OUT)[101]
+echo "cal: normal 2e-07"
+print reading
+let reading = v(OUT)[110]
+echo "cal: normal 2e-06"
+print reading
+let reading = v(OUT)[200]
+echo "cal: normal 2e-05"
+print reading
 .endc
 .end

@@ -1,6 +1,7 @@
 * waimon closed-loop bandwidth, iph to OUT
 .include channel/waimon.spice
 .include benches/fixture.inc
+.include benches/pins.inc
 
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 1

@@ -1,7 +1,7 @@
 * waimon loop gain, double injection between vo and fb
 .include channel/waimon.spice
 .include benches/fixture.inc
-.param vac=1 iac=0
+.include benches/pins.inc
 
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 1
@@ -9,20 +9,20 @@ xdut VDD 0 IREF VREF PD vo fb TM1 TM0 waimon_open
 cload vo 0 10p
 
 * probe: series voltage into fb, shunt current into fb
-vinj fb vo dc 0 ac {vac}
-iinj 0 fb dc 0 ac {iac}
+vinj fb vo dc 0 ac 1
+iinj 0 fb dc 0 ac 0
 
 .control
 save v(fb) i(vinj)
+alter iphoto acmag = 0
 
 * voltage injection
 ac dec 20 1 100meg
 set voltage_run = $curplot
 
 * current injection
-alterparam vac=0
-alterparam iac=1
-reset
+alter vinj acmag = 0
+alter iinj acmag = 1
 ac dec 20 1 100meg
 
 * loop gain from both runs

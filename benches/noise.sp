@@ -1,6 +1,7 @@
 * waimon output noise, 10 Hz to 100 kHz
 .include channel/waimon.spice
 .include benches/fixture.inc
+.include benches/pins.inc
 
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 1
@@ -13,7 +14,6 @@ xrtest rtest 0 0 rppd w=1u l=194.34u m=1 b=0
 btemp temperature 0 v=temper
 
 .control
-save v(temperature)
 op
 let kelvin = v(temperature) + 273.15
 set kelvin = "$&kelvin"

@@ -1,7 +1,12 @@
 * waimon start-up from a VDD ramp
 .include channel/waimon.spice
 .include benches/fixture.inc
+.include benches/pins.inc
 .param tramp=10u
+
+* The recovery from the upper rail during a slow ramp stops trapezoidal
+* integration with "timestep too small"; gear with a tighter reltol runs.
+.option method=gear reltol=1e-4
 
 * VDD ramps from 0 after 10 us
 vsupply vdd_src 0 pwl(0 0 10u 0 {10u + tramp} {vdd})
@@ -14,15 +19,16 @@ bramp ramp_end 0 v={10u + tramp}
 .control
 save v(OUT) v(VREF) v(photocurrent) v(ramp_end)
 op
-let t0 = v(ramp_end)
-let tstop = t0 + 400u
-tran 0.1u $&tstop 0 2u
+let tstop = v(ramp_end) + 400u
+set tstop = "$&tstop"
+tran 0.1u $tstop 0 2u
 wrdata startup.txt v(OUT)
 
 * conditions for the post script
 let last = length(v(OUT)) - 1
 let photo = v(photocurrent)[last]
 let reference = v(VREF)[last]
+let t0 = v(ramp_end)[0]
 echo "startup: iph $&photo"
 echo "startup: vref $&reference"
 echo "startup: t0 $&t0"

@@ -1,24 +1,37 @@
 * waimon transfer, 20 nA to 20 uA
 .include channel/waimon.spice
 .include benches/fixture.inc
+.include benches/pins.inc
+.include benches/sweep.inc
 
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src VDD 1
 xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
 cload OUT 0 10p
 
 .control
-save v(OUT)
-dc iphoto 20n 20u 99.9n
+save v(OUT) v(shape)
+
+* supply ramp, then 20 nA to 20 uA in 200 steps
+* Plain Newton starts the sweep at zero supply, because ngspice 45 cannot
+* start a .dc sweep from a transient.
+alterparam ramp_base = 20n
+alterparam ramp_top = 20u
+reset
+alter iphoto dc = 0
+optran 1 1 1 100n 10u 0
+dc vtri -1 1 0.005
+let total = length(v(OUT))
+let ip = 20n + (20u - 20n) * v(shape)[200,total - 1]
+let vout = v(OUT)[200,total - 1]
 
 * endpoint line and largest deviation from it
-let ip = {"i-sweep"}
 let n = length(ip)
-let vout = v(OUT)
 let rt = (vout[n-1] - vout[0]) / (ip[n-1] - ip[0])
 let deviation = abs(vout - vout[0] - rt * (ip - ip[0]))
 let rt_kohm = rt / 1000
 let nonlin_mv = vecmax(deviation) * 1000
+let out_low = vout[0]
+let out_high = vout[n-1]
+echo "OUT from $&out_low V to $&out_high V"
 echo "rt_kohm = $&rt_kohm"
 echo "nonlin_mv = $&nonlin_mv"
 .endc

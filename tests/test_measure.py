@@ -25,16 +25,18 @@ from waimon.measure import (
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-CAL_HEAD = """\
-cal: vref 0 1.2
-cal: zero 0 1.203
-cal: low 0 1.208
-cal: high 0 1.703
-"""
+CAL_READINGS = {"vref": 1.2, "zero": 1.203, "low": 1.208, "high": 1.703}
+
+
+def cal_lines(mode, iph, vout):
+    return f"cal: {mode} {iph}\nreading = {vout}\n"
+
+
+CAL_HEAD = "".join(cal_lines(mode, 0, vout) for mode, vout in CAL_READINGS.items())
 
 
 def normal_line(iph, error):
-    return f"cal: normal {iph:e} {1.203 + iph * (1 + error) * 50e3:.9e}\n"
+    return cal_lines("normal", f"{iph:e}", f"{1.203 + iph * (1 + error) * 50e3:.9e}")
 
 
 def run_post(script, tmp_path, files):
@@ -64,7 +66,7 @@ def exponential_start(t0=10e-6, tau=10e-6, final=1.3, step=0.1e-6, stop=200e-6):
 
 # Calibration lines
 def test_parse_reads_every_float_format():
-    text = "Circuit: x\nnote: cal: ignored\n" + CAL_HEAD.replace("1.703", "1.70300E+00") + "cal: normal 2e-6 1.303\n"
+    text = "Circuit: x\nnote: cal: ignored\n" + CAL_HEAD.replace("1.703", "1.70300E+00") + cal_lines("normal", "2e-6", "1.303")
     readings = parse_calibration(text)
     assert readings["high"] == [(0.0, 1.703)]
     assert readings["normal"] == [(2e-6, 1.303)]
@@ -74,12 +76,14 @@ def test_parse_reads_every_float_format():
     "bad",
     [
         "cal: normal 2e-6\n",
-        "cal: normal 2e-6 1.303 extra\n",
-        "cal: normal 2e-6 1.3o3\n",
-        "cal: normal 2e-6 nan\n",
-        "cal: bright 2e-6 1.303\n",
-        "cal: normal 0 1.203\n",
-        "cal: high 0 1.703\n",
+        "cal: normal 2e-6 1.303\n",
+        "cal: normal 2e-6\nvalue = 1.303\n",
+        "cal: normal 2e-6\nreading = 1.303 V\n",
+        cal_lines("normal", "2e-6", "1.3o3"),
+        cal_lines("normal", "2e-6", "nan"),
+        cal_lines("bright", "2e-6", "1.303"),
+        cal_lines("normal", "0", "1.203"),
+        cal_lines("high", "0", "1.703"),
     ],
 )
 def test_parse_refuses_a_garbled_line(bad):
@@ -89,7 +93,7 @@ def test_parse_refuses_a_garbled_line(bad):
 
 @pytest.mark.parametrize("mode", ["vref", "zero", "low", "high"])
 def test_parse_refuses_a_missing_mode(mode):
-    text = "".join(line + "\n" for line in CAL_HEAD.splitlines() if f" {mode} " not in line)
+    text = "".join(cal_lines(other, 0, vout) for other, vout in CAL_READINGS.items() if other != mode)
     with pytest.raises(MeasurementError, match=mode):
         parse_calibration(text + normal_line(2e-6, 0))
 
@@ -135,7 +139,8 @@ def test_figures_refuse_no_reading_in_band():
 
 
 def test_figures_refuse_swapped_modes():
-    text = "cal: vref 0 1.2\ncal: zero 0 1.203\ncal: low 0 1.703\ncal: high 0 1.208\n"
+    swapped = dict(CAL_READINGS, low=1.703, high=1.208)
+    text = "".join(cal_lines(mode, 0, vout) for mode, vout in swapped.items())
     with pytest.raises(CalibrationError, match="do not rise"):
         calibration_figures(parse_calibration(text + normal_line(2e-6, 0)))
 
@@ -222,6 +227,11 @@ def test_settle_from_the_ramp_start():
     time, value = exponential_start(t0=30e-6)
     settle_us = startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=30e-6)
     assert settle_us == pytest.approx(10 * math.log(1300), abs=2e-3)
+
+
+def test_settle_before_the_supply_is_up_reads_zero():
+    time, value = exponential_start(t0=10e-6)
+    assert startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=150e-6) == 0.0
 
 
 def test_settle_falling_edge():

@@ -59,18 +59,27 @@ def _tagged_lines(text, tag):
 
 
 def parse_calibration(text):
-    """Readings by mode from the 'cal: MODE IPH VOUT' lines of a run log."""
-    readings = {mode: [] for mode in CAL_MODES}
+    """Readings by mode from the run log's 'cal: MODE IPH' lines.
 
-    # Collect the lines
+    ngspice's echo keeps six digits, too few for a 0.25 mV step at 5 nA, so
+    each tag line is followed by the full-precision 'reading = VOUT' line of
+    ngspice's print.
+    """
+    readings = {mode: [] for mode in CAL_MODES}
+    lines = text.splitlines()
+
+    # Collect the tag and reading pairs
     for number, fields in _tagged_lines(text, "cal:"):
         where = f"line {number}"
-        if len(fields) != 3:
-            raise MeasurementError(f"{where}: expected 'cal: MODE IPH VOUT', got {fields}")
-        mode, iph, vout = fields
+        if len(fields) != 2:
+            raise MeasurementError(f"{where}: expected 'cal: MODE IPH', got {fields}")
+        mode, iph = fields
         if mode not in readings:
             raise MeasurementError(f"{where}: unknown mode {mode!r}")
-        readings[mode].append((_number(iph, where), _number(vout, where)))
+        following = lines[number].split() if number < len(lines) else []
+        if len(following) != 3 or following[:2] != ["reading", "="]:
+            raise MeasurementError(f"line {number + 1}: expected 'reading = VOUT' after the '{mode}' tag")
+        readings[mode].append((_number(iph, where), _number(following[2], f"line {number + 1}")))
 
     # Check each mode
     for mode in CAL_MODES:
@@ -224,7 +233,10 @@ def settle_time(time, value, final, band=SETTLE_BAND_V):
 
 
 def startup_settle_us(time, value, iph, vref, t0):
-    """Settling time in us after the supply ramp starts, checked against VREF + iph Rt."""
+    """Settling time in us after VDD reaches its final value at t0, checked against VREF + iph Rt.
+
+    On a slow ramp OUT can settle before VDD is fully up, which reads as 0.
+    """
 
     # Check the tail is still
     movement = tail_movement(time, value)
@@ -244,6 +256,4 @@ def startup_settle_us(time, value, iph, vref, t0):
 
     # Measure from the ramp
     settled = settle_time(time, value, final)
-    if settled < t0:
-        raise MeasurementError(f"OUT is settled at {settled:g} s, before the ramp starts at {t0:g} s")
-    return (settled - t0) * 1e6
+    return max(0.0, settled - t0) * 1e6

@@ -1,0 +1,58 @@
+# waimon workflow
+
+PDK_ROOT ?= /opt/pdk
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+BASE_PYTHON := $(shell command -v python3)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := tia_core ota_stage1 bias testgen tgate modedec
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+BENCHES  := transfer ota_dc loop closed noise calibration supply startup settle
+BENCH    ?= transfer
+CORNER   ?= typical
+CONFIG   := signoff/waimon.toml
+
+.PHONY: all netlists venv sim signoff test main $(BENCHES) clean
+
+all: netlists venv
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder, and
+# with 10 on an undriven input; the netlist file is the real result.
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :[pwd]/cells' \
+	  -o build/netlist $< ; test -s $@
+
+# Python environment for the correction code, post scripts and tests
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# Post scripts run as python3, so the environment goes first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# Main job: the channel at the typical corner, printing its transfer
+main: netlists venv
+	signoff sim $(CONFIG) transfer --corner typical
+
+sim: netlists venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+$(BENCHES): netlists venv
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff: netlists venv
+	signoff run $(CONFIG)
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

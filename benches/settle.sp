@@ -1,0 +1,68 @@
+* waimon settling after mode changes
+.include channel/waimon.spice
+.include benches/fixture.inc
+
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src VDD 1
+xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
+cload OUT 0 10p
+
+* mode pins through 1 kOhm with 100 ns edges
+* normal, then test low, test high, test zero and normal again, 400 us each
+.param hold=400u edge=100n
+vtm1 tm1_src 0 pwl(0 0 {2*hold} 0 {2*hold+edge} {vdd} {4*hold} {vdd} {4*hold+edge} 0)
+rtm1 tm1_src TM1 1k
+vtm0 tm0_src 0 pwl(0 0 {hold} 0 {hold+edge} {vdd} {2*hold} {vdd} {2*hold+edge} 0
++ {3*hold} 0 {3*hold+edge} {vdd} {4*hold} {vdd} {4*hold+edge} 0)
+rtm0 tm0_src TM0 1k
+bhold hold_time 0 v={hold}
+.option method=gear reltol=1e-4
+
+.control
+save v(OUT) v(xdut.xopen.nbias) v(hold_time)
+
+* With 1 us steps and trapezoidal integration, Newton fails at VREF where
+* the T switches change state ("timestep too small"); gear integration with
+* a tighter reltol and 0.1 us steps pass the edges.
+tran 0.1u 2m 0 0.1u
+let hold = v(hold_time)[0]
+
+* settling after each change, to 1 mV of the level at the end of its hold
+let settle_worst = 0
+let drift_worst = 0
+foreach change 1 2 3 4
+  let start = $change * hold
+  let stop = start + hold - 1u
+  let before = stop - 50u
+  meas tran level find v(OUT) at=$&stop
+  meas tran earlier find v(OUT) at=$&before
+  let drift = abs(level - earlier)
+  if drift > drift_worst
+    let drift_worst = drift
+  end
+  let error = abs(v(OUT) - level)
+  let last_out = start
+  meas tran last_out when error=1m cross=last from=$&start to=$&stop
+  let settle = last_out - start
+  echo "change $change: OUT $&level V, settled after $&settle s"
+  if settle > settle_worst
+    let settle_worst = settle
+  end
+end
+
+* reference line during the whole run
+meas tran nbias_high max v(xdut.xopen.nbias) from=10u
+meas tran nbias_low min v(xdut.xopen.nbias) from=10u
+let bias_shift_mv = 1000 * (nbias_high - nbias_low)
+echo "bias_shift_mv = $&bias_shift_mv"
+
+* no settling figure while OUT still drifts at the end of a hold
+echo "largest drift over the last 50 us of a hold $&drift_worst V"
+if drift_worst < 0.2m
+  let settle_us = 1e6 * settle_worst
+  echo "settle_us = $&settle_us"
+else
+  echo "OUT still drifts at the end of a hold"
+end
+.endc
+.end

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in
+it. They worked cases by hand and reported only faults they could show.
+Every finding below was accepted, and the design carries its fix. A second
+reading of the plan found four more cases, listed after the first table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With Rf and Cf inside the core, the OTA output, Cc, Rf, Cf and OUT
+       are one net, so a loop probe at OUT opens no loop and reads zero
+       loop gain.
+     - serious
+     - tia_core brings out vo and fb as separate ports. waimon_open keeps
+       them apart, and waimon joins them as OUT.
+     - loop bench with the project row loop_probe_opens (loop gain at
+       10 Hz at least 60 dB). The extracted core is not drawn yet.
+   * - R2
+     - With M1 and M2 on the substrate, the body term costs the stage 6 to
+       10 dB of gain and breaks the quadratic closed form.
+     - serious
+     - M1 and M2 each have their body at their own source, M3 and M4 at
+       the tail, as isolated p-wells. The well capacitance is a
+       cparasitic at s1, s2 and the tail.
+     - ota_gain. The model's check against the stage sweep waits for the
+       model.
+   * - R3
+     - GBW 0.8 MHz with Cf 5 pF leaves 37 to 50 degrees of phase margin,
+       and the s1, s2 pole and zero were missing.
+     - serious
+     - GBW about 0.35 MHz, Cf 15 pF, stage 1 nodes at 3.5 MHz or more,
+       output pole sized on about 12 pF.
+     - phase_margin at every corner and three photocurrents, and the
+       project row phase_margin_test in the test modes
+   * - R4
+     - Flicker noise of a short input pair takes the output noise to
+       54 to 87 uVrms against 60 uVrms.
+     - serious
+     - M1 to M4 at 40 um2 or more, bleed sinks in strong inversion, gate
+       capacitance carried into the stage 1 poles.
+     - noise row, and the project row rppd_thermal_noise, which shows that
+       the rppd makes thermal noise
+   * - R5
+     - An open-loop bench that forces inn loads the output with Rf and
+       reads stage 2 about 17 dB low.
+     - serious
+     - ota_dc runs the closed channel. The gain comes from a 1 Hz .ac as
+       v(vo) / (v(inp) - v(inn)) at each photocurrent.
+     - ota_gain, ota_hysteresis
+   * - R6
+     - A park switch from PD to VSS leaks up to 6 % of a 5 nA reading at
+       85 C in normal mode.
+     - moderate
+     - The park path is a T whose midpoint is held at VREF in normal mode.
+     - calibration_error_5n. The leakage run at fast_hot in each mode is
+       not built yet and is listed as pending.
+   * - R7
+     - An injector whose gate is switched shares charge with the
+       reference line and stops the bias for about 6 us.
+     - moderate
+     - Injector gates stay on the reference line in every mode, and each
+       current is steered into inn or into VDD.
+     - the project row mode_settling on the settle bench
+   * - R8
+     - Crossed mode pins, a missing IREF or a wrong IREF give a
+       correction that is silently wrong or divides by zero.
+     - moderate
+     - The correction refuses readings that do not rise from zero to low
+       to high, a transimpedance outside 44 to 56 kOhm, and a low-to-high
+       ratio away from its nominal, each with its reason.
+     - pytest cases in tests/test_correction.py
+   * - R9
+     - A mirror ratio of 1 from stage 1 needs about 25 pF of Cc.
+     - moderate
+     - M9, M10 and the NMOS mirror at K = 0.1, Cc about 9 pF (11 pF is
+       used).
+     - phase_margin. core_area waits for the layout.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - With 20 uA of light and a 20 ms VDD ramp, inn starts far below VREF,
+       M2 is off and the stage inverts, so OUT can latch at 0 V.
+     - MSU pulls x down while inn is a threshold below VREF and is off in
+       normal operation.
+     - the project row startup_lit at 20 nA and 20 uA with 10 us and 20 ms
+       ramps
+   * - 2
+     - A closed-loop sweep holds OUT on the unstable branch of a latching
+       load, so it reads no hysteresis and a high gain.
+     - ota_dc also sweeps waimon_open open loop, compares the inputs at
+       equal OUT, and gives no figure when the DC gain has the wrong sign.
+     - ota_hysteresis
+   * - 3
+     - Magic cannot extract the isolated-well capacitance, so an extracted
+       core loses the s1 and s2 well load and overstates phase margin by
+       about 5 degrees.
+     - s1, s2 and the tail are to come out of the drawn core, with
+       cparasitic devices from the drawn well area and perimeter in every
+       extracted run.
+     - not built yet, listed as pending with the drawn core
+   * - 4
+     - The ratio check centred on 0.0099 with a noise-only window refuses
+       good parts whose injectors sit at their error limits.
+     - The check is centred on 0.0100, and its window is the injectors'
+       3 % together plus reading noise.
+     - pytest cases at both ends of the window in tests/test_correction.py
