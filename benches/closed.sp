@@ -16,6 +16,7 @@ ac dec 50 10 10meg
 let response_db = db(v(OUT))
 let reference_db = response_db[0]
 let corner_db = reference_db - 3
+wrdata closed.txt response_db
 meas ac f3db when response_db=corner_db fall=1
 let f3db_khz = f3db / 1000
 let dc_kohm = mag(v(OUT)[0]) / 1000

@@ -1,4 +1,9 @@
 * waimon bench fixture
+
+* KLU instead of Sparse 1.3: with Sparse's pivots Newton fails at VREF,
+* where four T midpoints meet, as the supply ramps or the mode changes
+* (design notes, "False operating points")
+.option klu
 .param iph=2u
 
 * VREF from a 1.2 V reference with 1 kOhm output resistance

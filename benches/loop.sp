@@ -33,6 +33,7 @@ let iy = i(vinj)
 let loop_gain = -1 / (1 - 1 / (2 * (ix * vy - vx * iy) + vx + iy))
 let gain_db = db(loop_gain)
 let phase_deg = 180 / pi * cph(loop_gain)
+wrdata loop.txt gain_db phase_deg
 meas ac crossover when gain_db=0 fall=1
 meas ac phase_at_crossover find phase_deg at=crossover
 meas ac gain_10hz_db find gain_db at=10

@@ -3,6 +3,9 @@
 .include benches/fixture.inc
 .include benches/pins.inc
 
+* ngspice 45 runs no .noise analysis with KLU, so this bench keeps Sparse.
+.option sparse
+
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 1
 xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
@@ -20,6 +23,8 @@ set kelvin = "$&kelvin"
 
 * channel output noise
 noise v(OUT) iphoto dec 20 10 100k
+setplot noise1
+wrdata noise.txt onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"

@@ -24,6 +24,22 @@ mismatch. The open-loop hysteresis then read 0 mV on every seed. The ota_dc
 bench now measures open loop on waimon_open as well as closed loop, and
 gives no hysteresis figure at all when the DC gain has the wrong sign.
 
+Load latch at slow_cold
+-----------------------
+
+The first whole `signoff run` found open-loop hysteresis of 4.1 to 7.4 mV
+at slow_cold on 17 of the 20 seeds of ota_dc, with M5 and M6 at 7u
+(iD5/iD7 of 0.64). Typical and fast_hot stayed below 1 uV, and the
+closed-loop sweep read nothing on any seed.
+
+Hand runs of the open-loop part of ota_dc at slow_cold over the 20 seeds
+showed that the cross-coupled load sets it. Extra bleed current in stage 1
+(iD3/iD1 down to 0.73) left seed 16 latched, while narrower M5 and M6
+cleared it. At 6.5u the hysteresis stayed on most seeds, and at 6u it was
+gone on all of them, so the edge is sharp. M5 and M6 are now 5u, which puts
+iD5/iD7 at about 0.46 at every corner and keeps a clear distance from that
+edge. The stage gain falls with it, which the ota_gain row covers.
+
 Latched start with light at fast_hot
 ------------------------------------
 
@@ -64,14 +80,17 @@ starts from a dead circuit and every point follows from the one before. A
 down sweep from 20 uA, which had to start at 20 uA, failed on 2 of 20 seeds;
 the up and down sweeps are now one sweep. Through the open-loop trip point,
 where OUT moves by tenths of a volt for each input step, the sweep needs
-more than 50 Newton iterations, so itl2 is 500.
+more than the default 50 Newton iterations at one step, so itl2 is 3000.
 
-Transients that switch the mode pins failed with "timestep too small" at
-VREF, where four T midpoints meet. Steps of 0.1 us instead of 1 us cured
-some runs and not others, as did gear integration or a tighter reltol
-alone. The settling bench now runs with all three. The start-up bench, whose
-slow ramp makes OUT come off the upper rail at about VDD = 2 V and then
-failed the same way, runs with gear integration and reltol = 1e-4.
+Transients that switch the mode pins, and a few .dc sweeps at fast_hot
+while VDD was still near 1 V, failed with "timestep too small" at VREF,
+where four T midpoints meet. Putting a 1 mOhm resistor between VREF and the
+midpoints cured it, which pointed at the linear solver rather than the
+circuit. Sparse 1.3 with a larger pivot threshold (pivrel = 0.1) or KLU
+both ran the failing cases. Every bench now uses KLU, except the noise
+bench, which keeps Sparse 1.3 with pivrel = 0.1 because ngspice 45 runs no
+.noise analysis with KLU. The settling and start-up benches also keep the gear
+integration and reltol = 1e-4 that had helped before KLU.
 
 IREF before the supply is up
 ---------------------------
