@@ -12,7 +12,7 @@ BENCH    ?= transfer
 CORNER   ?= typical
 CONFIG   := signoff/waimon.toml
 
-.PHONY: all netlists venv sim signoff test main $(BENCHES) clean
+.PHONY: all netlists venv sim signoff test main plots $(BENCHES) clean
 
 all: netlists venv
 
@@ -20,7 +20,8 @@ netlists: $(NETLISTS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder, and
 # with 10 on an undriven input; the netlist file is the real result.
-build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+# A netlist holds its children, so it follows every schematic.
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -53,6 +54,13 @@ signoff: netlists venv
 
 test: venv
 	$(PYTHON) -m pytest -q tests
+
+# Datasheet curves from the typical runs of four benches
+plots: netlists venv
+	$(PYTHON) -m pip install --quiet -r requirements-plots.txt
+	for bench in transfer loop closed noise; do \
+	  signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
+	$(PYTHON) tools/datasheet_plots.py
 
 clean:
 	rm -rf build
