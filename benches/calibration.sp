@@ -11,35 +11,40 @@ cload OUT 0 10p
 save v(OUT) v(VREF)
 set numdgt = 10
 
-* test zero, low and high, photodiode parked
+* test zero, low and high, photodiode lit and parked
+* Each reading is the last point of a supply ramp in .dc, because ngspice 45
+* cannot start a .dc sweep from a transient (design notes, "False operating
+* points"); reset restores the transient operating point, so optran follows
+* every reset.
 alterparam tm1 = 1
 alterparam tm0 = 1
 reset
-op
-let reading = v(VREF)
+optran 1 1 1 100n 10u 0
+dc vtri -1 0 0.01
+let reading = v(VREF)[100]
 echo "cal: vref 0"
 print reading
-let reading = v(OUT)
+let reading = v(OUT)[100]
 echo "cal: zero 0"
 print reading
 alterparam tm1 = 0
 alterparam tm0 = 1
 reset
-op
-let reading = v(OUT)
+optran 1 1 1 100n 10u 0
+dc vtri -1 0 0.01
+let reading = v(OUT)[100]
 echo "cal: low 0"
 print reading
 alterparam tm1 = 1
 alterparam tm0 = 0
 reset
-op
-let reading = v(OUT)
+optran 1 1 1 100n 10u 0
+dc vtri -1 0 0.01
+let reading = v(OUT)[100]
 echo "cal: high 0"
 print reading
 
 * normal readings from sweeps that start at zero supply
-* Plain Newton starts each sweep, because ngspice 45 cannot start a .dc
-* sweep from a transient (design notes, "False operating points").
 alterparam tm1 = 0
 alterparam tm0 = 0
 alterparam ramp_top = 500n

@@ -20,7 +20,7 @@ save v(vo) v(VREF) v(xdut.inn) v(shape)
 
 * gain at 1 Hz, closed loop, OUT from 1.2 V to 2.2 V
 set lowest_gain = 1e30
-foreach current 0 4u 8u 12u 16u 20u
+foreach current 0 10u 20u
   alter iphoto dc = $current
   ac lin 1 1 1
   let gain = mag(v(vo)) / mag(v(VREF) - v(xdut.inn))

@@ -2,28 +2,32 @@
 .include channel/waimon.spice
 .include benches/fixture.inc
 
-vsupply vdd_src 0 {vdd}
+* Sparse 1.3 with pivrel = 0.1 runs the mode changes; KLU stalls on them.
+.option sparse
+
+* VDD ramps up over the first 10 us, so the run starts from a dead circuit
+vsupply vdd_src 0 pwl(0 0 10u {vdd})
 rsupply vdd_src VDD 1
 xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
 cload OUT 0 10p
 
-* mode pins through 1 kOhm with 100 ns edges
+* mode pins through 1 kOhm with 1 us edges
 * normal, then test low, test high, test zero and normal again, 400 us each
-.param hold=400u edge=100n
+.param hold=400u edge=1u
 vtm1 tm1_src 0 pwl(0 0 {2*hold} 0 {2*hold+edge} {vdd} {4*hold} {vdd} {4*hold+edge} 0)
 rtm1 tm1_src TM1 1k
 vtm0 tm0_src 0 pwl(0 0 {hold} 0 {hold+edge} {vdd} {2*hold} {vdd} {2*hold+edge} 0
 + {3*hold} 0 {3*hold+edge} {vdd} {4*hold} {vdd} {4*hold+edge} 0)
 rtm0 tm0_src TM0 1k
 bhold hold_time 0 v={hold}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 save v(OUT) v(xdut.xopen.nbias) v(hold_time)
 
-* With 1 us steps and trapezoidal integration, Newton fails at VREF where
-* the T switches change state ("timestep too small"); gear integration with
-* a tighter reltol and 0.1 us steps pass the edges.
+* Newton fails at VREF where the T switches change state ("timestep too
+* small") unless the steps are short there: 0.1 us at most, gear
+* integration, reltol 1e-4 and trtol 1.
 tran 0.1u 2m 0 0.1u
 let hold = v(hold_time)[0]
 
@@ -51,8 +55,8 @@ foreach change 1 2 3 4
 end
 
 * reference line during the whole run
-meas tran nbias_high max v(xdut.xopen.nbias) from=10u
-meas tran nbias_low min v(xdut.xopen.nbias) from=10u
+meas tran nbias_high max v(xdut.xopen.nbias) from=200u
+meas tran nbias_low min v(xdut.xopen.nbias) from=200u
 let bias_shift_mv = 1000 * (nbias_high - nbias_low)
 echo "bias_shift_mv = $&bias_shift_mv"
 

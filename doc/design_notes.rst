@@ -69,13 +69,19 @@ Where gmin stepping failed, the transient that ngspice tries next also
 failed with "timestep too small", because it starts from the state that the
 failed stepping left. A clean transient (optran 0 0 0 10n 100u 0) gave the
 right answer on all 20 seeds at 0, 10 uA and 20 uA. A 50 us transient is too
-short, since the channel has not settled by then. Steps of 20 ns passed on
-the seeds but failed in test zero mode, so every operating point now comes
-from the 10 ns transient.
+short, since the channel has not settled by then. With M5 and M6 at 5u,
+100 us was too short as well: on two seeds at typical the 1 Hz gain at zero
+photocurrent read 21.5 dB and 67 dB, taken about a point that was still
+moving, against 83.1 dB and 84.5 dB from a 300 us transient. Steps of 100 ns fail at the
+start of the transient. Every operating point now comes from a 300 us
+transient with 20 ns steps (optran 0 0 0 20n 300u 0), which gave the gain
+on all 20 seeds at typical.
 
-ngspice 45 cannot start a .dc sweep from such a transient. The sweeps in the
-transfer, ota_dc and calibration benches therefore ramp VDD up from 0 in the
-first part of the sweep and then move the stimulus, so that plain Newton
+ngspice 45 cannot start a .dc sweep from such a transient, and each one
+costs several seconds. The sweeps in the transfer, ota_dc and calibration
+benches therefore ramp VDD up from 0 in the first part of the sweep and then
+move the stimulus (the calibration bench takes its test-mode readings at the
+end of a supply ramp alone), so that plain Newton
 starts from a dead circuit and every point follows from the one before. A
 down sweep from 20 uA, which had to start at 20 uA, failed on 2 of 20 seeds;
 the up and down sweeps are now one sweep. Through the open-loop trip point,
@@ -87,10 +93,16 @@ while VDD was still near 1 V, failed with "timestep too small" at VREF,
 where four T midpoints meet. Putting a 1 mOhm resistor between VREF and the
 midpoints cured it, which pointed at the linear solver rather than the
 circuit. Sparse 1.3 with a larger pivot threshold (pivrel = 0.1) or KLU
-both ran the failing cases. Every bench now uses KLU, except the noise
-bench, which keeps Sparse 1.3 with pivrel = 0.1 because ngspice 45 runs no
-.noise analysis with KLU. The settling and start-up benches also keep the gear
-integration and reltol = 1e-4 that had helped before KLU.
+both ran the failing cases at first. The benches now use KLU, with three
+exceptions. The noise bench keeps Sparse 1.3 because ngspice 45 runs no
+.noise analysis with KLU. The settling bench keeps it too, since KLU took
+minutes over each mode change and still stopped at some. That bench passes
+every corner only with short steps at the switching instants (0.1 us at
+most, gear integration, reltol = 1e-4, trtol = 1, 1 us pin edges) and with
+VDD ramped up inside the run, because its starting transient failed under
+those settings at slow_cold. The start-up bench, whose slow ramp makes OUT
+come off the upper rail at about VDD = 2 V, runs with gear integration and
+reltol = 1e-4.
 
 IREF before the supply is up
 ---------------------------
