@@ -14,6 +14,10 @@ iinj 0 fb dc 0 ac 0
 
 .control
 save v(fb) i(vinj)
+
+* 10 ns steps for the operating-point transient: with 20 ns it stopped
+* with "timestep too small" in test low at fast_hot
+optran 0 0 0 10n 300u 0
 alter iphoto acmag = 0
 
 * voltage injection

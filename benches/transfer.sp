@@ -32,7 +32,7 @@ let nonlin_mv = vecmax(deviation) * 1000
 let out_low = vout[0]
 let out_high = vout[n-1]
 echo "OUT from $&out_low V to $&out_high V"
-wrdata transfer.txt ip vout
+wrdata transfer.txt v(OUT) v(shape)
 echo "rt_kohm = $&rt_kohm"
 echo "nonlin_mv = $&nonlin_mv"
 .endc

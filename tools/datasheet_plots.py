@@ -37,7 +37,8 @@ def save(figure, name):
 def transfer():
     # OUT and its residual against photocurrent
     data = columns("transfer", "transfer.txt")
-    iph, vout = data[:, 1], data[:, 3]
+    swept = data[data[:, 0] >= 0]
+    vout, iph = swept[:, 1], 20e-9 + (20e-6 - 20e-9) * swept[:, 3]
     slope = (vout[-1] - vout[0]) / (iph[-1] - iph[0])
     residual = vout - vout[0] - slope * (iph - iph[0])
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)

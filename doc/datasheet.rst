@@ -1,0 +1,118 @@
+waimon datasheet
+================
+
+waimon is a DC-coupled transimpedance front end for the monitor photodiode
+of an optical-link transceiver, on IHP SG13G2 with sg13_hv devices only. It
+holds the photodiode cathode at VREF (1.2 V) and gives
+OUT = VREF + offset + Iph Rf with Rf = 50 kOhm, so 20 nA to 20 uA of
+photocurrent reads as 1.2 V to 2.2 V on the 10 pF sampling capacitor of the
+monitor ADC. Two static pins select test modes in which the photodiode is
+parked and a mirror of the reference current is injected instead, so that
+you can measure the offset and transimpedance of each part and correct later
+readings.
+
+Operation
+---------
+
+The OTA has two Miller-compensated stages. Both inputs pass through PMOS
+source followers, which lift them from 1.2 V to a level where the stage 1
+stack has headroom on thick-oxide devices. Stage 1 is an NMOS pair with
+split sources s1 and s2, cross-coupled to the tail (M3, M4) with bleed sinks
+on s1 and s2, under a PMOS diode load with its own cross-coupled pair (M5,
+M6). Both cross-couplings feed back positively and raise the stage gain
+without a cascode. M1 and M2 each have their body at their own source and M3
+and M4 at the tail, as drawn in isolated p-wells. PMOS mirrors scaled to 0.1
+of the load current form the high-impedance node x. Stage 2 is a PMOS common
+source with an NMOS sink, compensated by 11 pF of cmim and a 5 kOhm rppd
+nulling resistor. Rf is one rppd of 194.34 um by 1 um, and Cf is 15 pF of
+cmim across it.
+
+A narrow NMOS from x to inn, with its gate on VREF, conducts only while inn
+is far below VREF. It pulls x down and turns the output stage on, so that
+the channel starts with light present on a slow supply ramp.
+
+Pins
+----
+
+=========  =========  ================  ==========================================
+Pin        Direction  Level             Function
+=========  =========  ================  ==========================================
+VDD        supply     3.0 V to 3.6 V    analog supply
+VSS        ground     0 V               ground and substrate
+IREF       input      1 uA into the pin reference current for bias and injectors
+VREF       input      1.2 V             non-inverting input and T-switch midpoints
+PD         input      1.2 V             photodiode cathode, anode at VSS
+OUT        output     1.2 V to 2.2 V    to the ADC sampling capacitor
+TM1, TM0   input      0 or VDD, static  mode select, open pins read 0
+=========  =========  ================  ==========================================
+
+Modes
+-----
+
+====  ====  =========  =============  =================
+TM1   TM0   Mode       Photodiode     Injected into inn
+====  ====  =========  =============  =================
+0     0     normal     on inn         none
+0     1     test low   parked at VSS  100 nA
+1     0     test high  parked at VSS  10 uA
+1     1     test zero  parked at VSS  none
+====  ====  =========  =============  =================
+
+Every switch on inn or PD is half of a T whose midpoint is held at VREF while
+the T is open, so that its leakage flows from VREF and not into inn. The
+injectors stay biased in every mode and their currents are steered either
+into inn or into VDD, so that a mode change moves no bias line. This costs
+10.1 uA of supply current in normal mode.
+
+Electrical characteristics
+--------------------------
+
+CHARACTERISTICS
+
+Typical curves
+--------------
+
+The curves below come from ``make plots``, which runs the transfer, loop,
+closed and noise benches at the typical corner with nominal devices and
+draws them with ``tools/datasheet_plots.py``.
+
+.. image:: img/transfer.png
+
+.. image:: img/loop.png
+
+.. image:: img/noise.png
+
+Calibration
+-----------
+
+Read OUT once in test zero, test low and test high at the temperature and
+supply of use, then pass the readings to the correction code:
+
+.. code-block:: python
+
+   from waimon.correction import calibrate, correct
+
+   calibration = calibrate(v_zero, v_low, v_high, vref=v_ref)
+   iph = correct(calibration, v_out)
+
+``calibrate`` fits the transimpedance from the low and high readings and
+refuses readings that cannot come from a working channel, with an error
+that says why:
+
+- the readings do not rise from test zero to test low to test high, as with
+  crossed mode pins or a missing reference current;
+- the transimpedance is outside 44 to 56 kOhm, as with a reference current
+  at half its value;
+- the ratio (V_low - V_zero) / (V_high - V_zero) is more than 8.1 % from its
+  nominal 0.0100. The window is the worst injector ratio error (2 % and 1 %
+  of the two injectors in opposite directions) plus three sigma of the
+  noise on a 5 mV step read twice at 60 uVrms.
+
+Not covered yet
+---------------
+
+The figures above are on the schematic with estimated wire loads. The core
+is not drawn yet, so the nonlinearity, phase margin and bandwidth are not
+yet on an extracted netlist. There is no model of errors and noise yet, no
+table of noise contributions, and no run of the leakage into inn at
+fast_hot in each mode. The signoff pending list names each of these.
