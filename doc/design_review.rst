@@ -72,7 +72,8 @@ First review
      - moderate
      - Injector gates stay on the reference line in every mode, and each
        current is steered into inn or into VDD.
-     - the project row mode_settling on the settle bench
+     - the project rows mode_settling and mode_bias_shift on the settle
+       bench
    * - R8
      - Crossed mode pins, a missing IREF or a wrong IREF give a
        correction that is silently wrong or divides by zero.
@@ -111,7 +112,8 @@ Second review
        load, so it reads no hysteresis and a high gain.
      - ota_dc also sweeps waimon_open open loop, compares the inputs at
        equal OUT, and gives no figure when the DC gain has the wrong sign.
-     - ota_hysteresis
+     - ota_hysteresis, which found such a latch at slow_cold (design notes,
+       "Load latch at slow_cold")
    * - 3
      - Magic cannot extract the isolated-well capacitance, so an extracted
        core loses the s1 and s2 well load and overstates phase margin by
