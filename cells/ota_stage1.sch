@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -670 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -640 0 0 {name=l2 lab=d1}
 C {lab_pin.sym} 20 -610 0 1 {name=l3 lab=d1}
 C {lab_pin.sym} 20 -640 0 1 {name=l4 lab=VDD}
-T {weak inversion at 0.38 uA, small gate area keeps the d1 pole above 3.5 MHz} 70 -665 0 0 0.2 0.2 {}
+T {2.3 uA with the load sink, small gate area for a high d1 pole} 70 -665 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=M8 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -510 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} -20 -480 0 0 {name=l6 lab=d2}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 20 -270 0 1 {name=l17 lab=d1}
 C {lab_pin.sym} -20 -240 0 0 {name=l18 lab=inp_s}
 C {lab_pin.sym} 20 -210 0 1 {name=l19 lab=s1}
 C {lab_pin.sym} 20 -240 0 1 {name=l20 lab=s1}
-T {40 um2 for flicker noise, weak inversion at 0.62 uA, body at own source} 70 -265 0 0 0.2 0.2 {}
+T {40 um2 for flicker noise, weak inversion at 0.68 uA, body at own source} 70 -265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=M2 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l21 lab=d2}
 C {lab_pin.sym} -20 -80 0 0 {name=l22 lab=inn_s}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1820 -670 0 1 {name=l67 lab=d1}
 C {lab_pin.sym} 1780 -640 0 0 {name=l68 lab=nbias}
 C {lab_pin.sym} 1820 -610 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 1820 -640 0 1 {name=l70 lab=VSS}
-T {2.6 uA, 13 reference fingers, keeps M7 on when the pair is fully steered, so the cross-coupled load cannot latch} 1870 -665 0 0 0.2 0.2 {}
+T {2.6 uA, 13 reference fingers, keeps M7 on when the pair is fully steered} 1870 -665 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -480 0 0 {name=ML2 l=30u w=13u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -510 0 1 {name=l71 lab=d2}
 C {lab_pin.sym} 1780 -480 0 0 {name=l72 lab=nbias}

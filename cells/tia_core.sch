@@ -81,7 +81,7 @@ T {5 kOhm, near 1 / gm of MP} 1230 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -80 0 0 {name=CC model=cap_cmim w=85.6u l=85.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -110 0 1 {name=l37 lab=nz}
 C {lab_pin.sym} 1200 -50 0 1 {name=l38 lab=x}
-T {11 pF, GBW near 0.35 MHz with Gm into x of 25 uS} 1230 -90 0 0 0.2 0.2 {}
+T {11 pF, loop crossover 170 to 190 kHz with M5 and M6 at 5u} 1230 -90 0 0 0.2 0.2 {}
 
 T {feedback} 1800 -740 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1800 -640 0 0 {name=RF w=1u l=194.34u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -91,18 +91,22 @@ T {50 kOhm transimpedance, 1 um wide for matching and low voltage coefficient} 1
 C {sg13g2_pr/cap_cmim.sym} 1800 -480 0 0 {name=CF model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -510 0 1 {name=l41 lab=fb}
 C {lab_pin.sym} 1800 -450 0 1 {name=l42 lab=inn}
-T {15 pF, beta zero below crossover, bandwidth 212 kHz} 1830 -490 0 0 0.2 0.2 {}
+T {15 pF, beta zero below crossover, 1 / (2 pi Rf Cf) = 212 kHz} 1830 -490 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 1800 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 -240 0 0 {name=CWO model=cparasitic C=50f spiceprefix=X}
+T {vo: MP, Cc, Rz and the OUT pin} 1740 -190 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1800 -270 0 1 {name=l43 lab=vo}
 C {lab_pin.sym} 1800 -210 0 1 {name=l44 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2000 -240 0 0 {name=CWF model=cparasitic C=30f spiceprefix=X}
+T {fb: Rf and Cf tops to OUT} 1940 -190 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 -270 0 1 {name=l45 lab=fb}
 C {lab_pin.sym} 2000 -210 0 1 {name=l46 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2200 -240 0 0 {name=CWN model=cparasitic C=30f spiceprefix=X}
+T {inn: Rf, Cf, shifter gate, T switches} 2140 -190 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2200 -270 0 1 {name=l47 lab=inn}
 C {lab_pin.sym} 2200 -210 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2400 -240 0 0 {name=CWX model=cparasitic C=20f spiceprefix=X}
+T {x: stage 1 mirrors, MP gate, Cc} 2340 -190 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2400 -270 0 1 {name=l49 lab=x}
 C {lab_pin.sym} 2400 -210 0 1 {name=l50 lab=VSS}

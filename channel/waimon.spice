@@ -34,10 +34,15 @@ xs_hm hi_mid VREF hib hi VDD VSS tgate
 xs_hv ihi VDD hib hi VDD VSS tgate
 
 * estimated wire loads
+* inn runs to three T switches and the core
 xw_inn inn VSS cparasitic C=40f
+* short stub between the two photodiode switches
 xw_pd pd_mid VSS cparasitic C=10f
+* reference line across the channel to testgen and the core
 xw_nbias nbias VSS cparasitic C=100f
+* PMOS bias line to the two shifter current sources
 xw_pbias pbias VDD cparasitic C=50f
+* VREF pin to the core and all four T midpoints
 xw_vref VREF VSS cparasitic C=100f
 .ends waimon_open
 

@@ -249,9 +249,10 @@ term.
 Typical curves
 --------------
 
-The curves below come from ``make plots``, which runs the transfer, loop,
-closed and noise benches at the typical corner with nominal devices and
-draws them with ``tools/datasheet_plots.py``.
+The curves below come from ``make plots`` on the same sources as the CI run
+named above. It runs the transfer, loop, closed and noise benches at the
+typical corner with nominal devices and draws them with
+``tools/datasheet_plots.py``.
 
 .. image:: img/transfer.png
 

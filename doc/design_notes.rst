@@ -9,8 +9,9 @@ PMOS load latch in open loop
 
 The first stage 1 had only the diode loads M7 and M8 with the
 cross-coupled M5 and M6. Swept open loop at typical over the 20 mismatch
-seeds, OUT jumped at different input voltages on the way up and down, and
-the input-referred hysteresis was 1.4 to 3.9 mV. The closed-loop sweep read
+seeds (signoff sim of ota_dc at typical), OUT jumped at different input
+voltages on the way up and down, and the input-referred hysteresis was 1.4
+to 3.9 mV. The closed-loop sweep read
 0 mV on the same seeds, because the loop holds OUT on the unstable branch.
 
 The cause is the load's positive feedback. With mismatch, the loop gain
@@ -27,7 +28,8 @@ gives no hysteresis figure at all when the DC gain has the wrong sign.
 Load latch at slow_cold
 -----------------------
 
-The first whole `signoff run` found open-loop hysteresis of 4.1 to 7.4 mV
+The first whole ``signoff run signoff/waimon.toml`` (on commit 90c0aa6)
+found open-loop hysteresis of 4.1 to 7.4 mV
 at slow_cold on 17 of the 20 seeds of ota_dc, with M5 and M6 at 7u
 (iD5/iD7 of 0.64). Typical and fast_hot stayed below 1 uV, and the
 closed-loop sweep read nothing on any seed.
@@ -43,7 +45,8 @@ edge. The stage gain falls with it, which the ota_gain row covers.
 Latched start with light at fast_hot
 ------------------------------------
 
-At fast_hot with 20 uA of photocurrent, a start-up run left OUT at 0 V.
+At fast_hot with 20 uA of photocurrent, a run of the start-up bench left
+OUT at 0 V.
 During the ramp the photocurrent pulls inn far below VREF, M2's shifted
 gate falls until M2 is off, and the cross-coupled pair then steers the
 whole tail into M1. x goes high, MP stays off, and the channel stays in
@@ -59,8 +62,9 @@ startup_lit runs the start-up bench at 20 nA and 20 uA with 10 us and
 False operating points
 ----------------------
 
-With mismatch seeds, ngspice's own operating point (plain Newton, then gmin
-stepping) came out wrong at 10 uA and 20 uA on several seeds. OUT read up to
+In hand runs of a reduced ota_dc deck at typical over the 20 seeds,
+ngspice's own operating point (plain Newton, then gmin stepping) came out
+wrong at 10 uA and 20 uA on several seeds. OUT read up to
 110 mV above VREF + iph Rf while x was unchanged, so KCL at vo did not hold.
 A .dc sweep of the photocurrent from zero gave the right answer on every
 seed, and so did a transient from zero supplies.
@@ -70,12 +74,14 @@ failed with "timestep too small", because it starts from the state that the
 failed stepping left. A clean transient (optran 0 0 0 10n 100u 0) gave the
 right answer on all 20 seeds at 0, 10 uA and 20 uA. A 50 us transient is too
 short, since the channel has not settled by then. With M5 and M6 at 5u,
-100 us was too short as well: on two seeds at typical the 1 Hz gain at zero
+100 us was too short as well. In the whole signoff run on commit 2670983,
+on two seeds at typical the 1 Hz gain at zero
 photocurrent read 21.5 dB and 67 dB, taken about a point that was still
-moving, against 83.1 dB and 84.5 dB from a 300 us transient. Steps of 100 ns fail at the
+moving, against 83.1 dB and 84.5 dB from a 300 us transient in hand runs of
+the same decks. Steps of 100 ns fail at the
 start of the transient. Every operating point now comes from a 300 us
 transient with 20 ns steps (optran 0 0 0 20n 300u 0), which gave the gain
-on all 20 seeds at typical.
+on all 20 seeds at typical in those hand runs.
 
 ngspice 45 cannot start a .dc sweep from such a transient, and each one
 costs several seconds. The sweeps in the transfer, ota_dc and calibration
@@ -107,12 +113,16 @@ reltol = 1e-4.
 IREF before the supply is up
 ---------------------------
 
-In the first start-up runs the tester's 1 uA source charged IREF to 7 V
+In the first hand runs of the start-up bench (typical, seed 1), the tester's
+1 uA source charged IREF to 7 V
 while VDD was still 0, since nothing can sink the current there. The bench
 source now stops at VDD, as the pad's ESD diode would hold it.
 
 Bias and injector cells
 -----------------------
+
+These came up in the testgen and bias block runs made while sizing the
+cells, which have not been rerun since.
 
 - The IREF pad first drove the gate line to testgen and the OTA directly,
   so every load on that line sat on the pad. The series rppd RB now
@@ -126,3 +136,35 @@ Bias and injector cells
 - xschem exits with status 10 when a schematic leaves an input undriven,
   even though it writes the netlist. The Makefile checks the netlist file
   instead of the exit status.
+
+Stale tia_core netlist
+----------------------
+
+The Makefile first rebuilt a netlist only when its own schematic changed.
+tia_core's netlist holds ota_stage1, so the second whole signoff run still
+simulated M5 and M6 at 7u after ota_stage1.sch had changed, and showed the
+slow_cold hysteresis again. Every netlist now depends on every schematic
+and symbol in cells/.
+
+Bench faults
+------------
+
+Each of these gave a wrong or empty figure in a first run of its bench and
+was fixed in the bench.
+
+- The loop bench read 0 dB at 10 Hz, because the photodiode source in the
+  fixture carries an AC value of 1 and drove both injection runs. The bench
+  sets it to zero first.
+- In ota_dc, reset restores every source to its netlist value, so the
+  photodiode source came back at 2 uA and OUT read 2.30 V at the top of a
+  20 uA sweep. The bench zeroes it again after each reset.
+- ngspice's echo keeps six digits, which is 10 uV at 1.2 V and 4 % of a
+  5 nA reading. The calibration bench prints each reading with print, at
+  ten digits.
+- The start-up bench lost its ramp time, because a vector made in the
+  operating-point plot is not visible in the transient plot that follows.
+- The noise bench saved only one node, and ngspice then kept no noise
+  output at all. It saves everything.
+- wrdata of vectors cut from a sweep wrote values past their end, so the
+  transfer bench writes whole vectors and the plot script cuts them.
+
