@@ -68,7 +68,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from ``signoff run signoff/waimon.toml`` as the CI
-script ran it in a clean clone of commit 6940bb4, at the typical, slow_cold
+script ran it in a clean clone of commit 2eb1950, at the typical, slow_cold
 and fast_hot corners, with 20 mismatch seeds where a row names mismatch.
 All are on the schematic with estimated wire loads. "Worst" is the figure
 nearest its limit over the corners and seeds.

@@ -53,7 +53,7 @@ current.
 ## Results
 
 The table is the spec/table.md of `signoff run signoff/waimon.toml` as
-`.ci/run` ran it in a clean clone of commit 6940bb4, at the typical
+`.ci/run` ran it in a clean clone of commit 2eb1950, at the typical
 (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot
 (ff, 3.6 V, 85 C, passives bcs) corners, with 20 mismatch seeds for the gain,
 hysteresis and calibration rows. Every figure is on the schematic netlists
