@@ -12,7 +12,7 @@ BENCH    ?= transfer
 CORNER   ?= typical
 CONFIG   := signoff/waimon.toml
 
-.PHONY: all netlists venv sim signoff test main plots $(BENCHES) clean
+.PHONY: all netlists venv sim signoff test main plots crossings $(BENCHES) clean
 
 all: netlists venv
 
@@ -61,6 +61,15 @@ plots: netlists venv
 	for bench in transfer loop closed noise; do \
 	  signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
 	$(PYTHON) tools/datasheet_plots.py
+
+# Shortest benches at the corner crossings, outside CI
+CROSSINGS := fast_hot_3v0,ss_cold_bcs,ff_cold_bcs,ss_hot_wcs,ff_hot_wcs
+CROSSING_BENCHES := transfer loop closed startup calibration settle
+crossings: netlists venv
+	signoff sim crossings/waimon.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings
+	{ echo '<!-- written by make crossings from build/crossings/spec/table.md -->'; \
+	  cat build/crossings/spec/table.md; } > doc/crossings.md
 
 clean:
 	rm -rf build
