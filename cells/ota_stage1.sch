@@ -6,12 +6,16 @@ S {}
 E {}
 T {OTA stage 1, partial positive feedback} -400 -1000 0 0 0.6 0.6 {}
 T {M1, M2 and M3, M4 sit in isolated p-wells tied to s1, s2 and tail} -400 -940 0 0 0.3 0.3 {}
+T {The wells are ports, because their junctions to the isolation are attached in the channel.} -400 -910 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -880 0 0 {name=p1 lab=inp_s}
 C {ipin.sym} -400 -850 0 0 {name=p2 lab=inn_s}
 C {opin.sym} -380 -820 0 0 {name=p3 lab=x}
 C {ipin.sym} -400 -790 0 0 {name=p4 lab=nbias}
 C {iopin.sym} -400 -760 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -730 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -400 -700 0 0 {name=p7 lab=s1}
+C {iopin.sym} -400 -670 0 0 {name=p8 lab=s2}
+C {iopin.sym} -400 -640 0 0 {name=p9 lab=tail}
 
 T {diode loads} 0 -740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -640 0 0 {name=M7 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -114,19 +118,6 @@ C {lab_pin.sym} 1180 -80 0 0 {name=l58 lab=dm}
 C {lab_pin.sym} 1220 -50 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1220 -80 0 1 {name=l60 lab=VSS}
 T {matches MN1, sinks K iD8 from x} 1270 -105 0 0 0.2 0.2 {}
-
-T {isolated p-well junctions, to the isolation at VDD} 1200 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 160 0 0 {name=CW1 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1200 130 0 1 {name=l61 lab=s1}
-C {lab_pin.sym} 1200 190 0 1 {name=l62 lab=VDD}
-T {about 110 um2 of well, doubled until drawn} 1230 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1450 160 0 0 {name=CW2 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1450 130 0 1 {name=l63 lab=s2}
-C {lab_pin.sym} 1450 190 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 1700 160 0 0 {name=CW3 model=cparasitic C=150f spiceprefix=X}
-C {lab_pin.sym} 1700 130 0 1 {name=l65 lab=tail}
-C {lab_pin.sym} 1700 190 0 1 {name=l66 lab=VDD}
-T {one well for M3 and M4} 1730 150 0 0 0.2 0.2 {}
 
 T {load sinks} 1800 -740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -640 0 0 {name=ML1 l=30u w=13u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -14,6 +14,10 @@ C {ipin.sym} -400 -760 0 0 {name=p5 lab=nbias}
 C {ipin.sym} -400 -730 0 0 {name=p6 lab=pbias}
 C {iopin.sym} -400 -700 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -670 0 0 {name=p8 lab=VSS}
+C {iopin.sym} -400 -640 0 0 {name=p9 lab=s1}
+C {iopin.sym} -400 -610 0 0 {name=p10 lab=s2}
+C {iopin.sym} -400 -580 0 0 {name=p11 lab=tail}
+T {s1, s2 and tail bring the isolated p-wells out for their junction loads} -400 -550 0 0 0.2 0.2 {}
 
 T {level shifters} 0 -740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -640 0 0 {name=MCA l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -49,6 +53,9 @@ C {lab_pin.sym} 180 -200 0 1 {name=l19 lab=x}
 C {lab_pin.sym} 20 -180 0 0 {name=l20 lab=nbias}
 C {lab_pin.sym} 100 -280 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 100 -120 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 180 -180 0 1 {name=l75 lab=s1}
+C {lab_pin.sym} 180 -160 0 1 {name=l76 lab=s2}
+C {lab_pin.sym} 120 -120 0 1 {name=l77 lab=tail}
 
 T {start-up} 600 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -240 0 0 {name=MSU l=2u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -78,35 +85,47 @@ C {sg13g2_pr/rppd.sym} 1200 -240 0 0 {name=RZ w=1u l=19u model=rppd body=VSS spi
 C {lab_pin.sym} 1200 -270 0 1 {name=l35 lab=vo}
 C {lab_pin.sym} 1200 -210 0 1 {name=l36 lab=nz}
 T {5 kOhm, near 1 / gm of MP} 1230 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -80 0 0 {name=CC model=cap_cmim w=85.6u l=85.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -110 0 1 {name=l37 lab=nz}
-C {lab_pin.sym} 1200 -50 0 1 {name=l38 lab=x}
-T {11 pF, loop crossover 170 to 190 kHz with M5 and M6 at 5u} 1230 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -80 0 0 {name=CC1 model=cap_cmim w=60.53u l=60.53u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -110 0 1 {name=l71 lab=nz}
+C {lab_pin.sym} 1200 -50 0 1 {name=l72 lab=x}
+C {sg13g2_pr/cap_cmim.sym} 1300 -80 0 0 {name=CC2 model=cap_cmim w=60.53u l=60.53u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -110 0 1 {name=l73 lab=nz}
+C {lab_pin.sym} 1300 -50 0 1 {name=l74 lab=x}
+T {11 pF, loop crossover 170 to 190 kHz with M5 and M6 at 5u} 1360 -100 0 0 0.2 0.2 {}
+T {two equal plates, each under the 5,625 um2 of one MIM device} 1360 -80 0 0 0.2 0.2 {}
 
 T {feedback} 1800 -740 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1800 -640 0 0 {name=RF w=1u l=194.34u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -670 0 1 {name=l39 lab=fb}
-C {lab_pin.sym} 1800 -610 0 1 {name=l40 lab=inn}
-T {50 kOhm transimpedance, 1 um wide for matching and low voltage coefficient} 1830 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -480 0 0 {name=CF model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -510 0 1 {name=l41 lab=fb}
-C {lab_pin.sym} 1800 -450 0 1 {name=l42 lab=inn}
-T {15 pF, beta zero below crossover, 1 / (2 pi Rf Cf) = 212 kHz} 1830 -490 0 0 0.2 0.2 {}
-
-T {estimated wire loads} 1800 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 -240 0 0 {name=CWO model=cparasitic C=50f spiceprefix=X}
-T {vo: MP, Cc, Rz and the OUT pin} 1740 -190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1800 -270 0 1 {name=l43 lab=vo}
-C {lab_pin.sym} 1800 -210 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 -240 0 0 {name=CWF model=cparasitic C=30f spiceprefix=X}
-T {fb: Rf and Cf tops to OUT} 1940 -190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2000 -270 0 1 {name=l45 lab=fb}
-C {lab_pin.sym} 2000 -210 0 1 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 -240 0 0 {name=CWN model=cparasitic C=30f spiceprefix=X}
-T {inn: Rf, Cf, shifter gate, T switches} 2140 -190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2200 -270 0 1 {name=l47 lab=inn}
-C {lab_pin.sym} 2200 -210 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 -240 0 0 {name=CWX model=cparasitic C=20f spiceprefix=X}
-T {x: stage 1 mirrors, MP gate, Cc} 2340 -190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2400 -270 0 1 {name=l49 lab=x}
-C {lab_pin.sym} 2400 -210 0 1 {name=l50 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1800 -640 0 0 {name=RF1 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -670 0 1 {name=l51 lab=fb}
+C {lab_pin.sym} 1800 -610 0 1 {name=l52 lab=rf1}
+C {sg13g2_pr/rppd.sym} 1860 -640 0 0 {name=RF2 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1860 -670 0 1 {name=l53 lab=rf1}
+C {lab_pin.sym} 1860 -610 0 1 {name=l54 lab=rf2}
+C {sg13g2_pr/rppd.sym} 1920 -640 0 0 {name=RF3 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 -670 0 1 {name=l55 lab=rf2}
+C {lab_pin.sym} 1920 -610 0 1 {name=l56 lab=rf3}
+C {sg13g2_pr/rppd.sym} 1980 -640 0 0 {name=RF4 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1980 -670 0 1 {name=l57 lab=rf3}
+C {lab_pin.sym} 1980 -610 0 1 {name=l58 lab=rf4}
+C {sg13g2_pr/rppd.sym} 2040 -640 0 0 {name=RF5 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 -670 0 1 {name=l59 lab=rf4}
+C {lab_pin.sym} 2040 -610 0 1 {name=l60 lab=rf5}
+C {sg13g2_pr/rppd.sym} 2100 -640 0 0 {name=RF6 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -670 0 1 {name=l61 lab=rf5}
+C {lab_pin.sym} 2100 -610 0 1 {name=l62 lab=rf6}
+C {sg13g2_pr/rppd.sym} 2160 -640 0 0 {name=RF7 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2160 -670 0 1 {name=l63 lab=rf6}
+C {lab_pin.sym} 2160 -610 0 1 {name=l64 lab=rf7}
+C {sg13g2_pr/rppd.sym} 2220 -640 0 0 {name=RF8 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2220 -670 0 1 {name=l65 lab=rf7}
+C {lab_pin.sym} 2220 -610 0 1 {name=l66 lab=inn}
+T {50 kOhm transimpedance, 1 um wide for matching and low voltage coefficient} 1800 -700 0 0 0.2 0.2 {}
+T {eight straight segments as drawn, each 35 Ohm head counted, 50.0 kOhm at typical} 1800 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -480 0 0 {name=CF1 model=cap_cmim w=70.71u l=70.71u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -510 0 1 {name=l67 lab=fb}
+C {lab_pin.sym} 1800 -450 0 1 {name=l68 lab=inn}
+C {sg13g2_pr/cap_cmim.sym} 1900 -480 0 0 {name=CF2 model=cap_cmim w=70.71u l=70.71u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -510 0 1 {name=l69 lab=fb}
+C {lab_pin.sym} 1900 -450 0 1 {name=l70 lab=inn}
+T {15 pF, beta zero below crossover, 1 / (2 pi Rf Cf) = 212 kHz} 1960 -500 0 0 0.2 0.2 {}
+T {two plates of 5,000 um2, one MIM device may not exceed 5,625 um2} 1960 -480 0 0 0.2 0.2 {}

@@ -9,7 +9,13 @@ xtestgen nbias ncas ilo ihi VDD VSS testgen
 xmodedec TM1 TM0 nrm nrmb lo lob hi hib VDD VSS modedec
 
 * OTA and feedback network
-xcore VREF inn vo fb nbias pbias VDD VSS tia_core
+xcore VREF inn vo fb nbias pbias VDD VSS s1 s2 tail tia_core
+
+* isolated p-well junctions to the isolation at VDD
+* Magic extracts no well junctions, so they are attached here.
+xw_s1 s1 VDD cparasitic C=100f
+xw_s2 s2 VDD cparasitic C=100f
+xw_tail tail VDD cparasitic C=150f
 
 * photodiode T: PD to inn in normal mode, midpoint at VREF otherwise
 xs_pd1 PD pd_mid nrm nrmb VDD VSS tgate
