@@ -11,8 +11,10 @@ BENCHES  := transfer ota_dc loop closed noise calibration supply startup settle
 BENCH    ?= transfer
 CORNER   ?= typical
 CONFIG   := signoff/waimon.toml
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists venv sim signoff test main plots $(BENCHES) clean
+.PHONY: all netlists venv layout layout-png sim signoff test main plots $(BENCHES) clean
 
 all: netlists venv
 
@@ -27,6 +29,25 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :[pwd]/cells' \
 	  -o build/netlist $< ; test -s $@
+
+# tia_core layout: Magic draws it, then EXTBlock goes over the rppd
+# resistors, which Magic's GDS output leaves without it.
+layout: build/layout/tia_core.gds
+
+build/layout/tia_core.gds: layout/tia_core.tcl tools/add_extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl \
+	  > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	grep "^layout:\|^drc:" build/layout/magic.log
+	test -s $@
+	$(KLAYOUT_PYTHON) tools/add_extblock.py $@
+
+# Layout picture for the documents
+layout-png: doc/img/tia_core.png
+
+doc/img/tia_core.png: build/layout/tia_core.gds tools/layout_png.py
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@ 1000
 
 # Python environment for the correction code, post scripts and tests
 venv: $(VENV)/.done
@@ -49,7 +70,7 @@ sim: netlists venv
 $(BENCHES): netlists venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: netlists venv
+signoff: netlists venv layout
 	signoff run $(CONFIG)
 
 test: venv

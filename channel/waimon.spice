@@ -1,5 +1,13 @@
 * waimon channel
 
+* junctions of the core's isolated p-wells to the isolation at VDD
+* Magic extracts no well junctions, so they are attached here.
+.subckt core_junctions s1 s2 tail VDD
+xs1 s1 VDD cparasitic C=100f
+xs2 s2 VDD cparasitic C=100f
+xtail tail VDD cparasitic C=150f
+.ends core_junctions
+
 * channel with the OTA output and the feedback top apart
 .subckt waimon_open VDD VSS IREF VREF PD vo fb TM1 TM0
 
@@ -10,12 +18,7 @@ xmodedec TM1 TM0 nrm nrmb lo lob hi hib VDD VSS modedec
 
 * OTA and feedback network
 xcore VREF inn vo fb nbias pbias VDD VSS s1 s2 tail tia_core
-
-* isolated p-well junctions to the isolation at VDD
-* Magic extracts no well junctions, so they are attached here.
-xw_s1 s1 VDD cparasitic C=100f
-xw_s2 s2 VDD cparasitic C=100f
-xw_tail tail VDD cparasitic C=150f
+xwells s1 s2 tail VDD core_junctions
 
 * photodiode T: PD to inn in normal mode, midpoint at VREF otherwise
 xs_pd1 PD pd_mid nrm nrmb VDD VSS tgate
