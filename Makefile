@@ -30,18 +30,18 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :[pwd]/cells' \
 	  -o build/netlist $< ; test -s $@
 
-# tia_core layout: Magic draws it, then EXTBlock goes over the rppd
-# resistors, which Magic's GDS output leaves without it.
+# tia_core layout: Magic draws it, then the GDS gets the layers that
+# Magic's output leaves out (EXTBlock and pSD on rppd, ThickGateOx fill).
 layout: build/layout/tia_core.gds
 
-build/layout/tia_core.gds: layout/tia_core.tcl tools/add_extblock.py
+build/layout/tia_core.gds: layout/tia_core.tcl tools/finish_gds.py
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl \
 	  > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	grep "^layout:\|^drc:" build/layout/magic.log
 	test -s $@
-	$(KLAYOUT_PYTHON) tools/add_extblock.py $@
+	$(KLAYOUT_PYTHON) tools/finish_gds.py $@
 
 # Layout picture for the documents
 layout-png: doc/img/tia_core.png

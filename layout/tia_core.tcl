@@ -175,6 +175,7 @@ proc isolate {row x1 y1 x2 y2} {
     if {!$dry} {
         box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
         sg13g2::hvdeep_nwell_draw
+        puts "layout: isolated p-well box [um [expr {$x2 - $x1}]] x [um [expr {$y2 - $y1}]] um at [um $x1] [um $y1]"
     }
     set ry [expr {$y1 - 0.03}]
     set tx [expr {$x2 - 1.2}]
