@@ -24,22 +24,25 @@ ipb pbias 0 1u
 rpb pbias 0 1G
 
 * core with fb on vo, the ADC's 10 pF and the well junctions
-xcore inp inn vo vo nbias pbias VDD 0 s1 s2 tail tia_core
-xwells s1 s2 tail VDD core_junctions
+xcore inp inn vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s tia_core
+xwells s1 s2 tail inp_s inn_s VDD 0 core_junctions
 cload vo 0 10p
 
 .control
 save v(vo)
 
 * operating points at both ends of the range
+* Each op makes a plot of its own, so the levels are kept in variables.
 alter iphoto dc = 20n
 op
-let out_low = v(vo)
+let level = v(vo)
+set out_low = "$&level"
 alter iphoto dc = 20u
 op
-let out_high = v(vo)
-let rt_kohm = (out_high - out_low) / (20u - 20n) / 1000
-echo "vo from $&out_low V to $&out_high V"
+let level = v(vo)
+set out_high = "$&level"
+let rt_kohm = ($out_high - $out_low) / (20u - 20n) / 1000
+echo "vo from $out_low V to $out_high V"
 echo "core_rt_kohm = $&rt_kohm"
 .endc
 .end

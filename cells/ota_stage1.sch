@@ -32,18 +32,19 @@ C {lab_pin.sym} 20 -480 0 1 {name=l8 lab=VDD}
 T {matches M7} 70 -505 0 0 0.2 0.2 {}
 
 T {cross-coupled loads} 600 -740 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -640 0 0 {name=M5 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -640 0 0 {name=M5 l=1u w=5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -670 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 580 -640 0 0 {name=l10 lab=d2}
 C {lab_pin.sym} 620 -610 0 1 {name=l11 lab=d1}
 C {lab_pin.sym} 620 -640 0 1 {name=l12 lab=VDD}
 T {0.5 of M7 by size, iD5/iD7 about 0.45 by current; 0.65 of M7 latched at slow_cold} 670 -665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -480 0 0 {name=M6 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -480 0 0 {name=M6 l=1u w=5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -510 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 580 -480 0 0 {name=l14 lab=d1}
 C {lab_pin.sym} 620 -450 0 1 {name=l15 lab=d2}
 C {lab_pin.sym} 620 -480 0 1 {name=l16 lab=VDD}
 T {matches M5} 670 -505 0 0 0.2 0.2 {}
+T {two fingers each, drawn in common centroid} 670 -485 0 0 0.2 0.2 {}
 
 T {input pair, source follower inputs near 1.9 V} 0 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -240 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -17,7 +17,9 @@ C {iopin.sym} -400 -670 0 0 {name=p8 lab=VSS}
 C {iopin.sym} -400 -640 0 0 {name=p9 lab=s1}
 C {iopin.sym} -400 -610 0 0 {name=p10 lab=s2}
 C {iopin.sym} -400 -580 0 0 {name=p11 lab=tail}
-T {s1, s2 and tail bring the isolated p-wells out for their junction loads} -400 -550 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -550 0 0 {name=p12 lab=inp_s}
+C {iopin.sym} -400 -520 0 0 {name=p13 lab=inn_s}
+T {s1, s2, tail and the shifter n-wells inp_s and inn_s are ports for their junction loads} -400 -490 0 0 0.2 0.2 {}
 
 T {level shifters} 0 -740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -640 0 0 {name=MCA l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -1,11 +1,19 @@
 * waimon channel
 
-* junctions of the core's isolated p-wells to the isolation at VDD
-* Magic extracts no well junctions, so they are attached here.
-.subckt core_junctions s1 s2 tail VDD
-xs1 s1 VDD cparasitic C=100f
-xs2 s2 VDD cparasitic C=100f
-xtail tail VDD cparasitic C=150f
+* junctions of the core's wells
+* Magic extracts no well junctions, so they are attached here, sized from
+* the drawn wells with the kit's zero-bias junction figures. Isolated
+* p-well to isolation at VDD (isolbox): 0.9672 fF/um2 and 0.436 fF/um.
+* The two wells of M1 are 72.61 um2 and 37.16 um each, as are M2's, and
+* the one of M3 and M4 is 279.92 um2 and 72.92 um. Shifter n-well to the
+* substrate (ddnwpsub): 0.0701 fF/um2 and 0.4713 fF/um over 93.11 um2 and
+* 40.08 um.
+.subckt core_junctions s1 s2 tail inp_s inn_s VDD VSS
+xs1 s1 VDD cparasitic C=172.9f
+xs2 s2 VDD cparasitic C=172.9f
+xtail tail VDD cparasitic C=302.5f
+xinp_s inp_s VSS cparasitic C=25.4f
+xinn_s inn_s VSS cparasitic C=25.4f
 .ends core_junctions
 
 * channel with the OTA output and the feedback top apart
@@ -17,8 +25,8 @@ xtestgen nbias ncas ilo ihi VDD VSS testgen
 xmodedec TM1 TM0 nrm nrmb lo lob hi hib VDD VSS modedec
 
 * OTA and feedback network
-xcore VREF inn vo fb nbias pbias VDD VSS s1 s2 tail tia_core
-xwells s1 s2 tail VDD core_junctions
+xcore VREF inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s tia_core
+xwells s1 s2 tail inp_s inn_s VDD VSS core_junctions
 
 * photodiode T: PD to inn in normal mode, midpoint at VREF otherwise
 xs_pd1 PD pd_mid nrm nrmb VDD VSS tgate

@@ -219,12 +219,16 @@ set rows [list \
     [sinks BAABBAAB] \
     [sinks ABBAABBA] \
     [sinks BTTTTTA] \
-    [list {iso begin} {nmos M3 {8 1.25 2} {s1 tail s2 tail}} {nmos M4 {8 1.25 2} {s2 tail s1 tail}} \
+    [list {gap {} 1.2} {iso begin} {nmos M3 {8 1.25 2} {s1 tail s2 tail}} {nmos M4 {8 1.25 2} {s2 tail s1 tail}} \
           {nmos M4 {8 1.25 2} {s2 tail s1 tail}} {nmos M3 {8 1.25 2} {s1 tail s2 tail}} {iso end}] \
-    [list {iso begin} {nmos M1 {10 1 2} {d1 s1 inp_s s1}} {iso end} \
-          {iso begin} {nmos M2 {10 1 2} {d2 s2 inn_s s2}} {iso end}] \
-    [list {iso begin} {nmos M2 {10 1 2} {d2 s2 inn_s s2}} {iso end} \
-          {iso begin} {nmos M1 {10 1 2} {d1 s1 inp_s s1}} {iso end}] \
+    [list {iso begin} {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {nmos M1 {10 1 2} {d1 s1 inp_s s1}} \
+          {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {iso end} \
+          {iso begin} {nmos DM2 {10 1 1} {s2 s2 s2 s2}} {nmos M2 {10 1 2} {d2 s2 inn_s s2}} \
+          {nmos DM2 {10 1 1} {s2 s2 s2 s2}} {iso end}] \
+    [list {iso begin} {nmos DM2 {10 1 1} {s2 s2 s2 s2}} {nmos M2 {10 1 2} {d2 s2 inn_s s2}} \
+          {nmos DM2 {10 1 1} {s2 s2 s2 s2}} {iso end} \
+          {iso begin} {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {nmos M1 {10 1 2} {d1 s1 inp_s s1}} \
+          {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {iso end}] \
     [list {pmos M7 {5 1 1} {d1 VDD d1 VDD}} {pmos M8 {5 1 1} {d2 VDD d2 VDD}} \
           {pmos M8 {5 1 1} {d2 VDD d2 VDD}} {pmos M7 {5 1 1} {d1 VDD d1 VDD}} \
           {pmos M5 {2.5 1 1} {d1 VDD d2 VDD}} {pmos M6 {2.5 1 1} {d2 VDD d1 VDD}} \
@@ -238,7 +242,7 @@ set rows [list \
     [list {cap CF1 {70.71} {fb inn}} {gap {} 3} {cap CF2 {70.71} {fb inn}} {gap {} 3} \
           {cap CC1 {60.53} {nz x}} {gap {} 3} {cap CC2 {60.53} {nz x}}] \
 ]
-set ports {inp inn vo fb nbias pbias VDD VSS s1 s2 tail}
+set ports {inp inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s}
 
 # Lay out every row at the given centre lines
 proc draw_rows {centres} {
@@ -332,12 +336,16 @@ foreach net [lsort [dict keys $seen]] {
 }
 
 # Tracks by the left-edge rule, nets apart by 1 um
+# A net whose stub rises from below where another's drops from above takes
+# the lower track, so that the two stubs never overlap.
 set slots [dict create]
 set slot_count [dict create]
 dict for {channel items} $channels {
     set spans_by_net [dict create]
+    set below [dict create]
     foreach item $items {
-        lassign $item net x
+        lassign $item net x y side
+        dict set below $net {}
         if {[dict exists $spans_by_net $net]} {
             lassign [dict get $spans_by_net $net] left right
             dict set spans_by_net $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
@@ -350,24 +358,57 @@ dict for {channel items} $channels {
             dict set spans_by_net $net [list [dict get $columns $net] [lindex $span 1]]
         }
     }
-    set order [lsort -real -index 1 [lmap net [dict keys $spans_by_net] {list $net [lindex [dict get $spans_by_net $net] 0]}]]
-    set ends {}
-    foreach pair $order {
-        set net [lindex $pair 0]
-        lassign [dict get $spans_by_net $net] left right
-        set chosen -1
-        for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + 1.0 < $left} {set chosen $k; break}
+    foreach item $items {
+        lassign $item net x y side
+        if {$side ne "down"} continue
+        foreach other $items {
+            lassign $other onet ox oy oside
+            if {$oside eq "up" && $onet ne $net && abs($ox - $x) < 0.41} {
+                dict lappend below $net $onet
+            }
         }
-        if {$chosen < 0} {
-            set chosen [llength $ends]
-            lappend ends $right
-        } else {
-            lset ends $chosen $right
-        }
-        dict set slots $channel $net [list $chosen $left $right]
     }
-    dict set slot_count $channel [llength $ends]
+
+    # Place each net once the nets that must lie below it are placed
+    set tracks {}
+    set placed [dict create]
+    set pending [lsort -command {apply {{a b} {
+        upvar 1 spans_by_net spans
+        expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}
+    }}} [dict keys $spans_by_net]]
+    while {[llength $pending] > 0} {
+        set progress 0
+        foreach net $pending {
+            set floor 0
+            set ready 1
+            foreach lower [dict get $below $net] {
+                if {![dict exists $placed $lower]} {set ready 0; break}
+                set floor [expr {max($floor, [dict get $placed $lower] + 1)}]
+            }
+            if {!$ready} continue
+            lassign [dict get $spans_by_net $net] left right
+            for {set k $floor} {1} {incr k} {
+                if {$k >= [llength $tracks]} {lappend tracks {}}
+                set free 1
+                foreach span [lindex $tracks $k] {
+                    lassign $span a b
+                    if {$left < $b + 1.0 && $a < $right + 1.0} {set free 0; break}
+                }
+                if {$free} break
+            }
+            lset tracks $k [concat [lindex $tracks $k] [list [list $left $right]]]
+            dict set placed $net $k
+            dict set slots $channel $net [list $k $left $right]
+            set pending [lsearch -all -inline -not -exact $pending $net]
+            set progress 1
+        }
+        if {!$progress} {
+            puts stderr "layout: stubs in channel $channel need each other's tracks: $pending"
+            incr problems
+            break
+        }
+    }
+    dict set slot_count $channel [llength $tracks]
 }
 
 # Row centre lines and channel bottoms
@@ -390,9 +431,6 @@ proc slot_y {channel net} {
     set k [lindex [dict get $slots $channel $net] 0]
     return [expr {[lindex $bottoms $channel] + $channel_margin + $k * $slot_pitch}]
 }
-
-puts "layout: centres $centres"
-puts "layout: slots $slot_count"
 
 # Draw the rows
 set dry 0
@@ -448,6 +486,7 @@ dict for {net x} $columns {
 
 # Save and write GDS
 puts "layout: [llength $stubs] stubs, [dict size $columns] columns, $problems crossings"
+if {$problems > 0} {exit 1}
 select top cell
 puts "layout: bounding box [box values]"
 drc style drc(full)
@@ -461,5 +500,4 @@ foreach {why places} [drc listall why] {
 puts "layout: $count Magic DRC errors"
 writeall force
 gds write tia_core.gds
-if {$problems > 0} {exit 1}
 quit -noprompt
