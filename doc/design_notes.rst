@@ -168,3 +168,78 @@ was fixed in the bench.
 - wrdata of vectors cut from a sweep wrote values past their end, so the
   transfer bench writes whole vectors and the plot script cuts them.
 
+
+Rf segments and MIM plates
+--------------------------
+
+The kit's rppd model adds about 35 Ohm at each contacted end of a device,
+and the extraction keeps each drawn segment as a device of its own. Eight
+segments of the single resistor's 194.34 um would have read 50.49 kOhm at
+typical. Rf is now eight segments of 24.055 um in the schematic as well as
+in the layout. ``tools/rf_string.sp`` (the string alone, run by hand with
+the kit's ``.spiceinit``) reads 50.0013 kOhm at typical and 55.524 kOhm
+with wcs resistors at 85 C.
+
+One MIM device may not exceed 5,625 um2 (MIM.g), which Magic's own rules do
+not check. Cf is two plates of 70.71 um and Cc two of 60.53 um, in the
+schematic and in the layout.
+
+Well junctions missing from the extraction
+------------------------------------------
+
+Magic extracts no well junctions, neither the isolated p-wells of M1 to M4
+nor the n-wells of the level shifters MSA and MSB, which sit at inp_s and
+inn_s. These nets are ports of tia_core, and the channel and the core
+testbench attach cparasitic devices to them (subcircuit core_junctions),
+sized from the drawn wells with the kit's zero-bias junction figures.
+
+Layout script
+-------------
+
+These came up while the first layout was drawn with ``make layout``.
+
+- Every second run of the script doubled each device. ``load tia_core``
+  read the previous run's cell from build/layout, and the new instances
+  were added to it. The script now deletes the old ``.mag`` files first.
+- Tcl divides integers as integers, so ``$w / 2`` was 0 for a 1 um finger
+  and the vias missed their contacts. Every half is now taken as ``/ 2.0``.
+- The generator's source and drain via strips on 1 um PMOS fingers fell
+  under the Metal2 minimum area (M2.d). Every contact gets a Metal2 strip
+  0.3 um wide.
+- The generator's vias do not fit on the 0.45 um fingers of MSU, and its
+  gate bars leave no room for a Metal2 pad between them. MSU is drawn with
+  separate gate contacts, and its contacts get their own via stack.
+- Via4 may not touch the MIM bottom plate (MIM.i). The bottom plate is
+  reached through a Metal5 tab below it.
+- Two stubs of s1 and s2 overlapped where a stub rising from M3 and M4 met
+  one dropping from the M1 and M2 wells, which would short the two nets.
+  The script orders the tracks of each channel so that a stub from below
+  always ends under one from above, and stops when it cannot.
+
+Magic's GDS and the kit's DRC deck
+----------------------------------
+
+These came up in ``signoff run signoff/tia_core.toml`` on the first layouts.
+
+- LVS found no rppd in the layout. Magic's output rules for EXTBlock and
+  pSD over a resistor (``bloat-all pres``) write nothing on this kit, and
+  its input rules need both to find the device. ``tools/finish_gds.py``
+  adds both over each body and its heads, grown by 0.18 um.
+- The added pSD came 0.25 um from the pSD of the resistor's guard ring
+  (pSD.b, 36 places). The script merges the two where they come closer than
+  0.32 um.
+- ThickGateOx along the isolation ring is 0.85 um wide wherever no device's
+  own ThickGateOx joins it (TGO.f, 3 places between M3 and M4). A 1.6 um
+  margin inside the ring separated the band from every device and gave 5
+  places, so the margin is back at 1.5 um and ThickGateOx now fills each
+  isolated well.
+- Magic's own rules still report the TopMetal1 plates of the four MIM
+  devices as wider than 30 um without slots (Slt.c) and their TopMetal1
+  tabs as too close to the MIM (MIM.e). The kit's deck reports neither.
+
+Core testbench
+--------------
+
+The first run of benches/core.sp gave no figure, since each ``op`` makes a
+plot of its own and the first level was gone when the second was taken.
+The bench keeps both levels in variables.

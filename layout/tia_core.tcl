@@ -210,6 +210,32 @@ for {set i 1} {$i <= 8} {incr i} {
 lappend rf_row {gap {} 3} {res RZ {19} {vo nz}}
 set rf_row [linsert $rf_row 0 {gap {} 1}]
 
+set quad_lower {
+    {iso begin} {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {nmos M1 {10 1 2} {d1 s1 inp_s s1}}
+    {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {iso end}
+    {iso begin} {nmos DM2 {10 1 1} {s2 s2 s2 s2}} {nmos M2 {10 1 2} {d2 s2 inn_s s2}}
+    {nmos DM2 {10 1 1} {s2 s2 s2 s2}} {iso end}
+}
+set quad_upper {
+    {iso begin} {nmos DM2 {10 1 1} {s2 s2 s2 s2}} {nmos M2 {10 1 2} {d2 s2 inn_s s2}}
+    {nmos DM2 {10 1 1} {s2 s2 s2 s2}} {iso end}
+    {iso begin} {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {nmos M1 {10 1 2} {d1 s1 inp_s s1}}
+    {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {iso end}
+}
+set loads {
+    {pmos M7 {5 1 1} {d1 VDD d1 VDD}} {pmos M8 {5 1 1} {d2 VDD d2 VDD}}
+    {pmos M8 {5 1 1} {d2 VDD d2 VDD}} {pmos M7 {5 1 1} {d1 VDD d1 VDD}}
+    {pmos M5 {2.5 1 1} {d1 VDD d2 VDD}} {pmos M6 {2.5 1 1} {d2 VDD d1 VDD}}
+    {pmos M6 {2.5 1 1} {d2 VDD d1 VDD}} {pmos M5 {2.5 1 1} {d1 VDD d2 VDD}}
+    {pmos M9 {1 1 1} {x VDD d1 VDD}} {pmos M10 {1 1 1} {dm VDD d2 VDD}}
+    {pmos MP {10 0.5 10} {vo VDD x VDD}}
+}
+set shifters {
+    {pmos MCA {4 12 1} {inp_s VDD pbias VDD}} {pmos MCB {4 12 1} {inn_s VDD pbias VDD}}
+    {gap {} 3} {pmos MSA {10 2 2} {VSS inp_s inp inp_s}}
+    {gap {} 3} {pmos MSB {10 2 2} {VSS inn_s inn inn_s}}
+}
+
 set rows [list \
     [list {nmos MSK {1 8 27} {vo VSS nbias VSS}}] \
     [list {nmos MB1 {1 48 1} {s1 VSS nbias VSS}} {nmos MB2 {1 48 1} {s2 VSS nbias VSS}} \
@@ -219,26 +245,11 @@ set rows [list \
     [sinks BAABBAAB] \
     [sinks ABBAABBA] \
     [sinks BTTTTTA] \
-    [list {gap {} 1.2} {iso begin} {nmos M3 {8 1.25 2} {s1 tail s2 tail}} {nmos M4 {8 1.25 2} {s2 tail s1 tail}} \
-          {nmos M4 {8 1.25 2} {s2 tail s1 tail}} {nmos M3 {8 1.25 2} {s1 tail s2 tail}} {iso end}] \
-    [list {iso begin} {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {nmos M1 {10 1 2} {d1 s1 inp_s s1}} \
-          {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {iso end} \
-          {iso begin} {nmos DM2 {10 1 1} {s2 s2 s2 s2}} {nmos M2 {10 1 2} {d2 s2 inn_s s2}} \
-          {nmos DM2 {10 1 1} {s2 s2 s2 s2}} {iso end}] \
-    [list {iso begin} {nmos DM2 {10 1 1} {s2 s2 s2 s2}} {nmos M2 {10 1 2} {d2 s2 inn_s s2}} \
-          {nmos DM2 {10 1 1} {s2 s2 s2 s2}} {iso end} \
-          {iso begin} {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {nmos M1 {10 1 2} {d1 s1 inp_s s1}} \
-          {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {iso end}] \
-    [list {pmos M7 {5 1 1} {d1 VDD d1 VDD}} {pmos M8 {5 1 1} {d2 VDD d2 VDD}} \
-          {pmos M8 {5 1 1} {d2 VDD d2 VDD}} {pmos M7 {5 1 1} {d1 VDD d1 VDD}} \
-          {pmos M5 {2.5 1 1} {d1 VDD d2 VDD}} {pmos M6 {2.5 1 1} {d2 VDD d1 VDD}} \
-          {pmos M6 {2.5 1 1} {d2 VDD d1 VDD}} {pmos M5 {2.5 1 1} {d1 VDD d2 VDD}} \
-          {pmos M9 {1 1 1} {x VDD d1 VDD}} {pmos M10 {1 1 1} {dm VDD d2 VDD}} \
-          {pmos MP {10 0.5 10} {vo VDD x VDD}}] \
-    [list {pmos MCA {4 12 1} {inp_s VDD pbias VDD}} {pmos MCB {4 12 1} {inn_s VDD pbias VDD}} \
-          {gap {} 3} {pmos MSA {10 2 2} {VSS inp_s inp inp_s}} \
-          {gap {} 3} {pmos MSB {10 2 2} {VSS inn_s inn inn_s}}] \
-    $rf_row \
+    [concat {{gap {} 1.2} {iso begin} {nmos M3 {8 1.25 2} {s1 tail s2 tail}} {nmos M4 {8 1.25 2} {s2 tail s1 tail}}
+             {nmos M4 {8 1.25 2} {s2 tail s1 tail}} {nmos M3 {8 1.25 2} {s1 tail s2 tail}} {iso end}
+             {gap {} 4}} $shifters] \
+    [concat $quad_lower {{gap {} 4}} $loads] \
+    [concat $quad_upper {{gap {} 4}} $rf_row] \
     [list {cap CF1 {70.71} {fb inn}} {gap {} 3} {cap CF2 {70.71} {fb inn}} {gap {} 3} \
           {cap CC1 {60.53} {nz x}} {gap {} 3} {cap CC2 {60.53} {nz x}}] \
 ]
