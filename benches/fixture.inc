@@ -6,6 +6,16 @@
 .option klu
 .param iph=2u
 
+* soft start for the operating-point transient
+* The supply sources follow v(soft), which rises with a 10 us time constant
+* from 0 V at the start of the transient and is 1 V in every DC solution.
+* A step of the whole supply at t = 0 needs steps of 20 ns or less and left
+* x about 60 uV short of its final value after 300 us (design notes,
+* "Operating points that had not settled").
+vsoft soft_src 0 1
+rsoft soft_src soft 10k noisy=0
+csoft soft 0 1n
+
 * VREF from a 1.2 V reference with 1 kOhm output resistance
 vref_src vref_src 0 1.2
 rvref vref_src VREF 1k

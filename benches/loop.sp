@@ -3,7 +3,7 @@
 .include benches/fixture.inc
 .include benches/pins.inc
 
-vsupply vdd_src 0 {vdd}
+bsupply vdd_src 0 v={vdd} * v(soft)
 rsupply vdd_src VDD 1
 xdut VDD 0 IREF VREF PD vo fb TM1 TM0 waimon_open
 cload vo 0 10p
@@ -13,12 +13,23 @@ vinj fb vo dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 
 .control
-save v(fb) i(vinj)
-
-* 10 ns steps for the operating-point transient: with 20 ns it stopped
-* with "timestep too small" in test low at fast_hot
-optran 0 0 0 10n 300u 0
+save v(fb) i(vinj) v(vo) v(xdut.xcore.x)
 alter iphoto acmag = 0
+
+* run on from the operating point, which must have settled
+* Every analysis below starts from the same start-up transient (optran).
+* OUT and x must move less than 50 uV over the next 50 us.
+tran 1u 50u
+let vo_moves = vecmax(v(vo)) - vecmin(v(vo))
+let x_moves = vecmax(v(xdut.xcore.x)) - vecmin(v(xdut.xcore.x))
+echo "operating point: OUT moves $&vo_moves V, x moves $&x_moves V in 50 us"
+set settled = 1
+if vo_moves > 50u
+  set settled = 0
+end
+if x_moves > 50u
+  set settled = 0
+end
 
 * voltage injection
 ac dec 20 1 100meg
@@ -38,13 +49,28 @@ let loop_gain = -1 / (1 - 1 / (2 * (ix * vy - vx * iy) + vx + iy))
 let gain_db = db(loop_gain)
 let phase_deg = 180 / pi * cph(loop_gain)
 wrdata loop.txt gain_db phase_deg
+let crossover = -1
+let phase_at_crossover = -1e9
+let gain_10hz_db = -1e9
 meas ac crossover when gain_db=0 fall=1
 meas ac phase_at_crossover find phase_deg at=crossover
 meas ac gain_10hz_db find gain_db at=10
-let pm_deg = 180 + phase_at_crossover
-let crossover_khz = crossover / 1000
-echo "crossover_khz = $&crossover_khz"
-echo "loop_gain_10hz_db = $&gain_10hz_db"
-echo "pm_deg = $&pm_deg"
+
+* figures only from measures that succeeded and a settled point
+if $settled = 0
+  echo "the operating point had not settled, so there are no figures"
+else
+  if phase_at_crossover > -1e9
+    let pm_deg = 180 + phase_at_crossover
+    let crossover_khz = crossover / 1000
+    echo "crossover_khz = $&crossover_khz"
+    echo "pm_deg = $&pm_deg"
+  else
+    echo "no phase at a 0 dB crossing of the loop gain"
+  end
+  if gain_10hz_db > -1e9
+    echo "loop_gain_10hz_db = $&gain_10hz_db"
+  end
+end
 .endc
 .end

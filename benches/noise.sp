@@ -6,7 +6,7 @@
 * ngspice 45 runs no .noise analysis with KLU, so this bench keeps Sparse.
 .option sparse
 
-vsupply vdd_src 0 {vdd}
+bsupply vdd_src 0 v={vdd} * v(soft)
 rsupply vdd_src VDD 1
 xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
 cload OUT 0 10p
@@ -17,17 +17,34 @@ xrtest rtest 0 0 rppd w=1u l=194.34u m=1 b=0
 btemp temperature 0 v=temper
 
 .control
-op
-let kelvin = v(temperature) + 273.15
+* run on from the operating point, which must have settled
+* The .noise below starts from the same start-up transient (optran). OUT and
+* x must move less than 50 uV over the next 50 us.
+tran 1u 50u
+let kelvin = v(temperature)[0] + 273.15
 set kelvin = "$&kelvin"
+let out_moves = vecmax(v(OUT)) - vecmin(v(OUT))
+let x_moves = vecmax(v(xdut.xopen.xcore.x)) - vecmin(v(xdut.xopen.xcore.x))
+echo "operating point: OUT moves $&out_moves V, x moves $&x_moves V in 50 us"
+set settled = 1
+if out_moves > 50u
+  set settled = 0
+end
+if x_moves > 50u
+  set settled = 0
+end
 
 * channel output noise
 noise v(OUT) iphoto dec 20 10 100k
 setplot noise1
 wrdata noise.txt onoise_spectrum
 setplot noise2
-let vn_uvrms = onoise_total * 1e6
-echo "vn_uvrms = $&vn_uvrms"
+if $settled = 1
+  let vn_uvrms = onoise_total * 1e6
+  echo "vn_uvrms = $&vn_uvrms"
+else
+  echo "the operating point had not settled, so there is no noise figure"
+end
 
 * rppd thermal noise, onoise times inoise is 4kT for a resistor
 noise v(rtest) irtest lin 2 100k 200k

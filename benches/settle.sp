@@ -32,21 +32,35 @@ tran 0.1u 2m 0 0.1u
 let hold = v(hold_time)[0]
 
 * settling after each change, to 1 mV of the level at the end of its hold
+* A failed meas keeps the value set before it, which no crossing can have.
 let settle_worst = 0
 let drift_worst = 0
+let lost = 0
 foreach change 1 2 3 4
   let start = $change * hold
   let stop = start + hold - 1u
   let before = stop - 50u
+  let level = -1e9
+  let earlier = 1e9
+  let out_high = 1e9
+  let out_low = -1e9
   meas tran level find v(OUT) at=$&stop
   meas tran earlier find v(OUT) at=$&before
+  meas tran out_high max v(OUT) from=$&before to=$&stop
+  meas tran out_low min v(OUT) from=$&before to=$&stop
   let drift = abs(level - earlier)
+  if out_high - out_low > drift
+    let drift = out_high - out_low
+  end
   if drift > drift_worst
     let drift_worst = drift
   end
   let error = abs(v(OUT) - level)
-  let last_out = start
+  let last_out = -1
   meas tran last_out when error=1m cross=last from=$&start to=$&stop
+  if last_out < start
+    let lost = 1
+  end
   let settle = last_out - start
   echo "change $change: OUT $&level V, settled after $&settle s"
   if settle > settle_worst
@@ -57,16 +71,20 @@ end
 * reference line during the whole run
 meas tran nbias_high max v(xdut.xopen.nbias) from=200u
 meas tran nbias_low min v(xdut.xopen.nbias) from=200u
-let bias_shift_mv = 1000 * (nbias_high - nbias_low)
-echo "bias_shift_mv = $&bias_shift_mv"
 
-* no settling figure while OUT still drifts at the end of a hold
-echo "largest drift over the last 50 us of a hold $&drift_worst V"
-if drift_worst < 0.2m
-  let settle_us = 1e6 * settle_worst
-  echo "settle_us = $&settle_us"
+* no figure while OUT still moves at the end of a hold
+echo "largest movement over the last 50 us of a hold $&drift_worst V"
+if lost > 0
+  echo "OUT never left 1 mV of its level after a change, so the change was lost"
 else
-  echo "OUT still drifts at the end of a hold"
+  if drift_worst < 50u
+    let settle_us = 1e6 * settle_worst
+    let bias_shift_mv = 1000 * (nbias_high - nbias_low)
+    echo "settle_us = $&settle_us"
+    echo "bias_shift_mv = $&bias_shift_mv"
+  else
+    echo "OUT still moves at the end of a hold"
+  end
 end
 .endc
 .end

@@ -5,7 +5,7 @@
 * points"). Over vtri from 0 to 2 the stimulus goes up and back down.
 .param vdd_rate=1 ramp_base=0 ramp_top=0
 vtri tri 0 0
-bsupply vdd_src 0 v={vdd} * max(0, min(1, 1 + {vdd_rate} * v(tri)))
+bsupply vdd_src 0 v={vdd} * v(soft) * max(0, min(1, 1 + {vdd_rate} * v(tri)))
 rsupply vdd_src VDD 1
 bshape shape 0 v=max(0, 1 - abs(v(tri) - 1))
 

@@ -12,28 +12,35 @@ save v(OUT) v(shape)
 
 * supply ramp, then 20 nA to 20 uA in 200 steps
 * Plain Newton starts the sweep at zero supply, because ngspice 45 cannot
-* start a .dc sweep from a transient.
+* start a .dc sweep from a transient. The stop lies a little past 1, so that
+* the last point is not lost to rounding in the sum of the steps.
 alterparam ramp_base = 20n
 alterparam ramp_top = 20u
 reset
 alter iphoto dc = 0
 optran 1 1 1 100n 10u 0
-dc vtri -1 1 0.005
+dc vtri -1 1.0025 0.005
 let total = length(v(OUT))
-let ip = 20n + (20u - 20n) * v(shape)[200,total - 1]
-let vout = v(OUT)[200,total - 1]
+
+* no figure unless the sweep ran to its last point
+if total < 401
+  echo "the sweep stopped after $&total of 401 points, so there are no figures"
+else
+  let ip = 20n + (20u - 20n) * v(shape)[200,400]
+  let vout = v(OUT)[200,400]
 
 * endpoint line and largest deviation from it
-let n = length(ip)
-let rt = (vout[n-1] - vout[0]) / (ip[n-1] - ip[0])
-let deviation = abs(vout - vout[0] - rt * (ip - ip[0]))
-let rt_kohm = rt / 1000
-let nonlin_mv = vecmax(deviation) * 1000
-let out_low = vout[0]
-let out_high = vout[n-1]
-echo "OUT from $&out_low V to $&out_high V"
-wrdata transfer.txt v(OUT) v(shape)
-echo "rt_kohm = $&rt_kohm"
-echo "nonlin_mv = $&nonlin_mv"
+  let n = length(ip)
+  let rt = (vout[n-1] - vout[0]) / (ip[n-1] - ip[0])
+  let deviation = abs(vout - vout[0] - rt * (ip - ip[0]))
+  let rt_kohm = rt / 1000
+  let nonlin_mv = vecmax(deviation) * 1000
+  let out_low = vout[0]
+  let out_high = vout[n-1]
+  echo "OUT from $&out_low V to $&out_high V"
+  wrdata transfer.txt v(OUT) v(shape)
+  echo "rt_kohm = $&rt_kohm"
+  echo "nonlin_mv = $&nonlin_mv"
+end
 .endc
 .end

@@ -20,6 +20,7 @@ from waimon.measure import (
     read_waveform,
     settle_time,
     startup_settle_us,
+    tail_movement,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -265,6 +266,29 @@ def test_startup_refuses_a_final_value_outside_the_row(final):
 def test_startup_accepts_a_final_value_inside_the_row(final):
     time, value = exponential_start(final=final)
     assert startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6) > 0
+
+
+def test_tail_movement_takes_only_the_last_50_us():
+    time = np.arange(0, 200e-6 + 0.05e-6, 0.1e-6)
+    value = 1.3 + np.where(time < 140e-6, 2e-3, 0.0) + np.where(time > 170e-6, 30e-6, 0.0)
+    assert tail_movement(time, value) == pytest.approx(30e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("step, settled", [(40e-6, True), (60e-6, False)])
+def test_startup_judges_the_last_50_us(step, settled):
+    time, value = exponential_start()
+    value = value + np.where(time > 180e-6, step, 0.0)
+    if settled:
+        assert startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6) > 0
+    else:
+        with pytest.raises(MeasurementError, match="not settled"):
+            startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6)
+
+
+def test_tail_movement_refuses_a_short_record():
+    time = np.arange(0, 40e-6, 0.1e-6)
+    with pytest.raises(MeasurementError, match="shorter"):
+        tail_movement(time, np.ones_like(time))
 
 
 def test_startup_refuses_a_moving_tail():

@@ -18,8 +18,8 @@ STRETCH_A = 5e-9
 # Start-up
 SETTLE_BAND_V = 1e-3
 FINAL_FRACTION = 0.02
-TAIL_FRACTION = 0.05
-TAIL_MOVEMENT_V = 0.2e-3
+TAIL_S = 50e-6
+TAIL_MOVEMENT_V = 50e-6
 
 # Widen the final-value window by 20 mV, since the OTA's offset moves OUT as a whole.
 OTA_OFFSET_ALLOWANCE_V = 20e-3
@@ -210,9 +210,10 @@ def final_value(value):
 
 
 def tail_movement(time, value):
-    """Peak-to-peak of the value over the last 5 % of the record."""
-    start = time[-1] - TAIL_FRACTION * (time[-1] - time[0])
-    tail = value[time >= start]
+    """Peak-to-peak of the value over the last 50 us of the record."""
+    if time[-1] - time[0] < TAIL_S:
+        raise MeasurementError(f"the record is shorter than {TAIL_S * 1e6:g} us")
+    tail = value[time >= time[-1] - TAIL_S]
     return float(np.max(tail) - np.min(tail))
 
 
@@ -242,7 +243,7 @@ def startup_settle_us(time, value, iph, vref, t0):
     movement = tail_movement(time, value)
     if movement > TAIL_MOVEMENT_V:
         raise MeasurementError(
-            f"OUT moves {movement * 1e3:.3f} mV in the last 5 % of the record, so it has not settled"
+            f"OUT moves {movement * 1e6:.1f} uV in the last {TAIL_S * 1e6:g} us of the record, so it has not settled"
         )
 
     # Check the final value
