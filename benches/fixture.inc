@@ -4,6 +4,12 @@
 * where four T midpoints meet, as the supply ramps or the mode changes
 * (design notes, "False operating points")
 .option klu
+
+* Gear integration for the start-up transient: with the trapezoidal rule, 5
+* of 20 mismatch samples stopped it near VDD = 0.56 V with every node at NaN
+* ("timestep too small"). Every reading is taken at a settled point, where
+* the method does not matter.
+.option method=gear
 .param iph=2u
 
 * soft start for the operating-point transient
@@ -17,7 +23,10 @@ rsoft soft_src soft 10k noisy=0
 csoft soft 0 1n
 
 * VREF from a 1.2 V reference with 1 kOhm output resistance
-vref_src vref_src 0 1.2
+* The reference follows the soft start, since 1.2 V on VREF and the T
+* midpoints into a dead core stopped the start-up transient ("timestep too
+* small") on one mismatch sample.
+bvref vref_src 0 v=1.2 * v(soft)
 rvref vref_src VREF 1k
 
 * tester reference current into IREF, 1 GOhm output resistance
@@ -27,6 +36,13 @@ biref 0 IREF i=1u * min(1, max(0, (v(VDD) - v(IREF)) / 0.1))
 riref IREF 0 1G
 
 * photodiode: 2 pF, photocurrent and leakage drawn from PD
+* The photocurrent is sensed in vphoto and drawn from PD by bphoto, which
+* brings it up with the fourth power of the soft start, after the supply:
+* 20 uA drawn from PD while VDD was still near 0.5 V stopped the start-up
+* transient ("timestep too small") on 6 of 20 mismatch samples. Benches alter
+* iphoto and can add sources in parallel with it on the photo node.
 cpd PD 0 2p
-iphoto PD 0 dc {iph} ac 1
+iphoto photo 0 dc {iph} ac 1
+vphoto photo 0 0
+bphoto PD 0 i=-i(vphoto) * pow(v(soft), 4)
 bleak PD 0 i=5p*pow(2,(temper-25)/10)

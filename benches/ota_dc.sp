@@ -25,41 +25,65 @@ save v(vo) v(VREF) v(xdut.inn) v(shape) v(xdut.xcore.x)
 * gain at 1 Hz, closed loop, OUT from 1.2 V to 2.2 V
 * Each operating point comes from the start-up transient of the [spice]
 * init (optran). A transient run on from that same point shows whether it had
-* settled: OUT and x must move less than 50 uV over 50 us.
+* settled: OUT and x must move less than 50 uV over 50 us. A failed analysis
+* leaves the previous plot current, so every plot is destroyed first, and a
+* point counts only where every test on it could be evaluated, since a test
+* on a missing vector comes out false.
 set lowest_gain = 1e30
 set unsettled = 0
 foreach current 0 10u 20u
   alter iphoto dc = $current
-  tran 1u 50u
+  destroy all
+  tran 1u 50u 0 1u
+  let last = length(time) - 1
   let vo_moves = vecmax(v(vo)) - vecmin(v(vo))
   let x_moves = vecmax(v(xdut.xcore.x)) - vecmin(v(xdut.xcore.x))
   echo "operating point at $current A: OUT moves $&vo_moves V, x moves $&x_moves V in 50 us"
-  if vo_moves > 50u
+  set settled = 0
+  if time[last] > 49.9u
+    if vo_moves < 50u
+      if x_moves < 50u
+        set settled = 1
+      end
+    end
+  end
+  if $settled = 0
     set unsettled = 1
   end
-  if x_moves > 50u
-    set unsettled = 1
-  end
+
+  destroy all
   ac lin 1 1 1
-  let gain = mag(v(vo)) / mag(v(VREF) - v(xdut.inn))
-  echo "gain at $current A: $&gain"
-  if gain < $lowest_gain
-    set lowest_gain = "$&gain"
+  set measured = 0
+  if length(frequency) > 0
+    let gain = mag(v(vo)) / mag(v(VREF) - v(xdut.inn))
+    echo "gain at $current A: $&gain"
+    if gain < $lowest_gain
+      set lowest_gain = "$&gain"
+    end
+    set measured = 1
+  end
+  if $measured = 0
+    set unsettled = 1
   end
 end
 if $unsettled = 0
   let gain_min_db = 20 * log10($lowest_gain)
   echo "gain_min_db = $&gain_min_db"
 else
-  echo "an operating point had not settled, so there is no gain figure"
+  echo "an operating point failed or had not settled, so there is no gain figure"
 end
 
 * closed loop, iph up to 20 uA and back, inputs compared at equal iph
 * ngspice 45 cannot start a .dc sweep from a transient, so plain Newton
 * starts each sweep at zero supply; reset restores the transient operating
-* point, so optran follows every reset.
+* point, so optran follows every reset. Off the trip point no step needs
+* more than a few dozen Newton iterations, while a supply step that fails
+* spends all of itl2 before gmin stepping takes over, so this sweep runs with
+* itl2 = 200. A reset restores the deck's options, so the option follows it.
 alterparam ramp_top = 20u
 reset
+destroy all
+option itl2=200
 alter iphoto dc = 0
 optran 1 1 1 100n 10u 0
 dc vtri -1 2 0.01
@@ -98,7 +122,11 @@ echo "fine open-loop steps around fb = $center V"
 alterparam ramp_top = 0
 alterparam vdd_rate = 8
 alterparam fb_center = $center
+* At the trip point itl2 = 100 moved the crossings, while 1000 gives the
+* same crossings as 3000 in well under the time.
 reset
+destroy all
+option itl2=1000
 alter iphoto dc = 0
 alter rlink = 1T
 alter rdrive = 1m
