@@ -19,26 +19,39 @@ alter iphoto acmag = 0
 * run on from the operating point, which must have settled
 * Every analysis below starts from the same start-up transient (optran).
 * OUT and x must move less than 50 uV over the next 50 us.
-tran 1u 50u
+* A point counts as settled only where every test on it could be evaluated,
+* since a test on a missing vector comes out false.
+tran 1u 50u 0 1u
+let last = length(time) - 1
 let vo_moves = vecmax(v(vo)) - vecmin(v(vo))
 let x_moves = vecmax(v(xdut.xcore.x)) - vecmin(v(xdut.xcore.x))
 echo "operating point: OUT moves $&vo_moves V, x moves $&x_moves V in 50 us"
-set settled = 1
-if vo_moves > 50u
-  set settled = 0
-end
-if x_moves > 50u
-  set settled = 0
+set settled = 0
+if time[last] > 49.9u
+  if vo_moves < 50u
+    if x_moves < 50u
+      set settled = 1
+    end
+  end
 end
 
 * voltage injection
 ac dec 20 1 100meg
 set voltage_run = $curplot
+set ran = 0
+if length(frequency) > 160
+  set ran = 1
+end
 
 * current injection
 alter vinj acmag = 0
 alter iinj acmag = 1
 ac dec 20 1 100meg
+set current_run = $curplot
+strcmp same_run "$voltage_run" "$current_run"
+if $same_run = 0
+  set ran = 0
+end
 
 * loop gain from both runs
 let vx = {$voltage_run}.v(fb)
@@ -59,17 +72,23 @@ meas ac gain_10hz_db find gain_db at=10
 * figures only from measures that succeeded and a settled point
 if $settled = 0
   echo "the operating point had not settled, so there are no figures"
-else
-  if phase_at_crossover > -1e9
-    let pm_deg = 180 + phase_at_crossover
-    let crossover_khz = crossover / 1000
-    echo "crossover_khz = $&crossover_khz"
-    echo "pm_deg = $&pm_deg"
-  else
-    echo "no phase at a 0 dB crossing of the loop gain"
-  end
-  if gain_10hz_db > -1e9
-    echo "loop_gain_10hz_db = $&gain_10hz_db"
+end
+if $ran = 0
+  echo "an injection run failed, so there are no figures"
+end
+if $settled = 1
+  if $ran = 1
+    if phase_at_crossover > -1e9
+      let pm_deg = 180 + phase_at_crossover
+      let crossover_khz = crossover / 1000
+      echo "crossover_khz = $&crossover_khz"
+      echo "pm_deg = $&pm_deg"
+    else
+      echo "no phase at a 0 dB crossing of the loop gain"
+    end
+    if gain_10hz_db > -1e9
+      echo "loop_gain_10hz_db = $&gain_10hz_db"
+    end
   end
 end
 .endc

@@ -20,18 +20,22 @@ btemp temperature 0 v=temper
 * run on from the operating point, which must have settled
 * The .noise below starts from the same start-up transient (optran). OUT and
 * x must move less than 50 uV over the next 50 us.
-tran 1u 50u
+* A point counts as settled only where every test on it could be evaluated,
+* since a test on a missing vector comes out false.
+tran 1u 50u 0 1u
+let last = length(time) - 1
 let kelvin = v(temperature)[0] + 273.15
 set kelvin = "$&kelvin"
 let out_moves = vecmax(v(OUT)) - vecmin(v(OUT))
 let x_moves = vecmax(v(xdut.xopen.xcore.x)) - vecmin(v(xdut.xopen.xcore.x))
 echo "operating point: OUT moves $&out_moves V, x moves $&x_moves V in 50 us"
-set settled = 1
-if out_moves > 50u
-  set settled = 0
-end
-if x_moves > 50u
-  set settled = 0
+set settled = 0
+if time[last] > 49.9u
+  if out_moves < 50u
+    if x_moves < 50u
+      set settled = 1
+    end
+  end
 end
 
 * channel output noise
@@ -39,18 +43,33 @@ noise v(OUT) iphoto dec 20 10 100k
 setplot noise1
 wrdata noise.txt onoise_spectrum
 setplot noise2
-if $settled = 1
+set ran = 0
+if length(onoise_total) > 0
+  set ran = 1
+end
+if $settled = 0
+  set ran = 0
+end
+if $ran = 1
   let vn_uvrms = onoise_total * 1e6
   echo "vn_uvrms = $&vn_uvrms"
 else
-  echo "the operating point had not settled, so there is no noise figure"
+  echo "the .noise run failed or its point had not settled, so there is no noise figure"
 end
 
 * rppd thermal noise, onoise times inoise is 4kT for a resistor
 noise v(rtest) irtest lin 2 100k 200k
 setplot noise3
-let density_product = onoise_spectrum[0] * inoise_spectrum[0]
-let rppd_noise_ratio = density_product / (4 * 1.380649e-23 * $kelvin)
-echo "rppd_noise_ratio = $&rppd_noise_ratio"
+set ran = 0
+if length(inoise_spectrum) = 2
+  set ran = 1
+end
+if $ran = 1
+  let density_product = onoise_spectrum[0] * inoise_spectrum[0]
+  let rppd_noise_ratio = density_product / (4 * 1.380649e-23 * $kelvin)
+  echo "rppd_noise_ratio = $&rppd_noise_ratio"
+else
+  echo "the resistor's .noise run failed, so there is no noise ratio"
+end
 .endc
 .end

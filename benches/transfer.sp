@@ -13,10 +13,14 @@ save v(OUT) v(shape)
 * supply ramp, then 20 nA to 20 uA in 200 steps
 * Plain Newton starts the sweep at zero supply, because ngspice 45 cannot
 * start a .dc sweep from a transient. The stop lies a little past 1, so that
-* the last point is not lost to rounding in the sum of the steps.
+* the last point is not lost to rounding in the sum of the steps. A supply
+* step that fails spends all of itl2 before gmin stepping takes over, and no
+* step of this closed-loop sweep needs more than 200, so the sweep runs with
+* itl2 = 200 (set after the reset, which restores the deck's options).
 alterparam ramp_base = 20n
 alterparam ramp_top = 20u
 reset
+option itl2=200
 alter iphoto dc = 0
 optran 1 1 1 100n 10u 0
 dc vtri -1 1.0025 0.005
