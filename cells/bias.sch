@@ -18,18 +18,18 @@ C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=ncas}
 C {lab_pin.sym} 20 -120 0 1 {name=l3 lab=reference_source}
 C {lab_pin.sym} 20 -150 0 1 {name=l4 lab=VSS}
 T {cascode, sets the reference drain at the injectors' drain voltage} 160 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR l=30u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR l=60u w=10u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=reference_source}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
-T {1 uA, 1 um fingers at L 30 um for matching, copied by testgen and the OTA} 160 -20 0 0 0.2 0.2 {}
+T {1 uA, ten 1u/60u units in parallel, the unit of testgen's injectors; same density and Vgs as the OTA's 1u/30u copies} 160 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=RB w=1u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 1 {name=l9 lab=IREF}
 C {lab_pin.sym} 800 -70 0 1 {name=l10 lab=nbias}
 T {separates the IREF pad from the gate line, no DC current} 830 -110 0 0 0.2 0.2 {}
 T {Cascode and PMOS bias} -40 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MN l=30u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MN l=60u w=10u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l11 lab=pbias}
 C {lab_pin.sym} -20 250 0 0 {name=l12 lab=nbias}
 C {lab_pin.sym} 20 280 0 1 {name=l13 lab=VSS}

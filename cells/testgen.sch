@@ -18,12 +18,12 @@ C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=ncas}
 C {lab_pin.sym} 20 -120 0 1 {name=l3 lab=high_source}
 C {lab_pin.sym} 20 -150 0 1 {name=l4 lab=VSS}
 T {cascode, holds 10 uA down to 1.1 V} 160 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MH l=30u w=50u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MH l=60u w=100u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=high_source}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=nbias}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
-T {ten copies of the reference, same fingers} 160 -20 0 0 0.2 0.2 {}
+T {a hundred 1u/60u units in parallel} 160 -20 0 0 0.2 0.2 {}
 T {100 nA} -40 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MLC l=30u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l9 lab=ilo}
@@ -31,12 +31,12 @@ C {lab_pin.sym} -20 250 0 0 {name=l10 lab=ncas}
 C {lab_pin.sym} 20 280 0 1 {name=l11 lab=low_source}
 C {lab_pin.sym} 20 250 0 1 {name=l12 lab=VSS}
 T {cascode at the reference density} 160 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=ML l=119.3u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=ML l=60u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l13 lab=low_source}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 20 430 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=VSS}
-T {119.3 um instead of 120 um cancels the kit's length offset, about -0.5 % at typical and -1.1 % at slow_cold} 160 380 0 0 0.2 0.2 {}
+T {one 1u/60u unit; units in parallel only, since a trimmed or series length follows the kit's length offset across corners} 160 380 0 0 0.2 0.2 {}
 T {Wire loads} -40 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 650 0 0 {name=CHI model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 620 0 1 {name=l17 lab=ihi}
