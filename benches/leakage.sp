@@ -2,28 +2,27 @@
 .include channel/waimon.spice
 .include benches/fixture.inc
 .include benches/pins.inc
-.include benches/sweep.inc
 
-* A few pA are read against up to 10 uA at 1.2 V, so the solver is held
-* tight. The sign-off options put 1 TOhm (1.2 pA at inn) on every node; it is
-* switched off here rather than subtracted. These options follow the
-* sign-off options in the deck and win.
-.option rshunt=1e30 reltol=1e-6 vntol=1e-10 abstol=1e-15
+* Switch the sign-off rshunt off rather than subtract it: its 1 TOhm on each
+* node along the copy's Rf takes about 40 pA between fb, where vfb reads, and
+* inn. This option follows signoff's in the run deck and wins, which the shunt
+* probe checks. reltol 1e-6 leaves about 0.01 pA of solver error.
+.option rshunt=1e30 reltol=1e-6
 
+bsupply vdd_src 0 v={vdd} * v(soft)
+rsupply vdd_src VDD 1
 xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
 cload OUT 0 10p
 
-* Copies of the core and of testgen, held at the channel's own node voltages,
-* give the current through Rf and the injector's current without any element
-* in the channel. They equal the channel's devices on nominal models only.
-
-* core copy, fb and inn on the channel's fb (OUT) and inn
-xcopy 0 copy_inn 0 copy_fb 0 0 0 0 tia_core
+* copy the core at the channel's OUT and inn
+* Only Rf passes vfb. The copy's inn hangs on einn, so what its unpowered MSU
+* draws there (about 0.7 pA) stays out of the reading.
+xcopy 0 copy_inn 0 copy_fb 0 0 0 0 0 0 0 0 0 tia_core
 efb fb_src 0 OUT 0 1
 vfb fb_src copy_fb 0
 einn copy_inn 0 xdut.xopen.inn 0 1
 
-* injector copy on the channel's reference, cascode and injector lines
+* copy the injectors at the channel's bias, cascode and injector lines
 xinjectors copy_nbias copy_ncas copy_ilo copy_ihi VDD 0 testgen
 enbias copy_nbias 0 xdut.xopen.nbias 0 1
 encas copy_ncas 0 xdut.xopen.ncas 0 1
@@ -32,49 +31,68 @@ vilo ilo_src copy_ilo 0
 eihi ihi_src 0 xdut.xopen.ihi 0 1
 vihi ihi_src copy_ihi 0
 
-* mode flags
+* flag the mode
 bnormal normal 0 v={(1 - tm1) * (1 - tm0)}
 blow low 0 v={(1 - tm1) * tm0}
 bhigh high 0 v={tm1 * (1 - tm0)}
 
+* probe for rshunt, 1 V on a capacitor
+vprobe probe_src 0 1
+vshunt probe_src probe 0
+cprobe probe 0 1f
+
 .control
-save v(OUT) v(VREF) v(VDD) v(tri) v(xdut.xopen.inn) i(vfb) i(vilo) i(vihi)
-+ v(normal) v(low) v(high)
+save v(OUT) v(VREF) v(xdut.xopen.inn) v(xdut.xopen.xcore.x)
++ i(vfb) i(vilo) i(vihi) i(vshunt) v(normal) v(low) v(high)
 set numdgt = 10
 
-* Operating point at the end of a supply ramp in .dc, photodiode dark
+* run on from the operating point, photodiode dark
 alter iphoto dc = 0
-optran 1 1 1 100n 10u 0
-dc vtri -1 0 0.01
-let last = length(v(tri)) - 1
-let vdd_end = v(VDD)[last]
-let ramp_end = v(tri)[last]
-let inn = v(xdut.xopen.inn)[last]
-let vref_end = v(VREF)[last]
+tran 1u 50u
+let last = length(time) - 1
+let end_time = time[last]
+let out_moves = vecmax(v(OUT)) - vecmin(v(OUT))
+let x_moves = vecmax(v(xdut.xopen.xcore.x)) - vecmin(v(xdut.xopen.xcore.x))
+let inn_error = abs(v(xdut.xopen.inn)[last] - v(VREF)[last])
+let shunt = abs(i(vshunt)[last])
+echo "leakage: OUT moves $&out_moves V, x moves $&x_moves V in 50 us"
+echo "leakage: inn is $&inn_error V from VREF, shunt probe $&shunt A"
 
-* Sum the currents at inn
-* Rf carries what the rest of inn takes: the injector steered into inn and,
-* in normal mode, the photodiode's leakage through the closed T.
-let rf_current = i(vfb)[last]
+* sum the currents at inn
+* Rf brings in what the rest of inn takes: the injector steered into inn
+* and, in normal mode, the photodiode's leakage.
+let rf = i(vfb)[last]
 let injector = v(low)[last] * i(vilo)[last] + v(high)[last] * i(vihi)[last]
 let photodiode = v(normal)[last] * @bleak[i]
-let leak = injector + photodiode - rf_current
-let leak_pa = 1e12 * leak
-echo "leakage: VDD $&vdd_end V, inn $&inn V, VREF $&vref_end V"
-echo "leakage: Rf $&rf_current A, injector $&injector A, photodiode $&photodiode A"
+let leak_pa = 1e12 * (injector + photodiode - rf)
+echo "leakage: Rf $&rf A, injector $&injector A, photodiode $&photodiode A"
 echo "leakage: into inn $&leak_pa pA"
 
-* Print a figure only from a ramp that reached VDD with inn held at VREF
-let inn_error = abs(inn - vref_end)
-if abs(ramp_end) > 1u
-  echo "leakage: the supply ramp did not reach VDD"
-else
-  if inn_error > 20m
-    echo "leakage: inn is $&inn_error V away from VREF, so the loop is not closed"
-  else
-    let leak_inn_pa = abs(leak_pa)
-    echo "leak_inn_pa = $&leak_inn_pa"
-  end
+* refuse a short run, a point still moving, an open loop or a shunt
+set figure = 1
+if end_time < 49.999u
+  echo "leakage: the transient stopped at $&end_time s"
+  set figure = 0
+end
+if out_moves > 50u
+  echo "leakage: OUT had not settled"
+  set figure = 0
+end
+if x_moves > 50u
+  echo "leakage: x had not settled"
+  set figure = 0
+end
+if inn_error > 20m
+  echo "leakage: inn is off VREF, so the loop is not closed"
+  set figure = 0
+end
+if shunt > 1e-15
+  echo "leakage: rshunt is still on every node"
+  set figure = 0
+end
+if $figure = 1
+  let leak_inn_pa = abs(leak_pa)
+  echo "leak_inn_pa = $&leak_inn_pa"
 end
 .endc
 .end
