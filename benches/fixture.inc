@@ -36,7 +36,7 @@ biref 0 IREF i=1u * min(1, max(0, (v(VDD) - v(IREF)) / 0.1))
 riref IREF 0 1G
 
 * photodiode: 2 pF, photocurrent and leakage drawn from PD
-* The photocurrent is sensed in vphoto and drawn from PD by bphoto, which
+* The photocurrent is sensed in vphoto and drawn from PD by bphotodiode, which
 * brings it up with the fourth power of the soft start, after the supply:
 * 20 uA drawn from PD while VDD was still near 0.5 V stopped the start-up
 * transient ("timestep too small") on 6 of 20 mismatch samples. Benches alter
@@ -44,5 +44,5 @@ riref IREF 0 1G
 cpd PD 0 2p
 iphoto photo 0 dc {iph} ac 1
 vphoto photo 0 0
-bphoto PD 0 i=-i(vphoto) * pow(v(soft), 4)
+bphotodiode PD 0 i=-i(vphoto) * pow(v(soft), 4)
 bleak PD 0 i=5p*pow(2,(temper-25)/10)

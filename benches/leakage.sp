@@ -48,7 +48,7 @@ set numdgt = 10
 
 * run on from the operating point, photodiode dark
 alter iphoto dc = 0
-tran 1u 50u
+tran 1u 50u 0 1u
 let last = length(time) - 1
 let end_time = time[last]
 let out_moves = vecmax(v(OUT)) - vecmin(v(OUT))
@@ -69,30 +69,25 @@ echo "leakage: Rf $&rf A, injector $&injector A, photodiode $&photodiode A"
 echo "leakage: into inn $&leak_pa pA"
 
 * refuse a short run, a point still moving, an open loop or a shunt
-set figure = 1
-if end_time < 49.999u
-  echo "leakage: the transient stopped at $&end_time s"
-  set figure = 0
-end
-if out_moves > 50u
-  echo "leakage: OUT had not settled"
-  set figure = 0
-end
-if x_moves > 50u
-  echo "leakage: x had not settled"
-  set figure = 0
-end
-if inn_error > 20m
-  echo "leakage: inn is off VREF, so the loop is not closed"
-  set figure = 0
-end
-if shunt > 1e-15
-  echo "leakage: rshunt is still on every node"
-  set figure = 0
+* Each test must be evaluated and pass, since a test on a missing vector
+* comes out false.
+set figure = 0
+if end_time > 49.999u
+  if out_moves < 50u
+    if x_moves < 50u
+      if inn_error < 20m
+        if shunt < 1e-15
+          set figure = 1
+        end
+      end
+    end
+  end
 end
 if $figure = 1
   let leak_inn_pa = abs(leak_pa)
   echo "leak_inn_pa = $&leak_inn_pa"
+else
+  echo "leakage: the run stopped early, a point had not settled, inn was off VREF or rshunt was on, so there is no figure"
 end
 .endc
 .end

@@ -39,16 +39,19 @@ xs_pk2 park_mid VSS nrmb nrm VDD VSS tgate
 xs_km park_mid VREF nrm nrmb VDD VSS tgate
 
 * 100 nA injector: T into inn in test low, else to VDD
+* The injectors reach VDD through an NMOS alone, which leaves ilo and ihi
+* about a threshold below VDD, well inside the cascodes' range. A tgate
+* there leaked 40 pA into inn at fast_hot from its PMOS drain junction.
 xs_l1 ilo lo_mid lo lob VDD VSS tgate
 xs_l2 lo_mid inn lo lob VDD VSS tgate
 xs_lm lo_mid VREF lob lo VDD VSS tgate
-xs_lv ilo VDD lob lo VDD VSS tgate
+xs_lv ilo VDD lob VSS nswitch
 
 * 10 uA injector: T into inn in test high, else to VDD
 xs_h1 ihi hi_mid hi hib VDD VSS tgate
 xs_h2 hi_mid inn hi hib VDD VSS tgate
 xs_hm hi_mid VREF hib hi VDD VSS tgate
-xs_hv ihi VDD hib hi VDD VSS tgate
+xs_hv ihi VDD hib VSS nswitch
 
 * estimated wire loads
 * inn runs to three T switches and the core
