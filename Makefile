@@ -13,7 +13,7 @@ CORNER   ?= typical
 CONFIG   := signoff/waimon.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists venv layout layout-png sim signoff test main plots crossings $(BENCHES) clean
+.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots crossings $(BENCHES) clean
 
 all: netlists venv
 
@@ -41,6 +41,10 @@ build/layout/tia_core.gds: layout/tia_core.tcl tools/finish_gds.py $(VENV)/.done
 	grep "^layout:\|^drc:" build/layout/magic.log
 	test -s $@
 	$(PYTHON) tools/finish_gds.py $@
+
+# LU.b and wide-line spacing on the drawn core, measured by the project's script
+layout-rules: build/layout/tia_core.gds
+	$(PYTHON) -m waimon.layout_rules $<
 
 # Layout picture for the documents
 layout-png: doc/img/tia_core.png

@@ -9,7 +9,7 @@ xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
 cload OUT 0 10p
 
 * photocurrent steps for the normal-mode readings
-isteps photo 0 pwl(0 0 1 0)
+isteps PD 0 pwl(0 0 1 0)
 
 .control
 save v(OUT) v(VREF) v(xdut.xopen.xcore.x)

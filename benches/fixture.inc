@@ -5,11 +5,12 @@
 * (design notes, "False operating points")
 .option klu
 
-* Gear integration for the start-up transient: with the trapezoidal rule, 5
-* of 20 mismatch samples stopped it near VDD = 0.56 V with every node at NaN
-* ("timestep too small"). Every reading is taken at a settled point, where
-* the method does not matter.
-.option method=gear
+* Gear integration and reltol 1e-4 for the start-up transient: with the
+* trapezoidal rule, 5 of 20 mismatch samples stopped it near VDD = 0.56 V
+* with every node at NaN ("timestep too small"), and gear alone still lost 5
+* of 120. Every reading is taken at a settled point, where the method does
+* not matter.
+.option method=gear reltol=1e-4
 .param iph=2u
 
 * soft start for the operating-point transient
@@ -36,13 +37,6 @@ biref 0 IREF i=1u * min(1, max(0, (v(VDD) - v(IREF)) / 0.1))
 riref IREF 0 1G
 
 * photodiode: 2 pF, photocurrent and leakage drawn from PD
-* The photocurrent is sensed in vphoto and drawn from PD by bphotodiode, which
-* brings it up with the fourth power of the soft start, after the supply:
-* 20 uA drawn from PD while VDD was still near 0.5 V stopped the start-up
-* transient ("timestep too small") on 6 of 20 mismatch samples. Benches alter
-* iphoto and can add sources in parallel with it on the photo node.
 cpd PD 0 2p
-iphoto photo 0 dc {iph} ac 1
-vphoto photo 0 0
-bphotodiode PD 0 i=-i(vphoto) * pow(v(soft), 4)
+iphoto PD 0 dc {iph} ac 1
 bleak PD 0 i=5p*pow(2,(temper-25)/10)

@@ -26,7 +26,7 @@ First review
      - tia_core brings out vo and fb as separate ports. waimon_open keeps
        them apart, and waimon joins them as OUT.
      - loop bench with the project row loop_probe_opens (loop gain at
-       10 Hz at least 60 dB). The extracted core is not drawn yet.
+       10 Hz at least 60 dB), on the extracted core
    * - R2
      - With M1 and M2 on the substrate, the body term costs the stage 6 to
        10 dB of gain and breaks the quadratic closed form.
@@ -64,8 +64,8 @@ First review
        85 C in normal mode.
      - moderate
      - The park path is a T whose midpoint is held at VREF in normal mode.
-     - calibration_error_5n. The leakage run at fast_hot in each mode is
-       not built yet and is listed as pending.
+     - the project row leakage_inn (at most 50 pA at fast_hot in each
+       mode) and calibration_error_5n
    * - R7
      - An injector whose gate is switched shares charge with the
        reference line and stops the bias for about 6 us.
@@ -87,7 +87,7 @@ First review
      - moderate
      - M9, M10 and the NMOS mirror at K = 0.1, Cc about 9 pF (11 pF is
        used).
-     - phase_margin. core_area waits for the layout.
+     - phase_margin and core_area on the drawn core
 
 Second review
 -------------
@@ -118,10 +118,10 @@ Second review
      - Magic cannot extract the isolated-well capacitance, so an extracted
        core loses the s1 and s2 well load and overstates phase margin by
        about 5 degrees.
-     - s1, s2 and the tail are to come out of the drawn core, with
-       cparasitic devices from the drawn well area and perimeter in every
-       extracted run.
-     - not built yet, listed as pending with the drawn core
+     - s1, s2 and the tail come out of the drawn core as ports, with
+       cparasitic devices from the drawn well area and perimeter attached
+       to them in the channel netlist, so every extracted run has them.
+     - phase_margin and bandwidth on the extracted core
    * - 4
      - The ratio check centred on 0.0099 with a noise-only window refuses
        good parts whose injectors sit at their error limits.
