@@ -64,13 +64,13 @@ $(VENV)/.done: requirements.txt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # Main job: the channel at the typical corner, printing its transfer
-main: netlists venv
+main: netlists venv layout
 	signoff sim $(CONFIG) transfer --corner typical
 
-sim: netlists venv
+sim: netlists venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-$(BENCHES): netlists venv
+$(BENCHES): netlists venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: netlists venv layout
@@ -80,7 +80,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Datasheet curves from the typical runs of four benches
-plots: netlists venv
+plots: netlists venv layout
 	$(PYTHON) -m pip install --quiet -r requirements-plots.txt
 	for bench in transfer loop closed noise; do \
 	  signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
@@ -89,8 +89,8 @@ plots: netlists venv
 # Shortest benches at the corner crossings, outside CI
 CROSSINGS := fast_hot_3v0,ss_cold_bcs,ff_cold_bcs,ss_hot_wcs,ff_hot_wcs
 CROSSING_BENCHES := transfer loop closed startup calibration settle
-crossings: netlists venv
-	signoff sim crossings/waimon.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+crossings: netlists venv layout
+	-signoff sim crossings/waimon.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 --out build/crossings
 	{ echo '<!-- written by make crossings from build/crossings/spec/table.md -->'; \
 	  cat build/crossings/spec/table.md; } > doc/crossings.md

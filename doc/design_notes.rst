@@ -130,9 +130,10 @@ cells, which have not been rerun since.
 - A plain diode reference gave the 10 uA injector an error of -0.33 % from
   the difference in drain voltage alone. The reference and both injectors
   are cascoded, so their drains sit at the same voltage.
-- The 100 nA injector came out low by the kit's length offset. Its length
-  is 119.3 um instead of 120 um, which cancels about -0.5 % at typical and
-  -1.1 % at slow_cold.
+- The 100 nA injector came out low by the kit's length offset. A length of
+  119.3 um instead of 120 um cancelled it at typical only, and the rest
+  (-0.5 % at slow_cold) became 10.7 % at 5 nA after correction. The section
+  "Injectors from one unit" gives the fix.
 - xschem exits with status 10 when a schematic leaves an input undriven,
   even though it writes the netlist. The Makefile checks the netlist file
   instead of the exit status.
@@ -243,3 +244,118 @@ Core testbench
 The first run of benches/core.sp gave no figure, since each ``op`` makes a
 plot of its own and the first level was gone when the second was taken.
 The bench keeps both levels in variables.
+
+Start-up transients that stopped
+--------------------------------
+
+With the extracted core, ota_dc at typical over 20 seeds lost sample 20:
+the start-up transient at 20 uA stopped with "timestep too small", every
+node at NaN, while VDD was still near 0.56 V. Putting the bench reference
+and the photocurrent on the soft start only moved the failure to other
+seeds (5, then 6 of 20). Gear integration ran those six, and a run of ota_dc and
+calibration at the three corners with 20 seeds then still lost 5 of 120
+runs at the same point of the ramp, at every photocurrent and in the test
+modes as well. Gear with reltol 1e-4, as the start-up bench already used,
+ran all of them. The fixture sets both for every bench, and keeps the
+reference on the soft start.
+
+A photocurrent brought up with the soft start (a B source reading the
+current of the photodiode source) left OUT jumping by up to 2.5 mV late in
+the start-up bench's record, in 10 of its 15 runs, so the photodiode source
+is a plain current source again.
+
+In the run of ota_dc, calibration and startup at the three corners with 20
+seeds on commit e035971 (signoff sim, 8 jobs), all 60 ota_dc runs, all 63
+calibration runs and all 15 start-up runs converged and settled.
+
+Figures from analyses that failed
+---------------------------------
+
+- A failed transient or .ac leaves the previous plot current, so a bench
+  went on reading the vectors of the run before. In a hand run in which
+  every start-up failed, ota_dc printed gain_min_db = 600, the log of its
+  starting value. The benches destroy the old plots first, and a point
+  counts only where every test on it could be evaluated and passed, since
+  ngspice takes a test on a missing vector as false.
+- The loop, closed and noise benches started from "settled" and cleared it
+  on a failed test, which a missing vector never triggers. They now start
+  from "not settled". The loop bench also checks that its second injection
+  run made a plot of its own.
+- meas results keep seven digits, 1 uV at 1.2 V. Movements of 20 nV read as
+  0, and a reading taken that way would have lost 0.4 % at 5 nA. The
+  calibration bench takes its readings and movements from the vectors.
+
+Bench cost
+----------
+
+In .ci/run on a clean clone of e271fe5 (8 cores), ota_dc took a median of
+75 s a run (289 s at most, at fast_hot) and calibration 61 s (163 s at
+most). In a standalone ngspice run of one typical seed of ota_dc (37.5 s),
+16 s went to the first part of the closed-loop sweep, which ramps the
+supply: a few supply steps failed Newton, and each spent all 3000
+iterations of itl2 before gmin stepping took over. With itl2 = 200 that
+sweep took 2.2 s and gave the same figures, and the open-loop sweep took
+4.3 s instead of 7.0 s with itl2 = 1000 and the same crossings (itl2 = 100
+moved them). The transfer bench's sweep runs with itl2 = 200 as well. Six
+start-up transients of about 2.3 s each remain, since every .ac needs the
+transient that shows its own point settled.
+
+The calibration bench took seven start-up transients, one for each
+reading. The four normal-mode readings now come from one start-up at 5 nA
+and one transient in which the photocurrent steps every 150 us, each read
+at the end of its hold after the settling test. The readings and the
+corrected figure at typical did not move (0.41086 % at 5 nA before and
+after).
+
+In the run of commit e035971 above, with 8 jobs on this machine, ota_dc
+took a median of 24.9 s a run (29.5 s at most) and calibration 11.9 s
+(14.2 s at most).
+
+Injectors from one unit
+-----------------------
+
+The reference and both injectors are built from one 1u/60u unit in
+parallel: ten units for the reference, one for 100 nA and a hundred for
+10 uA. The unit keeps the reference's W/L of 1/6, so the OTA's copies of
+1u/30u fingers keep their current, and it has four times the area of a
+0.5u/30u unit for matching. calibration_error_5n, run nominal at the three
+corners (signoff sim, commit 894491b), went from 10.66 % to 1.23 % at
+slow_cold, with 1.37 % at typical and 7.39 % at fast_hot. Of the fast_hot
+figure, 6.4 % is the photodiode's own leakage of 320 pA at 85 C, which
+flows only in normal mode. calibration_error over 20 seeds is at most
+0.73 % (fast_hot sample 15) in the run of commit e035971.
+
+Leakage into inn
+----------------
+
+The first leakage run at fast_hot read 49.5 pA in test high and 49.3 pA in
+test low against 50 pA. Nearly 40 pA of it came from the PMOS of the tgate
+that steers the unused injector to VDD: off, with its well at VDD, its
+drain junction at the injector line fed the line and so took that much
+less from inn. The injectors now reach VDD through an NMOS alone
+(nswitch), which leaves the line about a threshold below VDD, inside the
+cascodes' range. The figure is at most 12.5 pA, in normal mode, and 8 to
+10 pA in the test modes (signoff sim, commit 894491b). The bench runs with
+rshunt switched off, since its 1 TOhm on each node of the copied Rf took
+about 40 pA between the current probe and inn.
+
+A planted fault that ties the park T's midpoint to VSS instead of VREF
+raised the normal-mode figure only from 12.5 to 17.3 pA in the kit's
+models, so it does not serve as a fault for that row. The circuit fault
+swaps the controls of the photodiode T's midpoint switch instead, which
+the transimpedance row catches (24.48 kOhm at typical).
+
+Crossings
+---------
+
+``make crossings`` runs the transfer, loop, closed, startup, calibration
+and settle benches nominal at five crossings of the specification's
+ranges and writes doc/crossings.md. In its run on commit 3f03a9d every row
+that applies there was met. The transimpedance spans 44.67 kOhm (bcs
+passives at -40 C, with ss or ff) to 55.53 kOhm (wcs passives at 85 C),
+inside 44 to 56 kOhm, and 45.53 kOhm with ff at 85 C and 3.0 V. The
+typical-only row function_typ reads as missed at every crossing, because
+``signoff sim`` holds it there too. The lowest phase margin is 71.2
+degrees (ff at 85 C and 3.0 V, 20 nA), the lowest bandwidth 121.5 kHz
+(ss with wcs at 85 C, 20 uA), the worst corrected error at 5 nA 7.43 %,
+and the slowest start-up 132 us (ff with wcs at 85 C, 20 nA, 10 us ramp).
