@@ -68,10 +68,13 @@ Electrical characteristics
 --------------------------
 
 The figures below come from ``signoff run signoff/waimon.toml`` as the CI
-script ran it in a clean clone of commit 2eb1950, at the typical, slow_cold
+script ran it in a clean clone of commit 0d56c0b, at the typical, slow_cold
 and fast_hot corners, with 20 mismatch seeds where a row names mismatch.
-All are on the schematic with estimated wire loads. "Worst" is the figure
-nearest its limit over the corners and seeds.
+Every channel bench simulates tia_core as extracted from its drawn layout
+(capacitance only, with the isolated-well junctions attached at its ports).
+The bias, injector, decoder and switch cells are not drawn and stay
+schematic, so signoff reads each status as "on the schematic". "Worst" is
+the figure nearest its limit over the corners and seeds.
 
 .. list-table::
    :header-rows: 1
@@ -84,166 +87,141 @@ nearest its limit over the corners and seeds.
      - Status
    * - Transimpedance, 20 nA to 20 uA endpoints, typical
      - at least 49.5, at most 50.5
-     - 49.997
+     - 50.01
      - kOhm
      - typical
      - met on the schematic
    * - Transimpedance, 20 nA to 20 uA endpoints, every corner
      - at least 44, at most 56
-     - 45.502
+     - 45.531
      - kOhm
      - fast_hot
      - met on the schematic
    * - Endpoint-fit nonlinearity, 20 nA to 20 uA, extracted core
      - at most 1
-     - 0.0053397
+     - 0.0051569
      - mV
      - fast_hot
      - met on the schematic
    * - Endpoint-fit nonlinearity, stretch
      - at most 0.3
-     - 0.0053397
+     - 0.0051569
      - mV
      - fast_hot
      - met on the schematic (stretch)
    * - OTA DC gain over an output of 1.2 V to 2.2 V, schematic, mismatch
      - at least 70
-     - 76.628
+     - 77.857
      - dB
-     - fast_hot sample 16
+     - fast_hot sample 18
      - met on the schematic
    * - Up and down sweeps differ by less than 1 mV input-referred, mismatch
      - at most 0.999
-     - 0.0013523
+     - 0.0011121
      - mV
-     - fast_hot sample 16
+     - fast_hot sample 18
      - met on the schematic
    * - Loop phase margin with the photodiode and 10 pF, extracted
      - at least 55
-     - 78.709
+     - 71.411
      - deg
      - fast_hot iph=20n
      - met on the schematic
    * - Closed-loop -3 dB bandwidth at 200 nA and 20 uA, extracted
      - at least 20
-     - 135
+     - 145.74
      - kHz
      - slow_cold iph=20u
      - met on the schematic
    * - Output noise, 10 Hz to 100 kHz, typical, from .noise
      - at most 60
-     - 42.191
+     - 42.072
      - uV
      - typical iph=20u
      - met on the schematic
    * - Photocurrent error after two-point correction, 200 nA to 20 uA, mismatch
      - at most 3
-     - 0.9846
+     - 0.7256
      - %
-     - slow_cold sample 19
+     - fast_hot sample 15
      - met on the schematic
    * - Photocurrent error after two-point correction at 5 nA, stretch
      - at most 10
-     - 10.656
+     - 7.3891
      - %
-     - slow_cold
-     - missed on the schematic (stretch)
+     - fast_hot
+     - met on the schematic (stretch)
    * - Raw output offset before correction, reported
      - no limit
-     - 1.5938
+     - 1.5455
      - mV
      - typical
      - measured on the schematic (stretch)
    * - Supply current in normal mode, photocurrent excluded, typical
      - at most 100
-     - 42.172
+     - 42.216
      - uA
      - typical
      - met on the schematic
    * - Output settled within 1 mV after VDD ramps from 0
      - at most 200
-     - 95.983
+     - 105.46
      - us
      - fast_hot
      - met on the schematic
-   * - Model output within 0.5 mV of the transistors at 20 nA, 2 uA and 20 uA
-     - at most 0.5
-     - (none)
-     - mV
-     - (none)
-     - not measured
-   * - Decoder RTL bench and reset test failures
-     - at most 0
-     - (none)
-     - (none)
-     - (none)
-     - not measured
-   * - Worst slack of the hardened decoder at the slow corner, 5 % derate
-     - at least 0
-     - (none)
-     - ns
-     - (none)
-     - not measured
-   * - Worst slack of the hardened decoder at the fast corner, 5 % derate
-     - at least 0
-     - (none)
-     - ns
-     - (none)
-     - not measured
-   * - Routing and DRC violations of the hardened decoder
-     - at most 0
-     - (none)
-     - (none)
-     - (none)
-     - not measured
    * - Area of the drawn core, reported
      - no limit
-     - (none)
+     - 65072
      - um2
-     - (none)
-     - not measured (stretch)
+     - the bounding box of tia_core
+     - measured (stretch)
    * - Loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop
      - at least 60
-     - 84.923
+     - 85.132
      - dB
      - fast_hot
      - met on the schematic
    * - Loop phase margin in every mode, photodiode parked in the test modes
      - at least 55
-     - 79.009
+     - 71.711
      - deg
      - fast_hot tm0=0 tm1=0
      - met on the schematic
    * - Start-up with light present, fast and 20 ms VDD ramps
      - at most 200
-     - 99.464
+     - 110.09
      - us
      - fast_hot iph=20n tramp=10u
      - met on the schematic
    * - A lone 50 kOhm rppd in .noise gives 4kTR
      - at least 0.9, at most 1.1
      - 1
-     - (none)
+     -  
      - typical
      - met on the schematic
    * - OUT within 1 mV of its new level after each mode change, normal to test low, high, zero and back
      - at most 100
-     - 67.768
+     - 65.455
      - us
      - slow_cold iph=20u
      - met on the schematic
    * - Movement of the reference line nbias over every mode change
      - at most 10
-     - 0.7415
+     - 0.6347
      - mV
-     - fast_hot iph=20n
+     - fast_hot iph=20u
+     - met on the schematic
+   * - Current into inn from everything but the photodiode, dark, every mode
+     - at most 50
+     - 12.497
+     - pA
+     - fast_hot tm0=0 tm1=0
      - met on the schematic
 
-The corrected error at 5 nA misses its stretch bound at slow_cold. The
-two-point fit takes its intercept from the 100 nA reading, so an injector
-error e1 moves the intercept by e1 times 5 mV, which is 20 e1 of a 5 nA
-reading. A fit that takes the intercept from test zero would remove this
-term.
+The rows of the model and of the decoder's logic are not measured yet.
+The corrected error at 5 nA is largest at fast_hot, where 6.4 of its
+7.39 % is the photodiode's own leakage of 320 pA at 85 C, which flows in
+normal mode only and which calibration cannot see.
 
 
 Typical curves
@@ -286,11 +264,16 @@ that says why:
   of the two injectors in opposite directions) plus three sigma of the
   noise on a 5 mV step read twice at 60 uVrms.
 
+The injectors are mirrors of IREF, so an error of the tester's reference
+current passes one for one into the fitted transimpedance and into every
+corrected reading, and no check of the readings can see it. The corrected
+error of the channel itself is at most 0.73 % over the corners and seeds of
+the CI run, so IREF must be within 2 % of 1 uA during calibration to keep
+the corrected error under 3 %.
+
 Not covered yet
 ---------------
 
-The figures above are on the schematic with estimated wire loads. The core
-is not drawn yet, so the nonlinearity, phase margin and bandwidth are not
-yet on an extracted netlist. There is no model of errors and noise yet, no
-table of noise contributions, and no run of the leakage into inn at
-fast_hot in each mode. The signoff pending list names each of these.
+There is no model of errors and noise yet, no table of noise contributions,
+and no RTL or flow for the decoder's logic. The signoff pending list names
+each of these.

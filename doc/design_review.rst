@@ -128,3 +128,82 @@ Second review
      - The check is centred on 0.0100, and its window is the injectors'
        3 % together plus reading noise.
      - pytest cases at both ends of the window in tests/test_correction.py
+
+Review of the landed channel
+----------------------------
+
+The channel as it first landed, on the schematic with estimated wire loads,
+was reviewed in the same way. Every finding below was accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - CI took 27 min 47 s on 8 cores with nothing drawn, 217 CPU-minutes
+       of benches (ota_dc 101, calibration 71, loop 27), so extraction,
+       faults, the model and the logic flow could not fit in 30 minutes.
+     - serious
+     - ota_dc's sweeps run with itl2 at 200 and 1000 instead of 3000,
+       since a failing supply step spent the whole limit before gmin
+       stepping. Calibration takes its four normal-mode readings from one
+       start-up. The transfer sweep runs with itl2 at 200.
+     - the CI time stated in the README for the named run, and the
+       per-run times in the design notes ("Bench cost")
+   * - R11
+     - Figures rested on a start-up transient that could stop ("timestep
+       too small") or still be moving, and ota_dc printed a gain from the
+       photocurrents that were left.
+     - serious
+     - Gear integration with reltol 1e-4 and the bench reference on the
+       soft start. Every bench destroys old plots and prints a figure only
+       where each point's run completed and OUT and x moved less than
+       50 uV over 50 us, with every test evaluated.
+     - every bench with an operating point; ota_gain and
+       calibration_error over 20 seeds at three corners
+   * - R12
+     - The 100 nA injector matched the reference through a trimmed length,
+       so its error followed the kit's length offset: 10.7 % at 5 nA at
+       slow_cold after correction.
+     - moderate
+     - Reference and injectors from one 1u/60u unit in parallel: ten, one
+       and a hundred units.
+     - calibration_error and calibration_error_5n (1.23 % at slow_cold)
+   * - R13
+     - Rf drawn as eight segments is extracted as eight devices with about
+       35 Ohm at each contacted end, 50.49 kOhm at typical, while LVS
+       merges them.
+     - serious
+     - Rf is eight segments of 24.055 um in the schematic as well as in
+       the layout, sized so that the string with its heads is 50 kOhm.
+     - function_typ and function on the extracted core. The model's
+       string waits for the model.
+   * - R14
+     - One MIM device may not exceed 5,625 um2 (MIM.g), so Cf and Cc as
+       single plates fail the kit's DRC, and Magic's own rules do not
+       check it.
+     - serious
+     - Cf and Cc are two plates each, as repeated instances in the
+       schematic too.
+     - DRC and LVS of tia_core
+   * - R15
+     - The rppd's temperature coefficient makes bcs at -40 C and wcs at
+       85 C the extremes of the transimpedance, which the locked corners
+       do not pair.
+     - moderate
+     - No design change removes the rppd's spread. The crossings are run
+       and recorded, and the Rf heads are sized out (R13).
+     - make crossings, recorded in the design notes (44.67 to
+       55.53 kOhm)
+   * - R16
+     - The injectors scale with IREF, so an IREF error passes one for one
+       into every corrected reading, and no check of the correction can
+       see it.
+     - moderate
+     - The datasheet gives the IREF accuracy that calibration needs.
+     - datasheet, "Calibration"

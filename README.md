@@ -53,50 +53,58 @@ current.
 ## Results
 
 The table is the spec/table.md of `signoff run signoff/waimon.toml` as
-`.ci/run` ran it in a clean clone of commit 2eb1950, at the typical
+`.ci/run` ran it in a clean clone of commit 0d56c0b, at the typical
 (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot
 (ff, 3.6 V, 85 C, passives bcs) corners, with 20 mismatch seeds for the gain,
-hysteresis and calibration rows. Every figure is on the schematic netlists
-with estimated wire loads; rows that name an extracted core are not yet
-judged on one, because the core is not drawn. The run ended SIGNOFF OPEN:
-the model and logic rows have no bench yet and stand in signoff/pending.
-The stretch row for the corrected error at 5 nA is missed at slow_cold
-(10.7 %), where the 100 nA injector's own error of about 0.5 % is
-multiplied by 20 in the intercept of the two-point fit.
+hysteresis and calibration rows. The commits after it change documents only.
+That whole run of `.ci/run` took 7 min 55 s on the 8 cores of this machine.
+
+Every channel bench simulates tia_core as extracted from its drawn layout
+(capacitance only, with the isolated-well junctions attached at its ports),
+so the transimpedance, nonlinearity, gain, phase margin, bandwidth, noise,
+calibration and leakage figures are all on the extracted core. bias, testgen,
+modedec, tgate and nswitch are not drawn and stay schematic, which is why
+signoff reads each status as "on the schematic". The area is that of the
+drawn core. `signoff run signoff/tia_core.toml` passed in the same run: no
+DRC error, an LVS match, and the extracted core alone at 45.53 to
+54.47 kOhm. Both planted faults were caught. The run ended SIGNOFF OPEN,
+because the model and the decoder's logic rows have no bench yet and stand
+in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transimpedance, 20 nA to 20 uA endpoints, typical | at least 49.5, at most 50.5 | 49.997 | kOhm | typical | 49.997 | 49.997 | met on the schematic |
-| Transimpedance, 20 nA to 20 uA endpoints, every corner | at least 44, at most 56 | 45.502 | kOhm | fast_hot | 45.502 | 54.468 | met on the schematic |
-| Endpoint-fit nonlinearity, 20 nA to 20 uA, extracted core | at most 1 | 0.0053397 | mV | fast_hot | 0.0019867 | 0.0053397 | met on the schematic |
-| Endpoint-fit nonlinearity, stretch | at most 0.3 | 0.0053397 | mV | fast_hot | 0.0019867 | 0.0053397 | met on the schematic (stretch) |
-| OTA DC gain over an output of 1.2 V to 2.2 V, schematic, mismatch | at least 70 | 76.628 | dB | fast_hot sample 16 | 76.628 | 89.729 | met on the schematic |
-| Up and down sweeps differ by less than 1 mV input-referred, mismatch | at most 0.999 | 0.0013523 | mV | fast_hot sample 16 | 4.835e-06 | 0.0013523 | met on the schematic |
-| Loop phase margin with the photodiode and 10 pF, extracted | at least 55 | 78.709 | deg | fast_hot iph=20n | 78.709 | 83.782 | met on the schematic |
-| Closed-loop -3 dB bandwidth at 200 nA and 20 uA, extracted | at least 20 | 135 | kHz | slow_cold iph=20u | 135 | 163.74 | met on the schematic |
-| Output noise, 10 Hz to 100 kHz, typical, from .noise | at most 60 | 42.191 | uV | typical iph=20u | 42.175 | 42.191 | met on the schematic |
-| Photocurrent error after two-point correction, 200 nA to 20 uA, mismatch | at most 3 | 0.9846 | % | slow_cold sample 19 | 0.070816 | 0.9846 | met on the schematic |
-| Photocurrent error after two-point correction at 5 nA, stretch | at most 10 | 10.656 | % | slow_cold | 0.31872 | 10.656 | missed on the schematic (stretch) |
-| Raw output offset before correction, reported | no limit | 1.5938 | mV | typical | 1.0552 | 2.295 | measured on the schematic (stretch) |
-| Supply current in normal mode, photocurrent excluded, typical | at most 100 | 42.172 | uA | typical | 42.172 | 42.172 | met on the schematic |
-| Output settled within 1 mV after VDD ramps from 0 | at most 200 | 95.983 | us | fast_hot | 69.892 | 95.983 | met on the schematic |
+| Transimpedance, 20 nA to 20 uA endpoints, typical | at least 49.5, at most 50.5 | 50.01 | kOhm | typical | 50.01 | 50.01 | met on the schematic |
+| Transimpedance, 20 nA to 20 uA endpoints, every corner | at least 44, at most 56 | 45.531 | kOhm | fast_hot | 45.531 | 54.469 | met on the schematic |
+| Endpoint-fit nonlinearity, 20 nA to 20 uA, extracted core | at most 1 | 0.0051569 | mV | fast_hot | 0.0019203 | 0.0051569 | met on the schematic |
+| Endpoint-fit nonlinearity, stretch | at most 0.3 | 0.0051569 | mV | fast_hot | 0.0019203 | 0.0051569 | met on the schematic (stretch) |
+| OTA DC gain over an output of 1.2 V to 2.2 V, schematic, mismatch | at least 70 | 77.857 | dB | fast_hot sample 18 | 77.857 | 89.846 | met on the schematic |
+| Up and down sweeps differ by less than 1 mV input-referred, mismatch | at most 0.999 | 0.0011121 | mV | fast_hot sample 18 | 2.1973e-06 | 0.0011121 | met on the schematic |
+| Loop phase margin with the photodiode and 10 pF, extracted | at least 55 | 71.411 | deg | fast_hot iph=20n | 71.411 | 77.383 | met on the schematic |
+| Closed-loop -3 dB bandwidth at 200 nA and 20 uA, extracted | at least 20 | 145.74 | kHz | slow_cold iph=20u | 145.74 | 191.35 | met on the schematic |
+| Output noise, 10 Hz to 100 kHz, typical, from .noise | at most 60 | 42.072 | uV | typical iph=20u | 42.053 | 42.072 | met on the schematic |
+| Photocurrent error after two-point correction, 200 nA to 20 uA, mismatch | at most 3 | 0.7256 | % | fast_hot sample 15 | 0.050277 | 0.7256 | met on the schematic |
+| Photocurrent error after two-point correction at 5 nA, stretch | at most 10 | 7.3891 | % | fast_hot | 1.234 | 7.3891 | met on the schematic (stretch) |
+| Raw output offset before correction, reported | no limit | 1.5455 | mV | typical | 1.0229 | 2.2237 | measured on the schematic (stretch) |
+| Supply current in normal mode, photocurrent excluded, typical | at most 100 | 42.216 | uA | typical | 42.216 | 42.216 | met on the schematic |
+| Output settled within 1 mV after VDD ramps from 0 | at most 200 | 105.46 | us | fast_hot | 78.132 | 105.46 | met on the schematic |
 | Model output within 0.5 mV of the transistors at 20 nA, 2 uA and 20 uA | at most 0.5 |  | mV |  |  |  | not measured |
 | Decoder RTL bench and reset test failures | at most 0 |  |  |  |  |  | not measured |
 | Worst slack of the hardened decoder at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst slack of the hardened decoder at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the hardened decoder | at most 0 |  |  |  |  |  | not measured |
-| Area of the drawn core, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
-| Loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop | at least 60 | 84.923 | dB | fast_hot | 84.923 | 86.8 | met on the schematic |
-| Loop phase margin in every mode, photodiode parked in the test modes | at least 55 | 79.009 | deg | fast_hot tm0=0 tm1=0 | 79.009 | 86.256 | met on the schematic |
-| Start-up with light present, fast and 20 ms VDD ramps | at most 200 | 99.464 | us | fast_hot iph=20n tramp=10u | 0 | 99.464 | met on the schematic |
+| Area of the drawn core, reported | no limit | 65072 | um2 | the bounding box of tia_core | 65072 | 65072 | measured (stretch) |
+| Loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop | at least 60 | 85.132 | dB | fast_hot | 85.132 | 87.05 | met on the schematic |
+| Loop phase margin in every mode, photodiode parked in the test modes | at least 55 | 71.711 | deg | fast_hot tm0=0 tm1=0 | 71.711 | 80.022 | met on the schematic |
+| Start-up with light present, fast and 20 ms VDD ramps | at most 200 | 110.09 | us | fast_hot iph=20n tramp=10u | 0 | 110.09 | met on the schematic |
 | A lone 50 kOhm rppd in .noise gives 4kTR | at least 0.9, at most 1.1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| OUT within 1 mV of its new level after each mode change, normal to test low, high, zero and back | at most 100 | 67.768 | us | slow_cold iph=20u | 26.913 | 67.768 | met on the schematic |
-| Movement of the reference line nbias over every mode change | at most 10 | 0.7415 | mV | fast_hot iph=20n | 0.712 | 0.7415 | met on the schematic |
+| OUT within 1 mV of its new level after each mode change, normal to test low, high, zero and back | at most 100 | 65.455 | us | slow_cold iph=20u | 25.897 | 65.455 | met on the schematic |
+| Movement of the reference line nbias over every mode change | at most 10 | 0.6347 | mV | fast_hot iph=20u | 0.5 | 0.6347 | met on the schematic |
+| Current into inn from everything but the photodiode, dark, every mode | at most 50 | 12.497 | pA | fast_hot tm0=0 tm1=0 | 8.0374 | 12.497 | met on the schematic |
 
 ## Getting started
 
 You need the tools of this machine's image on PATH (xschem, ngspice with the
-kit's OSDI models, signoff), the IHP SG13G2 kit under `$PDK_ROOT` (default
+kit's OSDI models, Magic, signoff), the IHP SG13G2 kit under `$PDK_ROOT` (default
 `/opt/pdk`) and Python 3.11. Two commands do the rest on a fresh clone.
 
 Run the main job, the channel at the typical corner, which prints its
@@ -109,9 +117,19 @@ Run the tests of the correction code and the bench measurements:
     make test
 
 Both build what they need: the cell netlists from the xschem schematics in
-`cells/` and a Python environment in `build/venv` with the packages of
-`requirements.txt`. `make sim BENCH=loop CORNER=slow_cold` runs one bench at
-one corner, and `make signoff` runs the whole sign-off.
+`cells/`, a Python environment in `build/venv` with the packages of
+`requirements.txt`, and for `make main` the tia_core layout in
+`build/layout`, which Magic draws from `layout/tia_core.tcl`.
+`make sim BENCH=loop CORNER=slow_cold` runs one bench at one corner, and
+`make signoff` runs the whole sign-off.
+
+Three targets run what CI leaves out or prints on its own:
+
+| Target | What it does |
+|---|---|
+| `make layout-rules` | measures LU.b and the wide-line spacing on the drawn core with `waimon/layout_rules.py` |
+| `make layout-png` | draws the layout picture in `doc/img` |
+| `make crossings` | runs the shortest benches at five corner crossings and writes `doc/crossings.md` |
 
 ## Sign-off
 
@@ -123,17 +141,23 @@ asks for them, and holds each figure to the specification's limits in
 is signed off. Rows that are not met or not built yet stand in
 `signoff/pending` with their reasons, and CI prints that list.
 
-`.ci/run` installs the system packages, builds everything from source, runs
-`make test`, then `signoff run` on every configuration in `signoff/`.
+`.ci/run` installs the system packages, builds everything from source,
+prints the layout rules, runs `make test`, then `signoff run` on every
+configuration in `signoff/`: `tia_core.toml` for the drawn core alone (DRC,
+LVS, extraction and its own bench) and `waimon.toml` for the channel with
+the planted faults in `tests/cases/faults/`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem schematics: tia_core, ota_stage1, bias, testgen, tgate, modedec |
+| `cells/` | xschem schematics: tia_core, ota_stage1, bias, testgen, tgate, nswitch, modedec |
 | `channel/waimon.spice` | the channel, waimon_open (vo and fb apart) and waimon (joined as OUT) |
 | `benches/` | ngspice benches, their shared fixture and the post scripts |
 | `waimon/` | correction procedure and bench measurements (Python) |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `layout/tia_core.tcl` | the Magic script that draws tia_core |
+| `tools/` | GDS finishing, the layout picture and the datasheet plots |
+| `crossings/` | configuration of the corner crossings, outside CI |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | datasheet, design review, design notes and the crossings table |
