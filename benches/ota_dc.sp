@@ -172,26 +172,34 @@ end
 echo "open-loop hysteresis $&open_worst V, OUT falls $falls V as fb rises"
 
 * no figure with a DC gain of the wrong sign, a short sweep or a lost crossing
-set figure = 1
+* The messages name what failed. The figure needs every test evaluated and
+* passed, since a test on a missing vector comes out false.
 if $falls < 1
   echo "open-loop gain has the wrong sign or does not swing"
-  set figure = 0
 end
 if $closed_points < 301
   echo "closed-loop sweep stopped after $closed_points of 301 points"
-  set figure = 0
 end
 if open_points < 1701
   echo "open-loop sweep stopped after $&open_points of 1701 points"
-  set figure = 0
 end
 if outside > 0
   echo "OUT crosses 1.2 V to 2.2 V outside the fine open-loop steps"
-  set figure = 0
 end
 if lost > 0
   echo "a crossing of OUT was not found"
-  set figure = 0
+end
+set figure = 0
+if $falls > 1
+  if $closed_points > 300
+    if open_points > 1700
+      if outside = 0
+        if lost = 0
+          set figure = 1
+        end
+      end
+    end
+  end
 end
 if $figure = 1
   let hysteresis_mv = 1000 * open_worst
@@ -199,6 +207,8 @@ if $figure = 1
     let hysteresis_mv = 1000 * $closed_worst
   end
   echo "hysteresis_mv = $&hysteresis_mv"
+else
+  echo "a sweep failed or a test could not be made, so there is no hysteresis figure"
 end
 .endc
 .end

@@ -73,18 +73,30 @@ meas tran nbias_high max v(xdut.xopen.nbias) from=200u
 meas tran nbias_low min v(xdut.xopen.nbias) from=200u
 
 * no figure while OUT still moves at the end of a hold
+* The figures need the whole run and every test evaluated and passed, since
+* a test on a missing vector comes out false.
 echo "largest movement over the last 50 us of a hold $&drift_worst V"
 if lost > 0
   echo "OUT never left 1 mV of its level after a change, so the change was lost"
-else
-  if drift_worst < 50u
-    let settle_us = 1e6 * settle_worst
-    let bias_shift_mv = 1000 * (nbias_high - nbias_low)
-    echo "settle_us = $&settle_us"
-    echo "bias_shift_mv = $&bias_shift_mv"
-  else
-    echo "OUT still moves at the end of a hold"
+end
+if drift_worst > 50u
+  echo "OUT still moves at the end of a hold"
+end
+set figure = 0
+if time[length(time) - 1] > 1.999m
+  if lost = 0
+    if drift_worst < 50u
+      set figure = 1
+    end
   end
+end
+if $figure = 1
+  let settle_us = 1e6 * settle_worst
+  let bias_shift_mv = 1000 * (nbias_high - nbias_low)
+  echo "settle_us = $&settle_us"
+  echo "bias_shift_mv = $&bias_shift_mv"
+else
+  echo "the run stopped early or a change had not settled, so there are no figures"
 end
 .endc
 .end

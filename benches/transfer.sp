@@ -27,9 +27,7 @@ dc vtri -1 1.0025 0.005
 let total = length(v(OUT))
 
 * no figure unless the sweep ran to its last point
-if total < 401
-  echo "the sweep stopped after $&total of 401 points, so there are no figures"
-else
+if total > 400
   let ip = 20n + (20u - 20n) * v(shape)[200,400]
   let vout = v(OUT)[200,400]
 
@@ -45,6 +43,8 @@ else
   wrdata transfer.txt v(OUT) v(shape)
   echo "rt_kohm = $&rt_kohm"
   echo "nonlin_mv = $&nonlin_mv"
+else
+  echo "the sweep did not run to its 401st point, so there are no figures"
 end
 .endc
 .end
