@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=reference_source}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
-T {1 uA, ten 1u/60u units in parallel, the unit of testgen's injectors; same density and Vgs as the OTA's 1u/30u copies} 160 -20 0 0 0.2 0.2 {}
+T {1 uA, ten 1u/60u units, the unit of testgen's injectors; W/L 1/6 as with 5u/30u, so the OTA's 1u/30u copies keep their current} 160 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=RB w=1u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 1 {name=l9 lab=IREF}
 C {lab_pin.sym} 800 -70 0 1 {name=l10 lab=nbias}

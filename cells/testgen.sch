@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=high_source}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=nbias}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
-T {a hundred 1u/60u units in parallel} 160 -20 0 0 0.2 0.2 {}
+T {10 uA, a hundred units of the reference's 1u/60u in parallel} 160 -20 0 0 0.2 0.2 {}
 T {100 nA} -40 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MLC l=30u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l9 lab=ilo}

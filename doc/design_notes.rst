@@ -168,6 +168,20 @@ was fixed in the bench.
   output at all. It saves everything.
 - wrdata of vectors cut from a sweep wrote values past their end, so the
   transfer bench writes whole vectors and the plot script cuts them.
+- A one-point .ac makes frequency a scalar, so ota_dc's test of
+  frequency[0] stopped every run with "indexing a scalar". It tests the
+  length of frequency.
+- The calibration bench's last reading at 600 us fell outside the run,
+  since 4 x 150 us rounds a little past 600 us, and no time point lay on
+  600 us either. The run goes on to 601 us and the photocurrent source has
+  a breakpoint at 600 us.
+- A fixture source named bphoto clashed with the supply and start-up
+  benches' own bphoto ("device already exists"). The fixture's source was
+  renamed, and later went with the plain photocurrent source.
+- ``make crossings`` stopped before writing its table, because the
+  typical-only row function_typ reads as missed at the crossings and
+  ``signoff sim`` then exits 1. The target writes the table whatever the
+  exit status, so failures are recorded too.
 
 
 Rf segments and MIM plates
@@ -290,7 +304,8 @@ Bench cost
 
 In .ci/run on a clean clone of e271fe5 (8 cores), ota_dc took a median of
 75 s a run (289 s at most, at fast_hot) and calibration 61 s (163 s at
-most). In a standalone ngspice run of one typical seed of ota_dc (37.5 s),
+most). In a standalone ngspice run of the typical seed 1 deck of ota_dc from
+commit 52f3ef3 (37.5 s), with the time of each analysis printed,
 16 s went to the first part of the closed-loop sweep, which ramps the
 supply: a few supply steps failed Newton, and each spent all 3000
 iterations of itl2 before gmin stepping took over. With itl2 = 200 that
@@ -330,8 +345,8 @@ flows only in normal mode. calibration_error over 20 seeds is at most
 Leakage into inn
 ----------------
 
-The first leakage run at fast_hot read 49.5 pA in test high and 49.3 pA in
-test low against 50 pA. Nearly 40 pA of it came from the PMOS of the tgate
+The first leakage run at fast_hot (signoff sim, commit 13b0f91) read
+49.5 pA in test high and 49.3 pA in test low against 50 pA. Nearly 40 pA of it came from the PMOS of the tgate
 that steers the unused injector to VDD: off, with its well at VDD, its
 drain junction at the injector line fed the line and so took that much
 less from inn. The injectors now reach VDD through an NMOS alone

@@ -173,7 +173,8 @@ was reviewed in the same way. Every finding below was accepted.
      - moderate
      - Reference and injectors from one 1u/60u unit in parallel: ten, one
        and a hundred units.
-     - calibration_error and calibration_error_5n (1.23 % at slow_cold)
+     - calibration_error and calibration_error_5n (1.23 % at slow_cold,
+       design notes, "Injectors from one unit")
    * - R13
      - Rf drawn as eight segments is extracted as eight devices with about
        35 Ohm at each contacted end, 50.49 kOhm at typical, while LVS
@@ -198,8 +199,8 @@ was reviewed in the same way. Every finding below was accepted.
      - moderate
      - No design change removes the rppd's spread. The crossings are run
        and recorded, and the Rf heads are sized out (R13).
-     - make crossings, recorded in the design notes (44.67 to
-       55.53 kOhm)
+     - make crossings, recorded in the design notes, "Crossings" (44.67
+       to 55.53 kOhm)
    * - R16
      - The injectors scale with IREF, so an IREF error passes one for one
        into every corrected reading, and no check of the correction can

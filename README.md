@@ -11,8 +11,8 @@ readings with the Python code in `waimon/`.
 
 The OTA's first stage uses partial positive feedback: an NMOS input pair with
 split sources, cross-coupled to the tail with bleed sinks, under a PMOS diode
-load with its own cross-coupled pair. It gives 77 to 90 dB of DC gain over
-the corners and seeds from a two-stage Miller OTA with 1 uA of stage 1 tail
+load with its own cross-coupled pair. It gives 77.9 to 89.8 dB of DC gain over
+the corners and seeds of the CI run below from a two-stage Miller OTA with 1 uA of stage 1 tail
 current.
 
 ```
