@@ -68,7 +68,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from ``signoff run signoff/waimon.toml`` as the CI
-script ran it in a clean clone of commit 616fa33, at the typical, slow_cold
+script ran it in a clean clone of commit 8d1bfa8, at the typical, slow_cold
 and fast_hot corners, with 20 mismatch seeds where a row names mismatch.
 Every channel bench simulates tia_core as extracted from its drawn layout
 (capacitance only, with the isolated-well junctions attached at its ports).

@@ -322,11 +322,11 @@ at the end of its hold after the settling test. The readings and the
 corrected figure at typical did not move (0.41086 % at 5 nA before and
 after).
 
-In .ci/run on a clean clone of 616fa33 (8 cores, now with the extracted
+In .ci/run on a clean clone of 8d1bfa8 (8 cores, now with the extracted
 core, the leakage bench and two planted faults), ota_dc took a median of
-22.3 s a run (27.4 s at most) and calibration 11.9 s (14.3 s at most), read
-from the times of each run's files. The benches took 46 CPU-minutes in all
-against 217, and the whole of .ci/run 7 min 25 s against 27 min 47 s.
+24.7 s a run (31.1 s at most) and calibration 14.6 s (21.0 s at most), read
+from the times of each run's files. The benches took 52 CPU-minutes in all
+against 217, and the whole of .ci/run 8 min 2 s against 27 min 47 s.
 
 Injectors from one unit
 -----------------------

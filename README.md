@@ -53,11 +53,11 @@ current.
 ## Results
 
 The table is the spec/table.md of `signoff run signoff/waimon.toml` as
-`.ci/run` ran it in a clean clone of commit 616fa33, at the typical
+`.ci/run` ran it in a clean clone of commit 8d1bfa8, at the typical
 (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot
 (ff, 3.6 V, 85 C, passives bcs) corners, with 20 mismatch seeds for the gain,
-hysteresis and calibration rows. The commits after it change documents only.
-That whole run of `.ci/run` took 7 min 25 s on the 8 cores of this machine.
+hysteresis and calibration rows. The commit after it changes documents only.
+That whole run of `.ci/run` took 8 min 2 s on the 8 cores of this machine.
 
 Every channel bench simulates tia_core as extracted from its drawn layout
 (capacitance only, with the isolated-well junctions attached at its ports),
