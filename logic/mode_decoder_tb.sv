@@ -1,0 +1,97 @@
+// Mode decoder testbench
+
+`timescale 1ns / 1ps
+
+module mode_decoder_tb;
+
+    // Mode pins with the pad's weak pull-downs
+    logic tm1_drive = 1'bz;
+    logic tm0_drive = 1'bz;
+    tri0 tm1;
+    tri0 tm0;
+    assign tm1 = tm1_drive;
+    assign tm0 = tm0_drive;
+
+    logic nrm, nrmb, lo, lob, hi, hib;
+
+    // Keep every output in one named vector, because $isunknown on a
+    // concatenation gives wrong answers in Icarus.
+    logic [5:0] outputs;
+    assign outputs = {nrm, nrmb, lo, lob, hi, hib};
+
+    int checks = 0;
+    int failures = 0;
+
+    mode_decoder dut (
+        .tm1(tm1),
+        .tm0(tm0),
+        .nrm(nrm),
+        .nrmb(nrmb),
+        .lo(lo),
+        .lob(lob),
+        .hi(hi),
+        .hib(hib)
+    );
+
+    // Compare the outputs with one row of the mode table
+    task automatic check_outputs(input string label, input logic nrm_level,
+                                 input logic lo_level, input logic hi_level);
+        logic [5:0] expected;
+        string names [6];
+        int row_failures;
+
+        names = '{"nrm", "nrmb", "lo", "lob", "hi", "hib"};
+        expected = {nrm_level, ~nrm_level, lo_level, ~lo_level, hi_level, ~hi_level};
+        row_failures = 0;
+
+        checks++;
+        if ($isunknown(outputs)) begin
+            $display("tb: FAIL %s: unknown or floating outputs %b", label, outputs);
+            row_failures++;
+        end
+
+        for (int index = 0; index < 6; index++) begin
+            checks++;
+            if (outputs[5 - index] !== expected[5 - index]) begin
+                $display("tb: FAIL %s: %s is %b, expected %b", label, names[index],
+                         outputs[5 - index], expected[5 - index]);
+                row_failures++;
+            end
+        end
+
+        failures += row_failures;
+        if (row_failures == 0)
+            $display("tb: %s: pins %b%b, outputs %b, ok", label, tm1, tm0, outputs);
+    endtask
+
+    // Check the power-up state before any pin has been driven
+    task automatic power_up(input string mode, input logic nrm_level,
+                            input logic lo_level, input logic hi_level);
+        if (tm1_drive !== 1'bz || tm0_drive !== 1'bz) begin
+            $display("tb: FAIL power-up: the pins were driven before the power-up check");
+            failures++;
+        end
+        #10;
+        check_outputs({"power-up, pins open, ", mode}, nrm_level, lo_level, hi_level);
+    endtask
+
+    // Drive one code and check its mode
+    task automatic check_mode(input string mode, input logic tm1_level, input logic tm0_level,
+                              input logic nrm_level, input logic lo_level, input logic hi_level);
+        tm1_drive = tm1_level;
+        tm0_drive = tm0_level;
+        #10;
+        check_outputs({"code ", mode}, nrm_level, lo_level, hi_level);
+    endtask
+
+    initial begin
+        $display("tb: mode decoder");
+
+        // Run the rows of the mode table
+        `include "modes.svh"
+
+        $display("tb: %0d checks, %0d failures", checks, failures);
+        $finish;
+    end
+
+endmodule
