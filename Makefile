@@ -13,7 +13,7 @@ CORNER   ?= typical
 CONFIG   := signoff/waimon.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots crossings $(BENCHES) clean
+.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots crossings logic-bench logic-flow $(BENCHES) clean
 
 all: netlists venv
 
@@ -72,6 +72,14 @@ sim: netlists venv layout
 
 $(BENCHES): netlists venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Mode decoder: RTL and transistors against the mode table, and the
+# RTL through the stock OpenROAD flow
+logic-bench: netlists venv
+	signoff sim $(CONFIG) logic_bench --corner typical --out build/signoff/logic
+
+logic-flow: netlists venv
+	signoff sim $(CONFIG) logic_flow --corner typical --out build/signoff/logic_flow
 
 signoff: netlists venv layout
 	signoff run $(CONFIG)
