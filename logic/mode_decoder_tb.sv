@@ -4,7 +4,7 @@
 
 module mode_decoder_tb;
 
-    // Mode pins with the pad's weak pull-downs
+    // Mode pins with the on-chip weak pull-downs
     logic tm1_drive = 1'bz;
     logic tm0_drive = 1'bz;
     tri0 tm1;

@@ -56,7 +56,7 @@ class LogicError(RuntimeError):
 
 @dataclass(frozen=True)
 class Mode:
-    """One row of the mode table; a pin level is '0', '1' or 'z' (open)."""
+    """One row of the mode table. A pin level is '0', '1' or 'z' (open)."""
 
     tm1: str
     tm0: str
