@@ -9,11 +9,12 @@ CELLS    := tia_core ota_stage1 bias testgen tgate nswitch modedec
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 BENCHES  := transfer ota_dc loop closed noise calibration supply startup settle leakage
 BENCH    ?= transfer
+JOBS     ?= 8
 CORNER   ?= typical
 CONFIG   := signoff/waimon.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots crossings logic-bench logic-flow $(BENCHES) clean
+.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots records crossings logic-bench logic-flow $(BENCHES) clean
 
 all: netlists venv
 
@@ -93,6 +94,16 @@ plots: netlists venv layout
 	for bench in transfer loop closed noise; do \
 	  signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
 	$(PYTHON) tools/datasheet_plots.py
+
+# Long model records, outside CI: the model bench at every corner, nominal
+# and over 20 mismatch seeds, then the fine transfer and the corrected-error
+# statistics from its models. A run that fails is listed in the record.
+records: netlists venv layout
+	$(PYTHON) -m pip install --quiet -r requirements-plots.txt
+	rm -rf build/records
+	-signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 20 \
+	  -j $(JOBS) --out build/records
+	$(PYTHON) -m waimon.records build/records/spec/model doc/model_records.md --plots doc/img
 
 # Shortest benches at the corner crossings, outside CI
 CROSSINGS := fast_hot_3v0,ss_cold_bcs,ff_cold_bcs,ss_hot_wcs,ff_hot_wcs

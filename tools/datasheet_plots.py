@@ -68,6 +68,19 @@ def loop():
     save(figure, "loop.png")
 
 
+def closed():
+    # Closed-loop response from iph to OUT at both bandwidth points
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for run, label in (("typical_iph_200n", "200 nA"), ("typical_iph_20u", "20 uA")):
+        data = columns("closed", "closed.txt", run)
+        axes.semilogx(data[:, 0], data[:, 1], label=label)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("OUT / iph (dB Ohm)")
+    axes.grid(True, which="both")
+    axes.legend()
+    save(figure, "closed.png")
+
+
 def noise():
     # Output noise density at 2 uA
     data = columns("noise", "noise.txt", "typical_iph_2u")
@@ -82,6 +95,7 @@ def noise():
 def main():
     transfer()
     loop()
+    closed()
     noise()
     return 0
 

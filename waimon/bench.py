@@ -27,10 +27,8 @@ def stage1_check(corner):
     predicted = stage1.output_current(stage, vid)
 
     # Worst difference over the sweep, as a share of the largest current
+    error_pct = stage1.sweep_error(predicted, current) * 100
     full_scale = float(np.max(np.abs(current)))
-    if full_scale <= 0:
-        raise SimulationError("stage1: the sweep gave no output current")
-    error_pct = float(np.max(np.abs(predicted - current))) / full_scale * 100
     centre = int(np.argmin(np.abs(vid)))
     swept_gm = float(np.gradient(current, vid)[centre])
 

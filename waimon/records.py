@@ -103,7 +103,7 @@ def spread(values):
     return float(np.mean(values)), float(np.std(values, ddof=1)) if len(values) > 1 else 0.0
 
 
-def correction_record(nominal, seeds, draws=DRAWS, seed=DRAW_SEED):
+def correction_record(nominal, seeds, draws=DRAWS, seed=DRAW_SEED, reading_noise=True):
     """Corrected error from 5 nA to 20 uA over draws of injector error, offset and reading noise.
 
     Offset and injector errors are drawn from normal laws with the mean and
@@ -116,7 +116,7 @@ def correction_record(nominal, seeds, draws=DRAWS, seed=DRAW_SEED):
     offset = spread([channel.ota.offset for channel in seeds])
     low = spread([channel.injectors.low_error for channel in seeds])
     high = spread([channel.injectors.high_error for channel in seeds])
-    sigma_noise = nominal.noise.total_vrms
+    sigma_noise = nominal.noise.total_vrms if reading_noise else 0.0
 
     drawn = replace(
         nominal,
@@ -214,34 +214,42 @@ def write_report(runs, transfers, corrections, path, source):
         f"## Corrected error, {DRAWS} draws at each corner",
         "",
         "The draws take offset and both injector errors from normal laws with the mean and",
-        "spread of the mismatch runs, and each of the three calibration readings and each",
-        "later reading gets its own reading noise. The two-point correction is the",
-        "product's own code. The table gives the 99.73 % quantile of the error's magnitude.",
-        "",
-        "| Corner | " + " | ".join(f"{current * 1e9:g} nA" for current in TABLE_CURRENTS) + " | Refused |",
-        "|---|" + "---|" * (len(TABLE_CURRENTS) + 1),
+        "spread of the mismatch runs. With reading noise, each of the three calibration",
+        "readings and each later reading is a single sample with the channel's rms output",
+        "noise from 10 Hz to 100 kHz at 2 uA. The two-point correction is the product's own",
+        "code. The tables give the 99.73 % quantile of the error's magnitude.",
     ]
-    for corner in CORNERS:
-        if corner not in corrections:
-            lines.append(f"| {corner} | " + " | ".join("not made" for _ in TABLE_CURRENTS) + " | |")
-            continue
-        record = corrections[corner]
-        cells = [percent(np.interp(current, record["currents"], record["quantile"])) + " %" for current in TABLE_CURRENTS]
-        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {len(record['refused'])} of {record['draws']} |")
+    for title, key in (("With reading noise", "noisy"), ("Without reading noise", "quiet")):
+        lines += [
+            "",
+            f"### {title}",
+            "",
+            "| Corner | " + " | ".join(f"{current * 1e9:g} nA" for current in TABLE_CURRENTS) + " | Refused |",
+            "|---|" + "---|" * (len(TABLE_CURRENTS) + 1),
+        ]
+        for corner in CORNERS:
+            record = corrections.get(corner, {}).get(key)
+            if record is None:
+                lines.append(f"| {corner} | " + " | ".join("not made" for _ in TABLE_CURRENTS) + " | |")
+                continue
+            cells = [
+                percent(np.interp(current, record["currents"], record["quantile"])) + " %" for current in TABLE_CURRENTS
+            ]
+            lines.append(f"| {corner} | " + " | ".join(cells) + f" | {len(record['refused'])} of {record['draws']} |")
 
     lines += ["", "| Corner | Offset (mV) | Low injector error (%) | High injector error (%) | Reading noise (uV rms) |", "|---|---|---|---|---|"]
     for corner in CORNERS:
         if corner not in corrections:
             continue
-        inputs = corrections[corner]["inputs"]
+        inputs = corrections[corner]["noisy"]["inputs"]
         lines.append(
             f"| {corner} | {inputs['offset'][0] * 1e3:.3f} +- {inputs['offset'][1] * 1e3:.3f} "
             f"| {inputs['low'][0] * 100:.3f} +- {inputs['low'][1] * 100:.3f} "
             f"| {inputs['high'][0] * 100:.3f} +- {inputs['high'][1] * 100:.3f} "
             f"| {inputs['noise_vrms'] * 1e6:.2f} |"
         )
-    for corner, record in corrections.items():
-        for reason in sorted(set(record["refused"]))[:3]:
+    for corner, pair in corrections.items():
+        for reason in sorted(set(pair["noisy"]["refused"]))[:3]:
             lines.append(f"\nRefused at {corner}: {reason}")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -271,12 +279,14 @@ def plot(transfers, corrections, folder):
     plt.close(figure)
 
     figure, axes = plt.subplots(figsize=(6, 3.5))
-    for corner, record in corrections.items():
-        axes.loglog(record["currents"], record["quantile"] * 100, label=f"{corner}, 99.73 %")
+    for corner, pair in corrections.items():
+        line = axes.loglog(pair["noisy"]["currents"], pair["noisy"]["quantile"] * 100, label=f"{corner}")
+        axes.loglog(pair["quiet"]["currents"], pair["quiet"]["quantile"] * 100, linestyle="--", color=line[0].get_color())
     axes.axhline(3, color="k", linestyle="--", linewidth=0.8)
     axes.axhline(10, color="k", linestyle=":", linewidth=0.8)
     axes.set_xlabel("photocurrent (A)")
-    axes.set_ylabel("corrected error (%)")
+    axes.set_ylabel("corrected error, 99.73 % (%)")
+    axes.set_title("solid: single noisy readings, dashed: noiseless", fontsize=9)
     axes.legend()
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
@@ -302,7 +312,10 @@ def main(argv=None):
             transfers[corner] = transfer_record(entry["nominal"])
             print(f"records: {corner}: corrected error over {DRAWS} draws from {len(entry['seeds'])} runs", flush=True)
             try:
-                corrections[corner] = correction_record(entry["nominal"], entry["seeds"])
+                corrections[corner] = {
+                    "noisy": correction_record(entry["nominal"], entry["seeds"]),
+                    "quiet": correction_record(entry["nominal"], entry["seeds"], reading_noise=False),
+                }
             except RecordError as error:
                 entry["failed"].append(f"corrected error: {error}")
         write_report(runs, transfers, corrections, arguments.report, arguments.runs)

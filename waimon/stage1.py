@@ -95,3 +95,15 @@ def output_gm(stage):
     """Small-signal transconductance into x at vid = 0."""
     step = 1e-6 * stage.n * stage.vt
     return float((output_current(stage, step) - output_current(stage, -step)) / (2 * step))
+
+
+def sweep_error(predicted, swept):
+    """Worst difference between the closed form and a sweep, as a share of the sweep's largest current."""
+    predicted = np.asarray(predicted, dtype=float)
+    swept = np.asarray(swept, dtype=float)
+    if predicted.shape != swept.shape or swept.size == 0:
+        raise ValueError(f"closed form of {predicted.shape} points against a sweep of {swept.shape}")
+    full_scale = float(np.max(np.abs(swept)))
+    if not np.all(np.isfinite(swept)) or not np.all(np.isfinite(predicted)) or full_scale <= 0:
+        raise ValueError("the sweep or the closed form holds no usable current")
+    return float(np.max(np.abs(predicted - swept))) / full_scale

@@ -1,0 +1,328 @@
+"""Model tests"""
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from waimon import blocks, records, spice, stage1
+from waimon.model import (
+    Channel,
+    Injectors,
+    Noise,
+    Ota,
+    Resistor,
+    endpoint_nonlinearity,
+    photodiode_leakage,
+)
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+
+# Park's own example: IA = 20 nA, IB = 2 nA
+PARK = stage1.Stage1(n=1.4, vt=0.025852, ia=20e-9, ib=2e-9, load_ratio=0.7, sink_a=0.0, mirror_p=1.0, mirror_n=1.0)
+
+
+def numeric_gm(function, stage, step=1e-7):
+    return float((function(stage, step) - function(stage, -step)) / (2 * step))
+
+
+# Stage 1 closed form
+
+def test_pair_gm_matches_equation_20():
+    print("stage1: Gm at zero input against (20)")
+    assert numeric_gm(stage1.pair_difference, PARK) == pytest.approx(stage1.pair_gm(PARK), rel=1e-6)
+
+
+def test_pair_gm_matches_equation_21():
+    print("stage1: Gm at zero input against (21), from iD3 / iD1")
+    id1 = PARK.ia / 2 + PARK.ib
+    id3 = PARK.ia / 2
+    expected = -PARK.ia / (2 * PARK.n * PARK.vt) / (1 - id3 / id1)
+    assert stage1.pair_gm(PARK) == pytest.approx(expected, rel=1e-12)
+
+
+def test_doubled_bleed_current_is_caught():
+    print("stage1: Gm with IB doubled differs from the IB of (20)")
+    doubled = replace(PARK, ib=2 * PARK.ib)
+    assert numeric_gm(stage1.pair_difference, doubled) != pytest.approx(stage1.pair_gm(PARK), rel=0.1)
+    assert numeric_gm(stage1.pair_difference, doubled) == pytest.approx(stage1.pair_gm(doubled), rel=1e-6)
+
+
+def test_pair_falls_as_its_gate_rises():
+    print("stage1: iD1 falls and iD2 rises with vid, as in Park's table 1")
+    id1_up, id2_up = stage1.pair_currents(PARK, 5e-3)
+    id1_down, id2_down = stage1.pair_currents(PARK, -5e-3)
+    assert id1_up < id1_down
+    assert id2_up > id2_down
+    assert stage1.pair_difference(PARK, 5e-3) < 0
+    assert stage1.pair_difference(PARK, 5e-3) == pytest.approx(-stage1.pair_difference(PARK, -5e-3), rel=1e-9)
+
+
+def test_tanh_form_equals_quadratic_root():
+    print("stage1: tanh form of (19) against (17) to (19)")
+    vid = np.linspace(-0.1, 0.1, 81)
+    assert stage1.pair_difference_tanh(PARK, vid) == pytest.approx(stage1.pair_difference(PARK, vid), abs=1e-15)
+
+
+def test_large_bleed_gives_plain_pair():
+    print("stage1: with IB far above IA the stage is a plain pair of tail IA, inverted")
+    stage = replace(PARK, ib=1e-3)
+    vid = np.linspace(-0.1, 0.1, 41)
+    plain = -stage.ia * np.tanh(vid / (2 * stage.n * stage.vt))
+    assert stage1.pair_difference(stage, vid) == pytest.approx(plain, rel=1e-4, abs=1e-14)
+
+
+def test_pair_currents_add_to_tail_and_bleeds():
+    print("stage1: iD1 + iD2 = IA + 2 IB by (7)")
+    id1, id2 = stage1.pair_currents(PARK, np.linspace(-0.05, 0.05, 11))
+    assert id1 + id2 == pytest.approx(np.full(11, PARK.ia + 2 * PARK.ib), rel=1e-12)
+
+
+def test_load_boost_by_equation_32():
+    print("stage1: iD7 - iD8 = iod1 / (1 - k), the sinks cancelling")
+    stage = replace(PARK, sink_a=50e-9)
+    vid = np.linspace(-0.02, 0.02, 9)
+    id7, id8 = stage1.load_currents(stage, vid)
+    assert id7 - id8 == pytest.approx(stage1.pair_difference(stage, vid) / (1 - stage.load_ratio), rel=1e-9)
+    assert stage1.load_difference(stage, vid) == pytest.approx(stage1.load_difference(PARK, vid), rel=1e-12)
+
+
+def test_load_without_cross_pair_passes_pair_currents():
+    print("stage1: with k = 0 each diode carries its pair current and its sink")
+    stage = replace(PARK, load_ratio=0.0, sink_a=30e-9)
+    id1, id2 = stage1.pair_currents(stage, 3e-3)
+    id7, id8 = stage1.load_currents(stage, 3e-3)
+    assert (id7, id8) == pytest.approx((id1 + 30e-9, id2 + 30e-9), rel=1e-12)
+
+
+def test_output_mirrors_scale_and_subtract():
+    print("stage1: x gets mirror_p iD7 less mirror_n iD8")
+    stage = replace(PARK, mirror_p=0.1, mirror_n=0.12, sink_a=2e-6)
+    id7, id8 = stage1.load_currents(stage, 0.0)
+    assert stage1.output_current(stage, 0.0) == pytest.approx(0.1 * id7 - 0.12 * id8, rel=1e-12)
+    swapped = replace(stage, mirror_p=0.12, mirror_n=0.1)
+    assert stage1.output_current(swapped, 0.0) == pytest.approx(-stage1.output_current(stage, 0.0), rel=1e-12)
+
+
+def test_sweep_error_known_answer():
+    print("stage1: worst difference against the sweep, in both orders, and a bad sweep refused")
+    swept = np.array([-200e-9, -100e-9, 0.0, 100e-9, 240e-9])
+    predicted = swept * np.array([1.0, 1.1, 1.0, 1.0, 1.0])
+    assert stage1.sweep_error(predicted, swept) == pytest.approx(10e-9 / 240e-9)
+    assert stage1.sweep_error(predicted[::-1], swept[::-1]) == pytest.approx(10e-9 / 240e-9)
+    assert stage1.sweep_error(2 * swept, swept) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        stage1.sweep_error(predicted[:3], swept)
+    with pytest.raises(ValueError):
+        stage1.sweep_error(swept, np.zeros(5))
+
+
+# Channel model
+
+def ideal_channel(**changes):
+    channel = Channel(
+        resistor=Resistor(r0=6250.0, vc1=0.0, tc1=0.0, tc2=0.0, t0=27.0, segments=8),
+        ota=Ota(offset=0.0, gain=1e12),
+        injectors=Injectors(low_error=0.0, high_error=0.0),
+        noise=Noise(total_vrms=0.0),
+        temp_c=25.0,
+    )
+    return replace(channel, **changes)
+
+
+def test_ideal_channel_gives_vref_plus_i_rf():
+    print("model: OUT = VREF + (I + leakage) Rf with an ideal OTA")
+    channel = ideal_channel()
+    currents = np.array([20e-9, 2e-6, 20e-6])
+    expected = 1.2 + (currents + 5e-12) * 50e3
+    assert channel.transfer(currents) == pytest.approx(expected, abs=1e-9)
+
+
+def test_offset_sign_moves_out_down():
+    print("model: an input error vinp - vinn of +1 mV lowers OUT by 1 mV")
+    base = ideal_channel().out(2e-6)
+    shifted = ideal_channel(ota=Ota(offset=1e-3, gain=1e12)).out(2e-6)
+    assert shifted - base == pytest.approx(-1e-3, abs=1e-9)
+
+
+def test_finite_gain_error():
+    print("model: with gain A, OUT = VREF + I Rf - (OUT - VREF) / A")
+    channel = ideal_channel(ota=Ota(offset=0.0, gain=1e4))
+    ideal = 1.2 + (20e-6 + 5e-12) * 50e3
+    expected = 1.2 + (ideal - 1.2) / (1 + 1e-4)
+    assert channel.out(20e-6) == pytest.approx(expected, abs=1e-9)
+
+
+def test_resistor_temperature_and_voltage():
+    print("model: Rf against temperature and mean voltage")
+    resistor = Resistor(r0=1000.0, vc1=1e-3, tc1=2e-3, tc2=1e-5, t0=27.0, segments=4)
+    assert resistor.segment(1.2, 37.0) == pytest.approx(1000 * (1 + 0.02 + 0.001), rel=1e-12)
+    assert resistor.segment(2.2, 27.0) == pytest.approx(1001.0, rel=1e-12)
+    assert resistor.drop(1.2, 2.2, 27.0) == pytest.approx(4 * 1000.5, rel=1e-12)
+
+
+def test_photodiode_leakage_doubles_every_10_c():
+    print("model: photodiode leakage 5 pA at 25 C, 320 pA at 85 C")
+    assert photodiode_leakage(25.0) == pytest.approx(5e-12)
+    assert photodiode_leakage(85.0) == pytest.approx(320e-12)
+
+
+def test_drawn_offsets_broadcast():
+    print("model: an array of offsets gives an array of outputs")
+    channel = ideal_channel(ota=Ota(offset=np.array([0.0, 1e-3, -2e-3]), gain=1e12))
+    outputs = channel.out(2e-6)
+    assert outputs - outputs[0] == pytest.approx([0.0, -1e-3, 2e-3], abs=1e-9)
+
+
+def test_test_modes_inject_and_park_the_photodiode():
+    print("model: test readings carry the injected current only")
+    channel = ideal_channel(injectors=Injectors(low_error=0.01, high_error=-0.02))
+    assert channel.reading("zero") == pytest.approx(1.2, abs=1e-12)
+    assert channel.reading("low") == pytest.approx(1.2 + 101e-9 * 50e3, abs=1e-12)
+    assert channel.reading("high") == pytest.approx(1.2 + 9.8e-6 * 50e3, abs=1e-12)
+    with pytest.raises(ValueError):
+        channel.reading("nokit")
+
+
+def test_endpoint_nonlinearity_known_bow():
+    print("model: a parabola's deviation from its chord is a quarter of its curvature term")
+    currents = np.linspace(0.0, 1.0, 201)
+    outputs = 2.0 * currents + 0.004 * currents * (1 - currents)
+    assert endpoint_nonlinearity(currents, outputs, 0.0, 1.0) == pytest.approx(0.001, rel=1e-9)
+    order = np.random.default_rng(1).permutation(len(currents))
+    assert endpoint_nonlinearity(currents[order], outputs[order], 0.0, 1.0) == pytest.approx(0.001, rel=1e-9)
+    reverse = slice(None, None, -1)
+    assert endpoint_nonlinearity(currents[reverse], outputs[reverse], 0.0, 1.0) == pytest.approx(0.001, rel=1e-9)
+    with pytest.raises(ValueError):
+        endpoint_nonlinearity(currents, outputs, 2.0, 3.0)
+
+
+# Block-run readers
+
+def test_values_read_and_refused():
+    print("spice: named values, and a missing or non-finite one refused")
+    log = (CASES / "values.log").read_text()
+    assert spice.values(log, ["first", "second"]) == {"first": 1.25, "second": -3e-6}
+    with pytest.raises(spice.SimulationError):
+        spice.values(log, ["first", "third"])
+    with pytest.raises(spice.SimulationError):
+        spice.values((CASES / "values_nan.log").read_text(), ["second"])
+
+
+def test_table_shape_checked(tmp_path):
+    print("spice: a data file of the wrong shape or with text refused")
+    path = tmp_path / "data.txt"
+    path.write_text("0 1 0 2\n1 3 1 4\n")
+    assert spice.table(path, 2, 2)[:, 3] == pytest.approx([2, 4])
+    with pytest.raises(spice.SimulationError):
+        spice.table(path, 1)
+    with pytest.raises(spice.SimulationError):
+        spice.table(path, 2, 3)
+    path.write_text("0 1 0 x\n")
+    with pytest.raises(spice.SimulationError):
+        spice.table(path, 2)
+    with pytest.raises(spice.SimulationError):
+        spice.table(tmp_path / "missing.txt", 2)
+
+
+def test_rf_string_walked_in_order():
+    print("blocks: the Rf string from fb to inn, Rz left out")
+    chain = blocks.rf_segments((CASES / "core_rf.spice").read_text())
+    assert len(chain) == 4
+    assert chain[0][:2] == ("fb", "net_a")
+    assert chain[-1][:2] == ("inn", "net_c")
+
+
+@pytest.mark.parametrize("name", ["core_rf_open.spice", "core_rf_unequal.spice"])
+def test_rf_string_broken_or_unequal_refused(name):
+    print(f"blocks: {name} refused")
+    with pytest.raises(spice.SimulationError):
+        blocks.rf_segments((CASES / name).read_text())
+
+
+def test_core_roles_from_nets():
+    print("blocks: core devices grouped by the nets they touch")
+    roles = blocks.core_roles((CASES / "core_rf.spice").read_text())
+    assert roles["x0"] == "Rf"
+    assert roles["x4"] == "Rz"
+    assert "x5" not in roles
+    assert roles["x6"] == "input pair M1, M2"
+    assert roles["x7"] == "cross-coupled pair M3, M4"
+    assert roles["x8"] == "tail MT"
+    assert roles["x9"] == "stage 2 MP"
+    assert roles["x10"] == "shifters MSA, MSB"
+    assert roles["x11"] == "dummies"
+    assert roles["x12"] == "output mirrors M9, M10, MN1, MN2"
+
+
+def test_noise_groups_and_parts():
+    print("blocks: device totals kept, their parts dropped, and each grouped")
+    vectors = blocks.read_ascii_raw(CASES / "noise.raw")
+    densities = blocks.device_densities(vectors)
+    assert sorted(densities) == ["n.xdut.xopen.xcore.x0.nr1", "rvref"]
+    roles = {"x0": "Rf"}
+    assert blocks.noise_group("n.xdut.xopen.xcore.x0.nr1", roles) == "Rf"
+    assert blocks.noise_group("n.xdut.xopen.xbias.xmr.nsg13_hv_nmos", roles) == "bias"
+    assert blocks.noise_group("n.xdut.xopen.xs_pd1.xmn.nsg13_hv_nmos", roles) == "switches"
+    assert blocks.noise_group("rvref", roles) == "bench"
+    total = sum(density**2 for density in densities.values())
+    assert total == pytest.approx(vectors["onoise_spectrum"] ** 2, rel=1e-12)
+
+
+def test_cut_rawfile_refused():
+    print("blocks: a rawfile cut short refused")
+    with pytest.raises(spice.SimulationError):
+        blocks.read_ascii_raw(CASES / "noise_cut.raw")
+    with pytest.raises(spice.SimulationError):
+        blocks.read_ascii_raw(CASES / "missing.raw")
+
+
+def test_missing_environment_refused(monkeypatch):
+    print("blocks: a command bench without its corner refused")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(spice.SimulationError):
+        blocks.corner_from_environment()
+
+
+# Records
+
+def test_model_file_read():
+    print("records: a model file gives its channel")
+    channel = records.load_channel(CASES / "model_good.json")
+    assert channel.resistor.drop(1.2, 1.2, 27.0) == pytest.approx(50e3)
+    assert channel.ota.offset == pytest.approx(-1.5e-3)
+
+
+@pytest.mark.parametrize("name", ["model_garbled.json", "model_no_ota.json", "model_cut.json", "model_missing.json"])
+def test_bad_model_file_refused(name):
+    print(f"records: {name} refused")
+    with pytest.raises(records.RecordError):
+        records.load_channel(CASES / name)
+
+
+def test_correction_record_without_spread_refused():
+    print("records: corrected error needs two mismatch runs")
+    channel = records.load_channel(CASES / "model_good.json")
+    with pytest.raises(records.RecordError):
+        records.correction_record(channel, [channel])
+
+
+def test_correction_record_known_bias():
+    print("records: with no noise or spread, the error is that of the injectors and the leakage")
+    channel = records.load_channel(CASES / "model_good.json")
+    quiet = replace(channel, noise=Noise(total_vrms=0.0))
+    result = records.correction_record(quiet, [quiet, quiet], draws=20)
+
+    # Two-point fit through injector currents that are off by e1 and e2
+    low = 100e-9 * (1 - 0.001)
+    high = 10e-6 * (1 - 0.0008)
+    gain = (high - low) / (10e-6 - 100e-9)
+    currents = result["currents"]
+    leakage = photodiode_leakage(27.0)
+    expected = ((currents + leakage - low) / gain + 100e-9) / currents - 1
+    assert result["mean"] == pytest.approx(expected, abs=1e-7)
+    assert np.all(result["sigma"] < 1e-9)
+    assert not result["refused"]
+    assert result["quantile"] == pytest.approx(np.abs(expected), abs=1e-7)
