@@ -88,10 +88,11 @@ signoff: netlists venv layout
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# Datasheet curves from the typical runs of four benches
+# Datasheet curves from the typical runs of three benches; the transfer
+# and corrected error come from make records
 plots: netlists venv layout
 	$(PYTHON) -m pip install --quiet -r requirements-plots.txt
-	for bench in transfer loop closed noise; do \
+	for bench in loop closed noise; do \
 	  signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
 	$(PYTHON) tools/datasheet_plots.py
 

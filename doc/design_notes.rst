@@ -376,3 +376,92 @@ typical-only row function_typ reads as missed at every crossing, because
 degrees (ff at 85 C and 3.0 V, 20 nA), the lowest bandwidth 121.5 kHz
 (ss with wcs at 85 C, 20 uA), the worst corrected error at 5 nA 7.43 %,
 and the slowest start-up 132 us (ff with wcs at 85 C, 20 nA, 10 us ramp).
+
+Stage 1 closed form
+-------------------
+
+The stage1 bench sweeps ota_stage1 alone over a differential input of
++-60 mV around the level that the drawn core's shifters give at VREF, with x
+held at the diode loads' level, and compares the current into x with the
+closed form of the Park analysis (section 2) extended by the load sinks and
+the 0.1 output mirrors. The parameters come from copies of the stage's own
+devices: IA, IB, the sink current, the load ratio and the mirror ratios at
+the terminal voltages of their originals, and n from M1 and M3 at the
+currents that the closed form gives them (IA / 2 + IB and IA / 2). The
+closed form is within 5.2 to 5.9 % of full scale at the three corners. Its
+Gm at zero input is 19 % above the sweep's, mostly because M1 and M3 have
+slightly different slope factors (1.39 and 1.42 at typical), which the
+closed form's single n cannot hold: with iD3 / iD1 = 0.8 the pair's boost
+is 1 / (1 - 0.8 n1 / n3), 4.5 rather than 5.
+
+Three faults of the bench's first cut, each met in a ``signoff sim`` run of
+the working tree that was not committed:
+
+- The M1 copy sat at the sweep's own operating point. With the planted
+  fault (M1 and M2 bodies at VSS) s1 moved down by 0.28 V, the copy, whose
+  body is at its source, carried 58 uA instead of 0.63 uA, and its n of
+  3.5 bent the closed form towards the faulty sweep (14.5 % at fast_hot).
+  n now comes from M1 and M3 at the closed form's own currents, and the
+  fault reads 29.9 to 35.1 %.
+- The bench read x from the core's inner net. In a copy with the fault, LVS
+  of the core no longer matches the changed schematic, the extracted
+  netlist keeps Magic's own names, and the bench stopped. It now reads only
+  the core's ports and holds x at the level of d1 inside ota_stage1, 85 mV
+  below the channel's x at typical. Moving x by 0.5 V either way changed
+  the figure by less than 0.1 % of full scale.
+- Values were printed with echo, which rounds to six digits (10 uV at
+  1.2 V). Every value is now printed with ``print`` and numdgt at 12.
+
+Channel model
+-------------
+
+The model bench fits the channel model at each corner from four block runs
+and compares its OUT with the whole channel's at 20 nA, 2 uA and 20 uA:
+one Rf segment of the extracted core against its mean voltage and
+temperature, the drawn core closed by its own Rf with the input error
+v(inp) - v(inn) read at seven output levels (offset, gain and curvature),
+the injectors into a node held at VREF, and .noise of the channel split by
+device. The figures of the CI run are in the README. In nominal runs the
+model is within a few microvolts of the channel.
+
+With mismatch the comparison means nothing, because each block deck draws
+the mismatch of its own devices, so its core and Rf are other parts than
+the channel's. In a ``signoff sim`` run with two seeds the model missed the
+channel by 5.0 to 5.3 mV. model_agreement is a nominal row, and the records
+use only the spread of the block figures over the seeds.
+
+Noise by device
+---------------
+
+ngspice's integrated total for each device does not add up to its total
+noise (a 9 % gap in a three-device test at 5 points a decade), because each
+integral is fitted on its own. The model bench therefore writes the noise1
+spectra of every device to an ASCII rawfile and integrates them itself. It
+checks that the devices add up to the output spectrum within 1 % at every
+frequency and that its own integral is within 2 % of onoise_total. The first
+cut took the bulk net for the model name of every MOS of the extracted
+core and grouped the shifters under the start-up device, which the table
+showed as two equal shares of 7.7 %.
+
+Corrected error at low currents
+-------------------------------
+
+The stretch row at 5 nA is run nominal. Over mismatch, the 100 nA injector
+is a single unit against a reference of ten, and its ratio error enters
+the corrected reading at 5 nA twenty times over (100 nA / 5 nA), through
+the intercept that the correction extrapolates from the test-low reading.
+The corrected-error records of ``make records`` show this, together with
+the effect of reading each level once with the channel's full-band noise.
+
+Decoder
+-------
+
+- The stock power grid places its TopMetal stripes 75.6 um apart from an
+  offset of 13.6 um, and a 40 um core stopped with PDN-0185. The core is
+  60 um square in a 100 um die, and the platform's own grid file is used.
+- The flow's run target pipes OpenROAD through tee, so the exit status of
+  the per-corner slack script is lost. The flow bench requires all four
+  slack lines and checks them against 6_report.json within 1 ps.
+- The project's 1 TOhm rshunt on every node holds an open mode pin near
+  VDD / 2 without its pull-down, so the transistor check of an open pin
+  would fail on a decoder without one.

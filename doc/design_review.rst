@@ -34,8 +34,9 @@ First review
      - M1 and M2 each have their body at their own source, M3 and M4 at
        the tail, as isolated p-wells. The well capacitance is a
        cparasitic at s1, s2 and the tail.
-     - ota_gain. The model's check against the stage sweep waits for the
-       model.
+     - ota_gain, and the project row stage1_closed_form, which holds the
+       weak-inversion closed form to the sweep of ota_stage1. The planted
+       fault with the pair's bodies at VSS misses that row.
    * - R3
      - GBW 0.8 MHz with Cf 5 pF leaves 37 to 50 degrees of phase margin,
        and the s1, s2 pole and zero were missing.
@@ -50,8 +51,9 @@ First review
      - serious
      - M1 to M4 at 40 um2 or more, bleed sinks in strong inversion, gate
        capacitance carried into the stage 1 poles.
-     - noise row, and the project row rppd_thermal_noise, which shows that
-       the rppd makes thermal noise
+     - noise row, the project row rppd_thermal_noise, which shows that
+       the rppd makes thermal noise, and the datasheet's table of noise by
+       device from the model bench
    * - R5
      - An open-loop bench that forces inn loads the output with Rf and
        reads stage 2 about 17 dB low.
@@ -182,8 +184,9 @@ was reviewed in the same way. Every finding below was accepted.
      - serious
      - Rf is eight segments of 24.055 um in the schematic as well as in
        the layout, sized so that the string with its heads is 50 kOhm.
-     - function_typ and function on the extracted core. The model's
-       string waits for the model.
+     - function_typ and function on the extracted core, and the model,
+       which walks the extracted string from fb to inn and sums its
+       segments (model_agreement)
    * - R14
      - One MIM device may not exceed 5,625 um2 (MIM.g), so Cf and Cc as
        single plates fail the kit's DRC, and Magic's own rules do not

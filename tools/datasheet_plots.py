@@ -34,24 +34,6 @@ def save(figure, name):
     print(f"datasheet_plots: wrote {path}")
 
 
-def transfer():
-    # OUT and its residual against photocurrent
-    data = columns("transfer", "transfer.txt")
-    swept = data[data[:, 0] >= 0]
-    vout, iph = swept[:, 1], 20e-9 + (20e-6 - 20e-9) * swept[:, 3]
-    slope = (vout[-1] - vout[0]) / (iph[-1] - iph[0])
-    residual = vout - vout[0] - slope * (iph - iph[0])
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
-    upper.plot(iph * 1e6, vout)
-    upper.set_ylabel("OUT (V)")
-    upper.grid(True)
-    lower.plot(iph * 1e6, residual * 1e6)
-    lower.set_ylabel("endpoint residual (uV)")
-    lower.set_xlabel("photocurrent (uA)")
-    lower.grid(True)
-    save(figure, "transfer.png")
-
-
 def loop():
     # Loop gain magnitude and phase at three photocurrents
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
@@ -93,7 +75,6 @@ def noise():
 
 
 def main():
-    transfer()
     loop()
     closed()
     noise()

@@ -261,18 +261,19 @@ def plot(transfers, corrections, folder):
     import matplotlib.pyplot as plt
 
     folder = Path(folder)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5))
     for corner, record in transfers.items():
         currents, outputs = record["currents"], record["outputs"]
-        top.semilogx(currents, outputs, label=corner)
+        top.plot(currents * 1e6, outputs, label=corner)
         slope = record["rt_ohm"]
         anchor = np.interp(20e-9, currents, outputs)
-        bottom.semilogx(currents, (outputs - anchor - slope * (currents - 20e-9)) * 1e3, label=corner)
+        bottom.semilogx(currents, (outputs - anchor - slope * (currents - 20e-9)) * 1e6, label=corner)
     top.set_ylabel("OUT (V)")
-    bottom.set_ylabel("deviation from endpoint line (mV)")
+    top.set_xlabel("photocurrent (uA)")
+    bottom.set_ylabel("deviation from endpoints (uV)")
     bottom.set_xlabel("photocurrent (A)")
     top.legend()
-    top.grid(True, which="both", alpha=0.3)
+    top.grid(True, alpha=0.3)
     bottom.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(folder / "model_transfer.png", dpi=90)

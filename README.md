@@ -104,15 +104,18 @@ in signoff/pending.
 ## Getting started
 
 You need the tools of this machine's image on PATH (xschem, ngspice with the
-kit's OSDI models, Magic, signoff), the IHP SG13G2 kit under `$PDK_ROOT` (default
-`/opt/pdk`) and Python 3.11. Two commands do the rest on a fresh clone.
+kit's OSDI models, Magic, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, signoff), the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`) and Python 3.11. Two commands do the rest on
+a fresh clone.
 
 Run the main job, the channel at the typical corner, which prints its
 transfer:
 
     make main
 
-Run the tests of the correction code and the bench measurements:
+Run the tests of the correction code, the bench measurements, the model
+and the decoder's bench scripts:
 
     make test
 
@@ -123,13 +126,16 @@ Both build what they need: the cell netlists from the xschem schematics in
 `make sim BENCH=loop CORNER=slow_cold` runs one bench at one corner, and
 `make signoff` runs the whole sign-off.
 
-Three targets run what CI leaves out or prints on its own:
+These targets run what CI leaves out or prints on its own:
 
 | Target | What it does |
 |---|---|
 | `make layout-rules` | measures LU.b and the wide-line spacing on the drawn core with `waimon/layout_rules.py` |
 | `make layout-png` | draws the layout picture in `doc/img` |
+| `make records` | runs the model bench at every corner, nominal and over 20 mismatch seeds, then the 1,000-point transfer and the corrected-error statistics, and writes `doc/model_records.md` and two plots |
+| `make plots` | runs the loop, closed and noise benches at typical and draws their datasheet curves |
 | `make crossings` | runs the shortest benches at five corner crossings and writes `doc/crossings.md` |
+| `make logic-bench`, `make logic-flow` | run the decoder's bench and its OpenROAD flow alone |
 
 ## Sign-off
 
@@ -154,10 +160,12 @@ the planted faults in `tests/cases/faults/`.
 | `cells/` | xschem schematics: tia_core, ota_stage1, bias, testgen, tgate, nswitch, modedec |
 | `channel/waimon.spice` | the channel, waimon_open (vo and fb apart) and waimon (joined as OUT) |
 | `benches/` | ngspice benches, their shared fixture and the post scripts |
-| `waimon/` | correction procedure and bench measurements (Python) |
+| `waimon/` | correction procedure, bench measurements, the model and its block runs, the decoder's bench and flow scripts (Python) |
+| `rtl/mode_decoder.sv` | the mode decoder in SystemVerilog |
+| `logic/` | the mode table, the decoder's Icarus testbench, and its OpenROAD flow configuration and constraints |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `layout/tia_core.tcl` | the Magic script that draws tia_core |
 | `tools/` | GDS finishing, the layout picture and the datasheet plots |
 | `crossings/` | configuration of the corner crossings, outside CI |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes and the crossings table |
+| `doc/` | datasheet, design review, design notes, the crossings table and the model records |
