@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from waimon import spice
+from waimon.model import VREF, Injectors, Noise, Ota, Resistor
 from waimon.stage1 import Stage1, thermal_voltage
 
-VREF = 1.2
 IREF = 1e-6
 
 # Differential input of the stage 1 sweep
@@ -149,6 +149,20 @@ def stage1_sweep(corner, levels):
 
 # Stage 1 devices
 
+# Copy, the source on its drain, the node whose level it takes, and its nets
+DEVICE_COPIES = [
+    ("XMT", "vdt", "tail", ["ntd", "nb", "0", "0"]),
+    ("XMB1", "vdb", "s1", ["nbd", "nb", "0", "0"]),
+    ("XML1", "vdl", "d1", ["nld", "nb", "0", "0"]),
+    ("XM7", "vd7", "d1", ["n7", "n7", "VDD", "VDD"]),
+    ("XM8", "vd8", "d2", ["n8", "n8", "VDD", "VDD"]),
+    ("XM5", "vd5", "d1", ["n5", "n8", "VDD", "VDD"]),
+    ("XM9", "vd9", "x", ["n9", "n7", "VDD", "VDD"]),
+    ("XM10", "vd10", "dm", ["n10", "n8", "VDD", "VDD"]),
+    ("XMN1", "vdn1", "dm", ["nn1", "nn1", "0", "0"]),
+    ("XMN2", "vdn2", "x", ["nn2", "nn1", "0", "0"]),
+]
+
 CURRENTS = {
     "ia": "-i(vdt)",
     "ib": "-i(vdb)",
@@ -187,29 +201,10 @@ def stage1_devices(corner, levels, nodes):
         _includes(corner).strip(),
         "vdd VDD 0 {vdd}",
         f"vnb nb 0 {nodes['nbias']}",
-        f"vdt ntd 0 {nodes['tail']}",
-        _copy(netlist_text, "XMT", ["ntd", "nb", "0", "0"]),
-        f"vdb nbd 0 {nodes['s1']}",
-        _copy(netlist_text, "XMB1", ["nbd", "nb", "0", "0"]),
-        f"vdl nld 0 {nodes['d1']}",
-        _copy(netlist_text, "XML1", ["nld", "nb", "0", "0"]),
-        f"vd7 n7 0 {nodes['d1']}",
-        _copy(netlist_text, "XM7", ["n7", "n7", "VDD", "VDD"]),
-        f"vd8 n8 0 {nodes['d2']}",
-        _copy(netlist_text, "XM8", ["n8", "n8", "VDD", "VDD"]),
-        f"vd5 n5 0 {nodes['d1']}",
-        _copy(netlist_text, "XM5", ["n5", "n8", "VDD", "VDD"]),
-        f"vd9 n9 0 {nodes['x']}",
-        _copy(netlist_text, "XM9", ["n9", "n7", "VDD", "VDD"]),
-        f"vd10 n10 0 {nodes['dm']}",
-        _copy(netlist_text, "XM10", ["n10", "n8", "VDD", "VDD"]),
-        f"vdn1 nn1 0 {nodes['dm']}",
-        _copy(netlist_text, "XMN1", ["nn1", "nn1", "0", "0"]),
-        f"vdn2 nn2 0 {nodes['x']}",
-        _copy(netlist_text, "XMN2", ["nn2", "nn1", "0", "0"]),
-        ".control",
-        "op",
     ]
+    for instance, source, level, nets in DEVICE_COPIES:
+        lines += [f"{source} {nets[0]} 0 {nodes[level]}", _copy(netlist_text, instance, nets)]
+    lines += [".control", "op"]
     for name, expression in CURRENTS.items():
         lines += _echo(name, expression)
     lines += [".endc", ".end", ""]
@@ -315,8 +310,6 @@ RF_STEP = 0.05
 
 def rf_block(corner):
     """One Rf segment against its mean voltage and temperature."""
-    from waimon.model import Resistor
-
     chain = rf_segments(corner.netlist.read_text())
     _, _, width, length = chain[0]
     temps = sorted({corner.temp, *RF_TEMPS})
@@ -363,8 +356,6 @@ CORE_CURRENTS = [20e-9, 0.5e-6, 2e-6, 5e-6, 10e-6, 15e-6, 20e-6]
 
 def core_block(corner):
     """Input error of the drawn core, closed by its own Rf, against its output."""
-    from waimon.model import Ota
-
     lines = [
         "* core input error",
         _includes(corner).strip(),
@@ -405,8 +396,6 @@ def core_block(corner):
 
 def testgen_block(corner):
     """Test currents of the injectors into a node held at VREF."""
-    from waimon.model import Injectors
-
     deck = (
         "* injectors\n"
         + _includes(corner)
@@ -569,8 +558,6 @@ def device_densities(vectors):
 
 def noise_block(corner, current=NOISE_CURRENT):
     """Output noise of the channel in normal mode and each device's share of it."""
-    from waimon.model import Noise
-
     folder = corner.folder / "noise"
     lines = [
         "* channel noise",
