@@ -111,7 +111,7 @@ come off the upper rail at about VDD = 2 V, runs with gear integration and
 reltol = 1e-4.
 
 IREF before the supply is up
----------------------------
+----------------------------
 
 In the first hand runs of the start-up bench (typical, seed 1), the tester's
 1 uA source charged IREF to 7 V
@@ -328,6 +328,12 @@ core, the leakage bench and two planted faults), ota_dc took a median of
 from the times of each run's files. The benches took 52 CPU-minutes in all
 against 217, and the whole of .ci/run 8 min 2 s against 27 min 47 s.
 
+In .ci/run on a clean clone of b5cbba0, with the model, the decoder and all
+four planted faults, the model bench took 23 to 24 s a run, stage1 4 to
+31 s (31 s at slow_cold), logic_bench 5 s and logic_flow 38 s, read from
+the times of each run's files. The faults took 32 s and the whole of
+.ci/run 8 min 34 s.
+
 Injectors from one unit
 -----------------------
 
@@ -434,14 +440,20 @@ Noise by device
 ---------------
 
 ngspice's integrated total for each device does not add up to its total
-noise (a 9 % gap in a three-device test at 5 points a decade), because each
-integral is fitted on its own. The model bench therefore writes the noise1
+noise, because each integral is fitted on its own. In a hand ngspice run of
+a three-device deck (not committed) at 5 points a decade the gap was 9 %. The model bench therefore writes the noise1
 spectra of every device to an ASCII rawfile and integrates them itself. It
 checks that the devices add up to the output spectrum within 1 % at every
 frequency and that its own integral is within 2 % of onoise_total. The first
 cut took the bulk net for the model name of every MOS of the extracted
 core and grouped the shifters under the start-up device, which the table
 showed as two equal shares of 7.7 %.
+
+In the CI run of b5cbba0 the output mirrors M9, M10, MN1 and MN2 give the
+largest share at typical (24.6 % of the power, 20.9 uVrms of 42.1), ahead
+of the cross-coupled pair and the input pair. They are the smallest devices
+of stage 1 (1u by 1u and 1u by 4u), sized for the x node's pole. The noise
+row holds with 18 uVrms to spare, so they stay as they are.
 
 Corrected error at low currents
 -------------------------------

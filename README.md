@@ -53,23 +53,28 @@ current.
 ## Results
 
 The table is the spec/table.md of `signoff run signoff/waimon.toml` as
-`.ci/run` ran it in a clean clone of commit 8d1bfa8, at the typical
+`.ci/run` ran it in a clean clone of commit b5cbba0, at the typical
 (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot
 (ff, 3.6 V, 85 C, passives bcs) corners, with 20 mismatch seeds for the gain,
-hysteresis and calibration rows. The commit after it changes documents only.
-That whole run of `.ci/run` took 8 min 2 s on the 8 cores of this machine.
+hysteresis and calibration rows. That whole run of `.ci/run` took
+8 min 34 s on the 8 cores of this machine, and the commits after it change
+documents only.
 
 Every channel bench simulates tia_core as extracted from its drawn layout
 (capacitance only, with the isolated-well junctions attached at its ports),
 so the transimpedance, nonlinearity, gain, phase margin, bandwidth, noise,
 calibration and leakage figures are all on the extracted core. bias, testgen,
 modedec, tgate and nswitch are not drawn and stay schematic, which is why
-signoff reads each status as "on the schematic". The area is that of the
+signoff reads each status as "on the schematic". The model row compares the
+model, fitted from block runs at each corner, with the whole channel. The
+stage 1 row holds the weak-inversion closed form to a sweep of the
+ota_stage1 schematic. The decoder's rows come from its Icarus bench (with a
+transistor check of modedec against the same mode table) and from the stock
+OpenROAD flow at its slow and fast Liberty corners. The area is that of the
 drawn core. `signoff run signoff/tia_core.toml` passed in the same run: no
 DRC error, an LVS match, and the extracted core alone at 45.53 to
-54.47 kOhm. Both planted faults were caught. The run ended SIGNOFF OPEN,
-because the model and the decoder's logic rows have no bench yet and stand
-in signoff/pending.
+54.47 kOhm. Both configurations ended SIGNOFF PASS, all four planted faults
+were caught, and signoff/pending is empty.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,11 +92,11 @@ in signoff/pending.
 | Raw output offset before correction, reported | no limit | 1.5455 | mV | typical | 1.0229 | 2.2237 | measured on the schematic (stretch) |
 | Supply current in normal mode, photocurrent excluded, typical | at most 100 | 42.216 | uA | typical | 42.216 | 42.216 | met on the schematic |
 | Output settled within 1 mV after VDD ramps from 0 | at most 200 | 105.46 | us | fast_hot | 78.132 | 105.46 | met on the schematic |
-| Model output within 0.5 mV of the transistors at 20 nA, 2 uA and 20 uA | at most 0.5 |  | mV |  |  |  | not measured |
-| Decoder RTL bench and reset test failures | at most 0 |  |  |  |  |  | not measured |
-| Worst slack of the hardened decoder at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst slack of the hardened decoder at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the hardened decoder | at most 0 |  |  |  |  |  | not measured |
+| Model output within 0.5 mV of the transistors at 20 nA, 2 uA and 20 uA | at most 0.5 | 0.0017965 | mV | slow_cold | 0.0006439 | 0.0017965 | met on the schematic |
+| Decoder RTL bench and reset test failures | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Worst slack of the hardened decoder at the slow corner, 5 % derate | at least 0 | 0.60445 | ns | typical | 0.60445 | 0.60445 | met on the schematic |
+| Worst slack of the hardened decoder at the fast corner, 5 % derate | at least 0 | 0.36372 | ns | typical | 0.36372 | 0.36372 | met on the schematic |
+| Routing and DRC violations of the hardened decoder | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | Area of the drawn core, reported | no limit | 65072 | um2 | the bounding box of tia_core | 65072 | 65072 | measured (stretch) |
 | Loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop | at least 60 | 85.132 | dB | fast_hot | 85.132 | 87.05 | met on the schematic |
 | Loop phase margin in every mode, photodiode parked in the test modes | at least 55 | 71.711 | deg | fast_hot tm0=0 tm1=0 | 71.711 | 80.022 | met on the schematic |
@@ -100,6 +105,13 @@ in signoff/pending.
 | OUT within 1 mV of its new level after each mode change, normal to test low, high, zero and back | at most 100 | 65.455 | us | slow_cold iph=20u | 25.897 | 65.455 | met on the schematic |
 | Movement of the reference line nbias over every mode change | at most 10 | 0.6347 | mV | fast_hot iph=20u | 0.5 | 0.6347 | met on the schematic |
 | Current into inn from everything but the photodiode, dark, every mode | at most 50 | 12.497 | pA | fast_hot tm0=0 tm1=0 | 8.0374 | 12.497 | met on the schematic |
+| Stage 1 closed form against the DC sweep of ota_stage1 over +-60 mV, worst output-current difference as a share of full scale | at most 15 | 5.9045 | % | fast_hot | 5.1848 | 5.9045 | met on the schematic |
+
+The records that are too long for CI come from the model: the 1,000-point
+transfer and the corrected error over 5,000 draws at each corner, in
+`doc/model_records.md` (`make records`). The datasheet, `doc/datasheet.rst`,
+gives the electrical characteristics, the noise contributions by device and
+the calibration procedure.
 
 ## Getting started
 
