@@ -158,12 +158,13 @@ mismatch seeds where a row names mismatch. Every channel bench simulates
 tia_core as extracted from its drawn layout (capacitance only, with the
 isolated-well junctions attached at its ports). The bias, injector, decoder
 and switch cells are not drawn and stay schematic, which is why signoff
-reads each status as "on the schematic". The transimpedance, nonlinearity,
-phase margin, bandwidth, noise, calibration, supply, start-up and leakage
-rows therefore come from the extracted core; the stage 1 row comes from the
-schematic of ota_stage1 alone, and the model row compares the model with
-the channel on the extracted core. "Worst" is the figure nearest its limit
-over the corners and seeds.
+reads each status as "on the schematic". Every row of the channel
+therefore comes from the extracted core with the other cells as schematics.
+The stage 1 row comes from the schematic of ota_stage1 alone, the 4kTR row
+from a lone rppd, and the model row compares the model with the channel.
+The decoder's rows come from its bench (RTL and transistors) and its
+hardened layout. "Worst" is the figure nearest its limit over the corners
+and seeds.
 
 .. list-table::
    :header-rows: 1
@@ -470,6 +471,8 @@ No row of the specification is unmet. What the CI run does not cover:
   of every figure come from schematics with estimated wire loads;
 - the 5 nA stretch row runs on nominal devices. Over mismatch the model
   records give 38 to 40 % at the 99.73 % level without reading noise, as
-  explained under "Calibration";
+  explained under "Calibration". A three-point calibration that takes the
+  intercept from the test-zero reading would keep the low injector's error
+  out of the intercept, but the correction code does not offer one;
 - the model agrees with the channel on nominal devices only, because each
   of its block runs draws its own mismatch.
