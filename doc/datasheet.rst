@@ -61,7 +61,8 @@ nulling resistor. Rf is a string of eight straight rppd segments of
 A narrow NMOS from x to inn, with its gate on VREF, conducts only while inn
 is far below VREF. It pulls x down and turns the output stage on, so that
 the channel starts with light present on a slow supply ramp. OUT settles
-within 1 mV about 110 us after VDD reaches its level.
+within 1 mV at most 110 us after VDD reaches its level, in the CI run named
+under "Electrical characteristics".
 
 Pins
 ----
@@ -95,7 +96,7 @@ the T is open, so that its leakage flows from VREF and not into inn. The
 injectors stay biased in every mode and their currents are steered either
 into inn or into VDD, so that a mode change moves no bias line. This costs
 10.1 uA of supply current in normal mode. After a mode change, OUT is within
-1 mV of its new level in 65 us or less.
+1 mV of its new level in 65 us or less in the same CI run.
 
 The decoder is specified once in ``rtl/mode_decoder.sv`` and built in
 sg13_hv transistors as modedec. Its outputs are active high with
@@ -144,7 +145,7 @@ about e1 times 100 nA in every corrected reading, twenty times over at
 5 nA. Over mismatch e1 has a spread of 0.6 % (model records), which gives
 38 to 40 % of error at 5 nA and about 10 % at 20 nA at the 99.73 % level,
 against 1 % at 200 nA. Single readings add the output noise of 42 uVrms
-(0.84 nA at 50 kOhm), so average several readings where you need the
+at typical in the CI run below (0.84 nA at 50 kOhm), so average several readings where you need the
 low-current figures.
 
 Electrical characteristics
@@ -452,14 +453,16 @@ Layout
 tia_core is drawn in Magic by ``layout/tia_core.tcl``. M1, M2 and both
 cross-coupled pairs are in common centroid with dummies, and M1 and M2 sit
 in isolated p-wells. The core's bounding box is 65,072 um2, of which
-the plates of Cf and Cc (26 pF in all) take about 17,300 um2. ``signoff run signoff/tia_core.toml`` in the same CI run
+the plates of Cf and Cc (26 pF in all) take about 17,300 um2 by their
+drawn sizes. ``signoff run signoff/tia_core.toml`` in the same CI run
 found no DRC error and an LVS match. The picture is drawn by ``make
 layout-png``.
 
 .. image:: img/tia_core.png
 
 The decoder, hardened by the stock OpenROAD flow for the logic rows, has 14
-standard cells (111 um2) in a 100 um by 100 um die with a 60 um core. The
+standard cells (111 um2) in a 100 um by 100 um die with a 60 um core, in the
+flow's 6_report.json of the same CI run. The
 channel itself uses the transistor decoder modedec, which is not drawn yet.
 
 Limitations

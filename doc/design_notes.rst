@@ -393,10 +393,11 @@ closed form of the Park analysis (section 2) extended by the load sinks and
 the 0.1 output mirrors. The parameters come from copies of the stage's own
 devices: IA, IB, the sink current, the load ratio and the mirror ratios at
 the terminal voltages of their originals, and n from M1 and M3 at the
-currents that the closed form gives them (IA / 2 + IB and IA / 2). The
-closed form is within 5.2 to 5.9 % of full scale at the three corners. Its
-Gm at zero input is 19 % above the sweep's, mostly because M1 and M3 have
-slightly different slope factors (1.39 and 1.42 at typical), which the
+currents that the closed form gives them (IA / 2 + IB and IA / 2). In the
+CI run of b5cbba0 the closed form is within 5.2 to 5.9 % of full scale at
+the three corners. Its Gm at zero input is 19 % above the sweep's, mostly
+because M1 and M3 have slightly different slope factors (1.39 and 1.42 at
+typical, from the same run's stage1.json), which the
 closed form's single n cannot hold: with iD3 / iD1 = 0.8 the pair's boost
 is 1 / (1 - 0.8 n1 / n3), 4.5 rather than 5.
 
@@ -408,7 +409,8 @@ the working tree that was not committed:
   body is at its source, carried 58 uA instead of 0.63 uA, and its n of
   3.5 bent the closed form towards the faulty sweep (14.5 % at fast_hot).
   n now comes from M1 and M3 at the closed form's own currents, and the
-  fault reads 29.9 to 35.1 %.
+  fault reads 29.9 to 35.1 % (the fault runs of the CI run of b5cbba0 and
+  of the final commit).
 - The bench read x from the core's inner net. In a copy with the fault, LVS
   of the core no longer matches the changed schematic, the extracted
   netlist keeps Magic's own names, and the bench stopped. It now reads only
@@ -427,12 +429,13 @@ one Rf segment of the extracted core against its mean voltage and
 temperature, the drawn core closed by its own Rf with the input error
 v(inp) - v(inn) read at seven output levels (offset, gain and curvature),
 the injectors into a node held at VREF, and .noise of the channel split by
-device. The figures of the CI run are in the README. In nominal runs the
-model is within a few microvolts of the channel.
+device. In the CI run of b5cbba0 the model is within 0.6 to 1.8 uV of the
+channel on nominal devices, and the README gives the whole table.
 
 With mismatch the comparison means nothing, because each block deck draws
 the mismatch of its own devices, so its core and Rf are other parts than
-the channel's. In a ``signoff sim`` run with two seeds the model missed the
+the channel's. In a ``signoff sim`` run with two seeds, on the working tree
+before commit c426343, the model missed the
 channel by 5.0 to 5.3 mV. model_agreement is a nominal row, and the records
 use only the spread of the block figures over the seeds.
 
@@ -469,11 +472,14 @@ Decoder
 -------
 
 - The stock power grid places its TopMetal stripes 75.6 um apart from an
-  offset of 13.6 um, and a 40 um core stopped with PDN-0185. The core is
-  60 um square in a 100 um die, and the platform's own grid file is used.
+  offset of 13.6 um, and a 40 um core stopped with PDN-0185 in a flow run of
+  the first cut (not committed). The core is 60 um square in a 100 um die,
+  and the platform's own grid file is used.
 - The flow's run target pipes OpenROAD through tee, so the exit status of
   the per-corner slack script is lost. The flow bench requires all four
   slack lines and checks them against 6_report.json within 1 ps.
-- The project's 1 TOhm rshunt on every node holds an open mode pin near
-  VDD / 2 without its pull-down, so the transistor check of an open pin
-  would fail on a decoder without one.
+- The transistor check models an open mode pin as 1 TOhm to VDD. The
+  project's rshunt puts another 1 TOhm from every node to ground, so without
+  its pull-down such a pin would divide to about VDD / 2, and the check of
+  an open pin depends on the decoder's own pull-downs (no run was made
+  without them).

@@ -257,9 +257,42 @@ def test_core_roles_from_nets():
     assert roles["x12"] == "output mirrors M9, M10, MN1, MN2"
 
 
-def test_noise_groups_and_parts():
+# A three-point ASCII rawfile with one device, one of its parts and one bench resistor
+RAW_NAMES = [
+    "frequency\tfrequency grid=3",
+    "inoise_spectrum\tvoltage-density",
+    "onoise_spectrum\tvoltage-density",
+    "onoise_n.xdut.xopen.xcore.x0.nr1\tvoltage-density",
+    "onoise_n.xdut.xopen.xcore.x0.nr1_body thermal noise\tvoltage-density",
+    "onoise_rvref\tvoltage-density",
+]
+RAW_POINT = [1.0e-3, 5.0e-8, 4.0e-8, 4.0e-8, 3.0e-8]
+
+
+def write_raw(path, points=3, cut=False):
+    lines = [
+        "Title: * test",
+        "Plotname: Noise Spectral Density Curves",
+        "Flags: real",
+        f"No. Variables: {len(RAW_NAMES)}",
+        f"No. Points: {points}",
+        "Variables:",
+    ]
+    lines += [f"\t{index}\t{name}" for index, name in enumerate(RAW_NAMES)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{10.0 ** (point + 1):e}")
+        lines += [f"\t{value:e}" for value in RAW_POINT]
+    if cut:
+        lines = lines[:-4]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_noise_groups_and_parts(tmp_path):
     print("blocks: device totals kept, their parts dropped, and each grouped")
-    vectors = blocks.read_ascii_raw(CASES / "noise.raw")
+    vectors = blocks.read_ascii_raw(write_raw(tmp_path / "noise.raw"))
+    assert vectors["frequency"] == pytest.approx([10.0, 100.0, 1000.0])
     densities = blocks.device_densities(vectors)
     assert sorted(densities) == ["n.xdut.xopen.xcore.x0.nr1", "rvref"]
     roles = {"x0": "Rf"}
@@ -271,12 +304,12 @@ def test_noise_groups_and_parts():
     assert total == pytest.approx(vectors["onoise_spectrum"] ** 2, rel=1e-12)
 
 
-def test_cut_rawfile_refused():
-    print("blocks: a rawfile cut short refused")
+def test_cut_rawfile_refused(tmp_path):
+    print("blocks: a rawfile cut short, or a missing one, refused")
     with pytest.raises(spice.SimulationError):
-        blocks.read_ascii_raw(CASES / "noise_cut.raw")
+        blocks.read_ascii_raw(write_raw(tmp_path / "noise_cut.raw", cut=True))
     with pytest.raises(spice.SimulationError):
-        blocks.read_ascii_raw(CASES / "missing.raw")
+        blocks.read_ascii_raw(tmp_path / "missing.raw")
 
 
 def test_missing_environment_refused(monkeypatch):

@@ -57,8 +57,9 @@ The table is the spec/table.md of `signoff run signoff/waimon.toml` as
 (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot
 (ff, 3.6 V, 85 C, passives bcs) corners, with 20 mismatch seeds for the gain,
 hysteresis and calibration rows. That whole run of `.ci/run` took
-8 min 34 s on the 8 cores of this machine, and the commits after it change
-documents only.
+8 min 34 s on the 8 cores of this machine. The commits after it change
+documents and the inputs of one test only, and `.ci/run` on the final
+commit gave the same table.
 
 Every channel bench simulates tia_core as extracted from its drawn layout
 (capacitance only, with the isolated-well junctions attached at its ports),
