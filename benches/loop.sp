@@ -12,9 +12,18 @@ cload vo 0 10p
 vinj fb vo dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 
+.csparam logarithmic = {logarithmic}
+
 .control
 save v(fb) i(vinj) v(vo) v(xdut.xcore.x)
 alter iphoto acmag = 0
+
+* lengthen the start-up transient in the log range
+* At picoamps the log loop settles with Clog UT / I, 12 ms at 20 pA, so the
+* 300 us of the linear range leave OUT moving.
+if logarithmic > 0.5
+  optran 0 0 0 20u 60m 0
+end
 
 * run on from the operating point, which must have settled
 * Every analysis below starts from the same start-up transient (optran).

@@ -8,7 +8,7 @@
 
 bsupply vdd_src 0 v={vdd} * v(soft)
 rsupply vdd_src VDD 1
-xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
+xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
 cload OUT 0 10p
 
 * lone 50 kOhm rppd, whose noise must be 4kTR

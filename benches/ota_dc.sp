@@ -4,7 +4,7 @@
 .include benches/pins.inc
 .include benches/sweep.inc
 
-xdut VDD 0 IREF VREF PD vo fb TM1 TM0 waimon_open
+xdut VDD 0 IREF VREF PD vo fb LOG TM1 TM0 waimon_open
 cload vo 0 10p
 
 * rlink closes the loop, rdrive takes fb over in the open-loop sweeps

@@ -8,7 +8,7 @@
 * VDD ramps up over the first 10 us, so the run starts from a dead circuit
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
 rsupply vdd_src VDD 1
-xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
+xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
 cload OUT 0 10p
 
 * mode pins through 1 kOhm with 1 us edges

@@ -11,7 +11,7 @@
 * VDD ramps from 0 after 10 us
 vsupply vdd_src 0 pwl(0 0 10u 0 {10u + tramp} {vdd})
 rsupply vdd_src VDD 1
-xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
+xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
 cload OUT 0 10p
 bphoto photocurrent 0 v={iph}
 bramp ramp_end 0 v={10u + tramp}

@@ -6,7 +6,7 @@
 bsupply supply_src 0 v={vdd} * v(soft)
 vsupply vdd_src supply_src 0
 rsupply vdd_src VDD 1
-xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
+xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
 cload OUT 0 10p
 bphoto photocurrent 0 v={iph}
 

@@ -4,7 +4,7 @@
 .include benches/pins.inc
 .include benches/sweep.inc
 
-xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon
+xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
 cload OUT 0 10p
 
 .control

@@ -9,8 +9,11 @@ C {iopin.sym} -400 -300 0 0 {name=p1 lab=IREF}
 C {opin.sym} -400 -280 0 0 {name=p2 lab=nbias}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=ncas}
 C {opin.sym} -400 -240 0 0 {name=p4 lab=pbias}
-C {iopin.sym} -400 -220 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -400 -220 0 0 {name=p7 lab=VREF}
+C {opin.sym} -400 -200 0 0 {name=p8 lab=vlog}
+C {opin.sym} -400 -180 0 0 {name=p9 lab=VW}
+C {iopin.sym} -400 -160 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -400 -140 0 0 {name=p6 lab=VSS}
 T {Reference} -40 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=MRC l=6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=IREF}
@@ -66,3 +69,38 @@ C {sg13g2_pr/cap_cpara.sym} 600 650 0 0 {name=CPB model=cparasitic C=20f spicepr
 C {lab_pin.sym} 600 620 0 1 {name=l31 lab=pbias}
 C {lab_pin.sym} 600 680 0 1 {name=l32 lab=VSS}
 T {line to the OTA} 630 640 0 0 0.2 0.2 {}
+T {Log element gate and well} 1600 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 -100 0 0 {name=RG w=1u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -130 0 1 {name=l40 lab=VREF}
+C {lab_pin.sym} 1600 -70 0 1 {name=l41 lab=vlog}
+T {20 kOhm, gate level at VREF with no DC current, so it follows neither VDD nor temperature} 1630 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 100 0 0 {name=CG model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 70 0 1 {name=l42 lab=vlog}
+C {lab_pin.sym} 1600 130 0 1 {name=l43 lab=VSS}
+T {1 pF, with RG a filter at 8 MHz against coupling onto the gate line} 1630 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 250 0 0 {name=MPW l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 220 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 1580 250 0 0 {name=l45 lab=pbias}
+C {lab_pin.sym} 1620 280 0 1 {name=l46 lab=VW}
+C {lab_pin.sym} 1620 250 0 1 {name=l47 lab=VDD}
+T {copy of MPB, 1 uA from the reference; L 12 um keeps VW within 0.1 mV over VDD 3.0 to 3.6 V} 1760 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MW1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l48 lab=VW}
+C {lab_pin.sym} 1580 400 0 0 {name=l49 lab=VW}
+C {lab_pin.sym} 1620 430 0 1 {name=l50 lab=well_mid}
+C {lab_pin.sym} 1620 400 0 1 {name=l51 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 550 0 0 {name=MW2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 520 0 1 {name=l52 lab=well_mid}
+C {lab_pin.sym} 1580 550 0 0 {name=l53 lab=well_mid}
+C {lab_pin.sym} 1620 580 0 1 {name=l54 lab=well_low}
+C {lab_pin.sym} 1620 550 0 1 {name=l55 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=MW3 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 670 0 1 {name=l56 lab=well_low}
+C {lab_pin.sym} 1580 700 0 0 {name=l57 lab=well_low}
+C {lab_pin.sym} 1620 730 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 1620 700 0 1 {name=l59 lab=VSS}
+T {three diodes put VW at 2.3 V at typical, 2.7 V at slow_cold and 2.0 V at fast_hot, above the log range's OUT and under VDD with 0.3 V for MPW} 1760 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 850 0 0 {name=CW model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 820 0 1 {name=l60 lab=VW}
+C {lab_pin.sym} 1600 880 0 1 {name=l61 lab=VSS}
+T {1 pF across the diodes' 150 kOhm against their noise} 1630 840 0 0 0.2 0.2 {}

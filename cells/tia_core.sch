@@ -19,6 +19,9 @@ C {iopin.sym} -400 -610 0 0 {name=p10 lab=s2}
 C {iopin.sym} -400 -580 0 0 {name=p11 lab=tail}
 C {iopin.sym} -400 -550 0 0 {name=p12 lab=inp_s}
 C {iopin.sym} -400 -520 0 0 {name=p13 lab=inn_s}
+C {iopin.sym} -400 -490 0 0 {name=p14 lab=rb}
+C {ipin.sym} -400 -460 0 0 {name=p15 lab=VG}
+C {iopin.sym} -400 -430 0 0 {name=p16 lab=VW}
 T {s1, s2, tail and the shifter n-wells inp_s and inn_s are ports for their junction loads} -400 -490 0 0 0.2 0.2 {}
 
 T {level shifters} 0 -740 0 0 0.3 0.3 {}
@@ -96,7 +99,7 @@ C {lab_pin.sym} 1300 -50 0 1 {name=l74 lab=x}
 T {11 pF, loop crossover 170 to 190 kHz with M5 and M6 at 5u} 1360 -100 0 0 0.2 0.2 {}
 T {two equal plates, each under the 5,625 um2 of one MIM device} 1360 -80 0 0 0.2 0.2 {}
 
-T {feedback} 1800 -740 0 0 0.3 0.3 {}
+T {linear feedback, bottom on rb, joined to inn by the channel's T in the linear range} 1800 -740 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1800 -640 0 0 {name=RF1 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -670 0 1 {name=l51 lab=fb}
 C {lab_pin.sym} 1800 -610 0 1 {name=l52 lab=rf1}
@@ -120,14 +123,28 @@ C {lab_pin.sym} 2160 -670 0 1 {name=l63 lab=rf6}
 C {lab_pin.sym} 2160 -610 0 1 {name=l64 lab=rf7}
 C {sg13g2_pr/rppd.sym} 2220 -640 0 0 {name=RF8 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2220 -670 0 1 {name=l65 lab=rf7}
-C {lab_pin.sym} 2220 -610 0 1 {name=l66 lab=inn}
+C {lab_pin.sym} 2220 -610 0 1 {name=l66 lab=rb}
 T {50 kOhm transimpedance, 1 um wide for matching and low voltage coefficient} 1800 -700 0 0 0.2 0.2 {}
 T {eight straight segments as drawn, each 35 Ohm head counted, 50.0 kOhm at typical} 1800 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -480 0 0 {name=CF1 model=cap_cmim w=70.71u l=70.71u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -480 0 0 {name=CF1 model=cap_cmim w=63.25u l=63.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -510 0 1 {name=l67 lab=fb}
-C {lab_pin.sym} 1800 -450 0 1 {name=l68 lab=inn}
-C {sg13g2_pr/cap_cmim.sym} 1900 -480 0 0 {name=CF2 model=cap_cmim w=70.71u l=70.71u m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 -510 0 1 {name=l69 lab=fb}
-C {lab_pin.sym} 1900 -450 0 1 {name=l70 lab=inn}
-T {15 pF, beta zero below crossover, 1 / (2 pi Rf Cf) = 212 kHz} 1960 -500 0 0 0.2 0.2 {}
-T {two plates of 5,000 um2, one MIM device may not exceed 5,625 um2} 1960 -480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 -450 0 1 {name=l68 lab=rb}
+T {6 pF, with Clog 15 pF in the linear range: beta zero below crossover, 1 / (2 pi Rf (Cf + Clog)) = 212 kHz} 1960 -500 0 0 0.2 0.2 {}
+T {one plate of 4,000 um2, one MIM device may not exceed 5,625 um2} 1960 -480 0 0 0.2 0.2 {}
+
+T {log element} 2400 -740 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -640 0 0 {name=MLG l=0.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -670 0 1 {name=l80 lab=fb}
+C {lab_pin.sym} 2380 -640 0 0 {name=l81 lab=VG}
+C {lab_pin.sym} 2420 -610 0 1 {name=l82 lab=inn}
+C {lab_pin.sym} 2420 -640 0 1 {name=l83 lab=VW}
+T {driven at its source: I = I0 exp(VS / UT), so n drops out; W/L 96 keeps the 10 nA to 100 nA decade within 0.5 % of the slope below it} 2470 -665 0 0 0.2 0.2 {}
+T {six fingers sharing three drains keep the drain junction on inn to 6.7 pA at ff and 85 C} 2470 -645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -480 0 0 {name=CLOG1 model=cap_cmim w=54.77u l=54.77u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -510 0 1 {name=l84 lab=fb}
+C {lab_pin.sym} 2400 -450 0 1 {name=l85 lab=inn}
+C {sg13g2_pr/cap_cmim.sym} 2500 -480 0 0 {name=CLOG2 model=cap_cmim w=54.77u l=54.77u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 -510 0 1 {name=l86 lab=fb}
+C {lab_pin.sym} 2500 -450 0 1 {name=l87 lab=inn}
+T {9 pF, the log loop's only feedback at high frequency, on inn in both ranges} 2560 -500 0 0 0.2 0.2 {}
+T {3 pF gave 34 deg at 100 nA against MLG's pole and zero, 9 pF gives 61 deg} 2560 -480 0 0 0.2 0.2 {}

@@ -199,7 +199,7 @@ proc sinks {pattern} {
     return $units
 }
 
-set rf_nets {fb rf1 rf2 rf3 rf4 rf5 rf6 rf7 inn}
+set rf_nets {fb rf1 rf2 rf3 rf4 rf5 rf6 rf7 rb}
 set rf_row {}
 for {set i 1} {$i <= 8} {incr i} {
     set a [lindex $rf_nets [expr {$i - 1}]]
@@ -207,7 +207,7 @@ for {set i 1} {$i <= 8} {incr i} {
     set nets [expr {$i % 2 ? [list $a $b] : [list $b $a]}]
     lappend rf_row [list res RF$i [list $segment_length] $nets]
 }
-lappend rf_row {gap {} 3} {res RZ {19} {vo nz}}
+lappend rf_row {gap {} 3} {res RZ {19} {vo nz}} {gap {} 3} {cap CLOG2 {54.77} {fb inn}}
 set rf_row [linsert $rf_row 0 {gap {} 1}]
 
 set quad_lower {
@@ -234,6 +234,7 @@ set shifters {
     {pmos MCA {4 12 1} {inp_s VDD pbias VDD}} {pmos MCB {4 12 1} {inn_s VDD pbias VDD}}
     {gap {} 3} {pmos MSA {10 2 2} {VSS inp_s inp inp_s}}
     {gap {} 3} {pmos MSB {10 2 2} {VSS inn_s inn inn_s}}
+    {gap {} 3} {pmos MLG {8 0.5 6} {inn fb VG VW}}
 }
 
 set rows [list \
@@ -250,10 +251,10 @@ set rows [list \
              {gap {} 4}} $shifters] \
     [concat $quad_lower {{gap {} 4}} $loads] \
     [concat $quad_upper {{gap {} 4}} $rf_row] \
-    [list {cap CF1 {70.71} {fb inn}} {gap {} 3} {cap CF2 {70.71} {fb inn}} {gap {} 3} \
+    [list {cap CF1 {63.25} {fb rb}} {gap {} 3} {cap CLOG1 {54.77} {fb inn}} {gap {} 3} \
           {cap CC1 {60.53} {nz x}} {gap {} 3} {cap CC2 {60.53} {nz x}}] \
 ]
-set ports {inp inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s}
+set ports {inp inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s rb VG VW}
 
 # Lay out every row at the given centre lines
 proc draw_rows {centres} {
