@@ -3,8 +3,23 @@
 from waimon.correction import (
     CalibrationError,
     Calibration,
+    LogCalibration,
+    OutOfRangeError,
     calibrate,
+    calibrate_log,
+    calibrate_three_point,
     correct,
+    correct_log,
 )
 
-__all__ = ["CalibrationError", "Calibration", "calibrate", "correct"]
+__all__ = [
+    "CalibrationError",
+    "Calibration",
+    "LogCalibration",
+    "OutOfRangeError",
+    "calibrate",
+    "calibrate_log",
+    "calibrate_three_point",
+    "correct",
+    "correct_log",
+]
