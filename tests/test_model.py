@@ -1,6 +1,5 @@
 """Model tests"""
 
-import math
 from dataclasses import replace
 from pathlib import Path
 
@@ -8,14 +7,15 @@ import numpy as np
 import pytest
 
 from waimon import blocks, records, spice, stage1
+from waimon.constants import photodiode_leakage, thermal_voltage
 from waimon.model import (
     Channel,
     Injectors,
+    ModelError,
     Noise,
     Ota,
     Resistor,
     endpoint_nonlinearity,
-    photodiode_leakage,
 )
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -43,11 +43,12 @@ def test_pair_gm_matches_equation_21():
     assert stage1.pair_gm(PARK) == pytest.approx(expected, rel=1e-12)
 
 
-def test_doubled_bleed_current_is_caught():
-    print("stage1: Gm with IB doubled differs from the IB of (20)")
+def test_pair_gm_known_answer():
+    print("stage1: Gm of Park's example is -1.6578 uS, and -0.9670 uS with IB doubled")
+    assert stage1.pair_gm(PARK) == pytest.approx(-1.6577883e-6, rel=1e-6)
     doubled = replace(PARK, ib=2 * PARK.ib)
-    assert numeric_gm(stage1.pair_difference, doubled) != pytest.approx(stage1.pair_gm(PARK), rel=0.1)
-    assert numeric_gm(stage1.pair_difference, doubled) == pytest.approx(stage1.pair_gm(doubled), rel=1e-6)
+    assert numeric_gm(stage1.pair_difference, doubled) == pytest.approx(-0.96704317e-6, rel=1e-6)
+    assert stage1.pair_gm(doubled) == pytest.approx(-0.96704317e-6, rel=1e-6)
 
 
 def test_pair_falls_as_its_gate_rises():
@@ -74,10 +75,18 @@ def test_large_bleed_gives_plain_pair():
     assert stage1.pair_difference(stage, vid) == pytest.approx(plain, rel=1e-4, abs=1e-14)
 
 
-def test_pair_currents_add_to_tail_and_bleeds():
-    print("stage1: iD1 + iD2 = IA + 2 IB by (7)")
-    id1, id2 = stage1.pair_currents(PARK, np.linspace(-0.05, 0.05, 11))
-    assert id1 + id2 == pytest.approx(np.full(11, PARK.ia + 2 * PARK.ib), rel=1e-12)
+def test_pair_x_solves_equation_17():
+    print("stage1: x = iD1 / iD2 is a root of (17), and its known values")
+    vid = np.linspace(-0.05, 0.05, 11)
+    x = stage1.pair_x(PARK, vid)
+    e = np.exp(vid / (PARK.n * PARK.vt))
+    residual = PARK.ib * x**2 + (PARK.ia + PARK.ib) * (e - 1) * x - PARK.ib * e
+    assert np.max(np.abs(residual) / (PARK.ib * e)) < 1e-12
+    assert np.all(x > 0)
+    known = stage1.pair_x(PARK, np.array([0.0, 0.01, -0.01, 0.02]))
+    assert known == pytest.approx([1.0, 0.34296884, 2.9157168, 0.20876218], rel=1e-7)
+    id1, id2 = stage1.pair_currents(PARK, 0.01)
+    assert id1 / id2 == pytest.approx(0.34296884, rel=1e-7)
 
 
 def test_load_boost_by_equation_32():
@@ -86,7 +95,9 @@ def test_load_boost_by_equation_32():
     vid = np.linspace(-0.02, 0.02, 9)
     id7, id8 = stage1.load_currents(stage, vid)
     assert id7 - id8 == pytest.approx(stage1.pair_difference(stage, vid) / (1 - stage.load_ratio), rel=1e-9)
-    assert stage1.load_difference(stage, vid) == pytest.approx(stage1.load_difference(PARK, vid), rel=1e-12)
+    id7, id8 = stage1.load_currents(stage, np.array([0.01, -0.01]))
+    assert id7 - id8 == pytest.approx([-39.139027e-9, 39.139027e-9], rel=1e-6)
+    assert stage1.load_difference(stage, 0.02) == pytest.approx(-52.366815e-9, rel=1e-6)
 
 
 def test_load_without_cross_pair_passes_pair_currents():
@@ -165,8 +176,31 @@ def test_resistor_temperature_and_voltage():
 
 def test_photodiode_leakage_doubles_every_10_c():
     print("model: photodiode leakage 5 pA at 25 C, 320 pA at 85 C")
-    assert photodiode_leakage(25.0) == pytest.approx(5e-12)
-    assert photodiode_leakage(85.0) == pytest.approx(320e-12)
+    assert photodiode_leakage(25.0) == pytest.approx(5e-12, rel=1e-12)
+    assert photodiode_leakage(85.0) == pytest.approx(320e-12, rel=1e-12)
+    assert photodiode_leakage(15.0) == pytest.approx(2.5e-12, rel=1e-12)
+
+
+def test_thermal_voltage_known_values():
+    print("model: kT/q is 25.865 mV at 27 C, 20.091 mV at -40 C")
+    assert thermal_voltage(27.0) == pytest.approx(25.864926e-3, rel=1e-7)
+    assert thermal_voltage(-40.0) == pytest.approx(20.091313e-3, rel=1e-7)
+
+
+def test_unsolved_draw_is_refused():
+    print("model: a draw whose OUT has no root is refused, not returned with a warning")
+    unsolvable = Ota(offset=np.array([0.0, 0.5]), gain=1e12, curvature=1.0)
+    with pytest.raises(ModelError, match="1 of 2 draws"):
+        ideal_channel(ota=unsolvable).out(0.0)
+    with pytest.raises(ModelError):
+        ideal_channel(ota=Ota(offset=0.5, gain=1e12, curvature=1.0)).out(0.0)
+
+
+def test_solved_draws_with_curvature():
+    print("model: with curvature 1 per V, OUT - VREF solves d + d^2 = I Rf")
+    channel = ideal_channel(ota=Ota(offset=np.array([0.0, 0.0]), gain=1e12, curvature=np.array([0.0, 1.0])))
+    outputs = channel.out(20e-6 - 5e-12)
+    assert outputs - 1.2 == pytest.approx([1.0, 0.6180340], abs=1e-7)
 
 
 def test_drawn_offsets_broadcast():
@@ -319,6 +353,47 @@ def test_missing_environment_refused(monkeypatch):
         blocks.corner_from_environment()
 
 
+def test_ota_fit_known_answer():
+    print("blocks: offset, gain and curvature of a known input error recovered")
+    vo = np.array([1.2005, 1.21, 1.25, 1.4, 1.6, 1.8, 2.0, 2.3])
+    dv = vo - 1.2
+    ota = blocks.fit_ota(vo, -1.5e-3 + dv / 3e4 + 2e-5 * dv**2)
+    assert ota.offset == pytest.approx(-1.5e-3, abs=1e-12)
+    assert ota.gain == pytest.approx(3e4, rel=1e-6)
+    assert ota.curvature == pytest.approx(2e-5, rel=1e-6)
+
+
+def test_ota_fit_refuses_a_falling_error():
+    print("blocks: an input error that falls as OUT rises is refused")
+    vo = np.linspace(1.2, 2.3, 8)
+    with pytest.raises(spice.SimulationError, match="wrong sign"):
+        blocks.fit_ota(vo, 1e-3 - (vo - 1.2) / 3e4)
+
+
+@pytest.mark.parametrize(
+    "vo, error",
+    [
+        ([1.2, 1.5, 1.4, 1.8, 2.0], [0.0, 1e-5, 2e-5, 3e-5, 4e-5]),
+        ([1.2, 1.5, 1.8], [0.0, 1e-5, 2e-5]),
+        ([1.2, 1.5, 1.8, 2.0], [0.0, 1e-5, float("nan"), 3e-5]),
+        ([1.2, 1.5, 1.8, 2.0], [0.0, 1e-5, 2e-5]),
+    ],
+)
+def test_ota_fit_refuses_bad_points(vo, error):
+    print("blocks: an OTA fit on unordered, too few, non-finite or unequal points refused")
+    with pytest.raises(spice.SimulationError):
+        blocks.fit_ota(vo, error)
+
+
+def test_fit_currents_bracket_the_agreement_points():
+    print("blocks: the OTA's fit currents bracket each agreement current and meet none")
+    core = np.array(blocks.CORE_CURRENTS)
+    for current in blocks.AGREEMENT_CURRENTS:
+        assert np.min(np.abs(core / current - 1)) > 0.05
+        assert np.any(core < current) and np.any(core > current)
+    assert np.all(np.diff(core) > 0)
+
+
 # Records
 
 def test_model_file_read():
@@ -347,15 +422,90 @@ def test_correction_record_known_bias():
     channel = records.load_channel(CASES / "model_good.json")
     quiet = replace(channel, noise=Noise(total_vrms=0.0))
     result = records.correction_record(quiet, [quiet, quiet], draws=20)
+    currents = result["currents"]
+    leakage = 5e-12 * 2**0.2
 
     # Two-point fit through injector currents that are off by e1 and e2
     low = 100e-9 * (1 - 0.001)
     high = 10e-6 * (1 - 0.0008)
     gain = (high - low) / (10e-6 - 100e-9)
-    currents = result["currents"]
-    leakage = photodiode_leakage(27.0)
     expected = ((currents + leakage - low) / gain + 100e-9) / currents - 1
-    assert result["mean"] == pytest.approx(expected, abs=1e-7)
-    assert np.all(result["sigma"] < 1e-9)
-    assert not result["refused"]
-    assert result["quantile"] == pytest.approx(np.abs(expected), abs=1e-7)
+    two_point = result["two_point"]
+    assert expected[0] == pytest.approx(0.0059919, abs=1e-6)
+    assert two_point["mean"] == pytest.approx(expected, abs=1e-7)
+    assert np.all(two_point["sigma"] < 1e-9)
+    assert not two_point["refused"] and not two_point["flagged"]
+    assert two_point["quantile"] == pytest.approx(np.abs(expected), abs=1e-7)
+
+    # Three-point fit, with only the leakage and e2 left
+    expected = (currents + leakage) / (1 - 0.0008) / currents - 1
+    three_point = result["three_point"]
+    assert expected[0] == pytest.approx(0.0019503, abs=1e-6)
+    assert three_point["mean"] == pytest.approx(expected, abs=1e-7)
+    assert not three_point["refused"] and not three_point["flagged"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_error_statistics_pick_the_worst_in_either_order(order):
+    print("records: the worst error is the largest magnitude, whatever its sign or place")
+    errors = np.array([[0.03, -0.05, 0.01, np.nan], [-0.002, 0.004, 0.001, 0.5]])[:, ::order]
+    accepted = np.array([True, True, True, False])[::order]
+    statistics = records.error_statistics(errors, accepted, ["refused"], [], 4)
+    assert statistics["worst"] == pytest.approx([0.05, 0.004], abs=1e-15)
+    assert statistics["mean"] == pytest.approx([-0.01 / 3, 0.001], abs=1e-15)
+    with pytest.raises(records.RecordError):
+        records.error_statistics(errors, np.zeros(4, dtype=bool), [], [], 4)
+
+
+def seed_runs(channel, low_errors, high_errors, offsets):
+    return [
+        replace(channel, ota=replace(channel.ota, offset=offset), injectors=Injectors(low_error=low, high_error=high))
+        for low, high, offset in zip(low_errors, high_errors, offsets)
+    ]
+
+
+def test_draws_keep_the_runs_correlation():
+    print("records: offset and injector errors drawn jointly keep the runs' relations")
+    channel = records.load_channel(CASES / "model_good.json")
+    low = np.array([-0.01, -0.004, 0.0, 0.006, 0.01])
+    runs = seed_runs(channel, low, 0.5 * low - 0.001, 1e-3 - 0.1 * low)
+    offset, low_drawn, high_drawn, mean, covariance = records.draw_inputs(runs, 4000, np.random.default_rng(1))
+    assert high_drawn == pytest.approx(0.5 * low_drawn - 0.001, abs=1e-9)
+    assert offset == pytest.approx(1e-3 - 0.1 * low_drawn, abs=1e-9)
+    assert mean == pytest.approx([0.96e-3, 0.0004, -0.0008], abs=1e-12)
+    assert np.std(low_drawn) == pytest.approx(np.std(low, ddof=1), rel=0.05)
+    assert records.correlation(covariance, 1, 2) == pytest.approx(1.0, abs=1e-9)
+    assert records.correlation(covariance, 0, 1) == pytest.approx(-1.0, abs=1e-9)
+    assert records.correlation(np.zeros((3, 3)), 1, 2) is None
+
+
+@pytest.mark.parametrize("sign, expected", [(1, 0.005 * 1.0), (-1, 0.005 * 39.384)])
+def test_two_point_error_at_5n_follows_the_injectors_correlation(sign, expected):
+    print(f"records: e2 = {sign:+d} e1 gives the two-point 5 nA spread of -20.19 e1 + 19.19 e2")
+    channel = replace(records.load_channel(CASES / "model_good.json"), noise=Noise(total_vrms=0.0))
+    low = np.array([-0.005, 0.0, 0.005])
+    result = records.correction_record(channel, seed_runs(channel, low, sign * low, [0.0] * 3), draws=2000)
+    assert result["currents"][0] == pytest.approx(5e-9)
+    assert result["two_point"]["sigma"][0] == pytest.approx(expected, rel=0.05)
+    assert result["three_point"]["sigma"][0] == pytest.approx(0.005, rel=0.05)
+    assert not result["two_point"]["refused"]
+
+
+def test_records_report_written(tmp_path):
+    print("records: the report gives both fits and the injectors' correlation")
+    channel = records.load_channel(CASES / "model_good.json")
+    low = np.array([-0.005, 0.0, 0.005])
+    runs = seed_runs(channel, low, -low, [0.0, 1e-3, -1e-3])
+    entry = {"nominal": channel, "seeds": runs, "failed": []}
+    corrections = {
+        "typical": {
+            "noisy": records.correction_record(channel, runs, draws=200),
+            "quiet": records.correction_record(channel, runs, draws=200, reading_noise=False),
+        }
+    }
+    path = tmp_path / "records.md"
+    records.write_report({"typical": entry}, {}, corrections, path, "runs")
+    text = path.read_text()
+    assert "### Three-point fit, without reading noise" in text
+    assert "### Two-point fit, with reading noise" in text
+    assert "| typical | 0.000 +- 1.000 | 0.000 +- 0.500 | 0.000 +- 0.500 | -1.000 | 42.00 |" in text

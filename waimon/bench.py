@@ -76,7 +76,17 @@ def channel_record(channel, corner, raw):
 
 
 def agreement(corner):
-    """Model OUT against the channel's at the agreement points."""
+    """Model OUT against the channel's at 20 nA, 2 uA and 20 uA.
+
+    The OTA's input error is fitted at currents that bracket these three
+    without meeting them, Rf is one segment's law summed over the drawn
+    string, and the switches, injectors and decoder are in the channel but
+    in no block run. Agreement therefore shows that the quadratic input
+    error holds between its fit points, that the segment law gives the
+    drawn string's Rf, and that what the channel adds around the core
+    moves OUT by less than the deviation. It says nothing of the injector
+    currents, which normal mode does not use, or of the noise.
+    """
     channel, raw = build_channel(corner)
     currents = blocks.AGREEMENT_CURRENTS
     simulated = blocks.channel_points(corner, currents)
@@ -93,8 +103,8 @@ def agreement(corner):
     figure("deviation_mv", float(np.max(deviation)) * 1e3)
     figure("rf_kohm", channel.resistor.drop(1.2, 1.2, corner.temp) / 1e3)
     figure("rf_tc1_ppm", channel.resistor.tc1 * 1e6)
-    figure("offset_mv", channel.ota.offset * 1e3)
-    figure("ota_gain_db", 20 * math.log10(abs(channel.ota.gain)))
+    figure("input_offset_mv", channel.ota.offset * 1e3)
+    figure("ota_gain_db", 20 * math.log10(channel.ota.gain))
     figure("low_error_pct", channel.injectors.low_error * 100)
     figure("high_error_pct", channel.injectors.high_error * 100)
     figure("noise_uvrms", channel.noise.total_vrms * 1e6)

@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from waimon import spice
+from waimon.constants import I_HIGH_A, I_LOW_A, thermal_voltage
 from waimon.model import VREF, Injectors, Noise, Ota, Resistor
-from waimon.stage1 import Stage1, thermal_voltage
+from waimon.stage1 import Stage1
 
 IREF = 1e-6
 
@@ -351,7 +352,31 @@ def rf_block(corner):
 
 # OTA offset and gain
 
-CORE_CURRENTS = [20e-9, 0.5e-6, 2e-6, 5e-6, 10e-6, 15e-6, 20e-6]
+# Fit currents that bracket each agreement point without meeting one, so
+# that the agreement also tests the quadratic between its fit points. 22 uA
+# leaves MP 0.6 V of Vsd at slow_cold.
+CORE_CURRENTS = [10e-9, 0.2e-6, 1e-6, 4e-6, 8e-6, 12e-6, 16e-6, 22e-6]
+
+
+def fit_ota(vo, error):
+    """Input error of the core as a quadratic in vo - VREF, refused unless it rises with vo."""
+    vo = np.asarray(vo, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if vo.shape != error.shape or vo.size < 4:
+        raise spice.SimulationError(f"core_error: {vo.size} outputs against {error.size} errors, four or more needed")
+    if not np.all(np.isfinite(vo)) or not np.all(np.isfinite(error)):
+        raise spice.SimulationError("core_error: an output or error is not finite")
+    if np.any(np.diff(vo) <= 0):
+        raise spice.SimulationError(f"core_error: OUT does not rise with the current: {vo}")
+
+    # Quadratic in vo - VREF
+    curvature, slope, offset = np.polyfit(vo - VREF, error, 2)
+    if not slope > 0:
+        raise spice.SimulationError(
+            f"core_error: the input error falls as OUT rises (slope {slope:.3g}), "
+            f"so the OTA's gain has the wrong sign"
+        )
+    return Ota(offset=float(offset), gain=float(1 / slope), curvature=float(curvature))
 
 
 def core_block(corner):
@@ -383,13 +408,7 @@ def core_block(corner):
     found = spice.values(log, names, "core_error")
     vo = np.array([found[f"vo_{index}"] for index in range(len(CORE_CURRENTS))])
     error = np.array([found[f"error_{index}"] for index in range(len(CORE_CURRENTS))])
-    if np.any(np.diff(vo) <= 0):
-        raise spice.SimulationError(f"core_error: OUT does not rise with the current: {vo}")
-
-    # Quadratic in vo - VREF
-    curvature, slope, offset = np.polyfit(vo - VREF, error, 2)
-    ota = Ota(offset=float(offset), gain=float(1 / slope), curvature=float(curvature))
-    return ota, {"vo": vo.tolist(), "error": error.tolist()}
+    return fit_ota(vo, error), {"currents": CORE_CURRENTS, "vo": vo.tolist(), "error": error.tolist()}
 
 
 # Injectors
@@ -410,7 +429,7 @@ def testgen_block(corner):
     log = spice.run(deck, corner.folder / "testgen", "injectors")
     found = spice.values(log, ["ilo", "ihi"], "injectors")
     _positive(found, "injectors")
-    return Injectors(low_error=found["ilo"] / 100e-9 - 1, high_error=found["ihi"] / 10e-6 - 1), found
+    return Injectors(low_error=found["ilo"] / I_LOW_A - 1, high_error=found["ihi"] / I_HIGH_A - 1), found
 
 
 # Channel at the agreement points

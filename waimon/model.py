@@ -1,21 +1,48 @@
 """Channel model of errors and noise"""
 
-import math
+import warnings
 from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import newton
 
+from waimon.constants import I_HIGH_A, I_LOW_A, photodiode_leakage
+
 VREF = 1.2
 
-# Photodiode leakage, 5 pA at 25 C, doubling every 10 C
-LEAKAGE_A = 5e-12
-LEAKAGE_T0_C = 25.0
-LEAKAGE_DOUBLING_C = 10.0
+# A draw counts as solved when its balance is within 1 nV. The balance's
+# slope against OUT is about 1, so this is also the error in OUT.
+BALANCE_TOLERANCE_V = 1e-9
 
 
-def photodiode_leakage(temp_c):
-    return LEAKAGE_A * 2 ** ((temp_c - LEAKAGE_T0_C) / LEAKAGE_DOUBLING_C)
+class ModelError(ValueError):
+    """A model output that could not be solved."""
+
+
+def solve(balance, start):
+    """Root of balance near start, element by element, refused unless every element is solved.
+
+    scipy's newton returns an array with unsolved elements and only a
+    warning, so each element's balance is checked at the returned root.
+    """
+    start = np.asarray(start, dtype=float)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        try:
+            root = newton(balance, start, tol=1e-13, maxiter=50)
+        except (RuntimeError, ZeroDivisionError) as error:
+            raise ModelError(f"OUT was not solved: {error}") from error
+    root = np.asarray(root, dtype=float)
+    with np.errstate(invalid="ignore", over="ignore"):
+        residual = np.abs(np.asarray(balance(root), dtype=float))
+    unsolved = ~np.isfinite(root) | ~(residual <= BALANCE_TOLERANCE_V)
+    if np.any(unsolved):
+        worst = np.nanmax(np.where(np.isfinite(residual), residual, np.inf))
+        raise ModelError(
+            f"OUT was not solved for {int(np.count_nonzero(unsolved))} of {unsolved.size} draws "
+            f"(balance off by up to {worst:.3g} V)"
+        )
+    return root if root.ndim else float(root)
 
 
 @dataclass(frozen=True)
@@ -48,7 +75,10 @@ class Resistor:
 
 @dataclass(frozen=True)
 class Ota:
-    """Input error vinp - vinn = offset + (vo - VREF) / gain + curvature (vo - VREF)^2."""
+    """Input error vinp - vinn = offset + (vo - VREF) / gain + curvature (vo - VREF)^2.
+
+    The offset is referred to the input, so a positive offset lowers OUT.
+    """
 
     offset: float
     gain: float
@@ -67,10 +97,10 @@ class Injectors:
     high_error: float
 
     def low(self):
-        return 100e-9 * (1 + self.low_error)
+        return I_LOW_A * (1 + self.low_error)
 
     def high(self):
-        return 10e-6 * (1 + self.high_error)
+        return I_HIGH_A * (1 + self.high_error)
 
 
 @dataclass(frozen=True)
@@ -103,8 +133,9 @@ class Channel:
             return vo - vinn - current * self.resistor.drop(vinn, vo, self.temp_c)
 
         start = self.vref + current * self.resistor.drop(self.vref, self.vref, self.temp_c)
-        start = start + np.zeros(np.broadcast(start, np.asarray(self.ota.offset)).shape)
-        return newton(balance, start, tol=1e-13, maxiter=50)
+        figures = (start, self.ota.offset, self.ota.gain, self.ota.curvature)
+        shape = np.broadcast_shapes(*(np.shape(figure) for figure in figures))
+        return solve(balance, start + np.zeros(shape))
 
     def transfer(self, currents):
         return np.asarray(self.out(np.asarray(currents, dtype=float)))
@@ -131,7 +162,3 @@ def endpoint_nonlinearity(currents, outputs, low, high):
     first, last = np.argmin(i_in), np.argmax(i_in)
     slope = (v_in[last] - v_in[first]) / (i_in[last] - i_in[first])
     return float(np.max(np.abs(v_in - v_in[first] - slope * (i_in - i_in[first]))))
-
-
-def thermal_noise_density(resistance, temp_c):
-    return math.sqrt(4 * 1.380649e-23 * (temp_c + 273.15) * resistance)

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from waimon.correction import CalibrationError, calibrate, correct
-from waimon.model import Channel, Injectors, Noise, Ota, Resistor, endpoint_nonlinearity
+from waimon.correction import CalibrationError, OutOfRangeError, calibrate, calibrate_three_point, correct
+from waimon.model import Channel, Injectors, ModelError, Noise, Ota, Resistor, endpoint_nonlinearity
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 TRANSFER_POINTS = 1000
@@ -22,6 +22,8 @@ DRAW_SEED = 20261225
 ERROR_CURRENTS = np.geomspace(LOWEST, HIGHEST, 37)
 TABLE_CURRENTS = [5e-9, 20e-9, 200e-9, 2e-6, 20e-6]
 RUN = re.compile(r"^(?P<corner>[a-z_]+?)(_sample_(?P<seed>\d+))?$")
+FITS = {"two_point": calibrate, "three_point": calibrate_three_point}
+FIT_TITLES = {"two_point": "Two-point", "three_point": "Three-point"}
 
 
 class RecordError(ValueError):
@@ -98,33 +100,61 @@ def transfer_record(channel):
 
 # Corrected error over draws
 
-def spread(values):
-    values = np.asarray(values, dtype=float)
-    return float(np.mean(values)), float(np.std(values, ddof=1)) if len(values) > 1 else 0.0
+def draw_inputs(seeds, draws, generator):
+    """Offset, low and high injector errors of each draw, from one normal law of the three.
+
+    The law has the mean and covariance of the mismatch runs' block figures.
+    The three are drawn jointly because the two-point error at 5 nA moves by
+    -20 per unit of e1 and +19 per unit of e2, which makes it depend on how
+    the two move together.
+    """
+    figures = np.array(
+        [[channel.ota.offset, channel.injectors.low_error, channel.injectors.high_error] for channel in seeds]
+    )
+    mean = figures.mean(axis=0)
+    covariance = np.cov(figures, rowvar=False)
+    drawn = generator.multivariate_normal(mean, covariance, size=draws)
+    return drawn[:, 0], drawn[:, 1], drawn[:, 2], mean, covariance
+
+
+def correlation(covariance, first, second):
+    """Correlation of two drawn figures, or None when either has no spread."""
+    product = covariance[first, first] * covariance[second, second]
+    return float(covariance[first, second] / math.sqrt(product)) if product > 0 else None
+
+
+def error_statistics(errors, accepted, refused, flagged, draws):
+    kept = errors[:, accepted]
+    if kept.shape[1] == 0:
+        raise RecordError("every draw was refused by the calibration")
+    magnitude = np.abs(kept)
+    return {
+        "mean": np.nanmean(kept, axis=1),
+        "sigma": np.nanstd(kept, axis=1, ddof=1),
+        "worst": np.nanmax(magnitude, axis=1),
+        "quantile": np.nanquantile(magnitude, 0.9973, axis=1),
+        "draws": draws,
+        "refused": refused,
+        "flagged": flagged,
+    }
 
 
 def correction_record(nominal, seeds, draws=DRAWS, seed=DRAW_SEED, reading_noise=True):
     """Corrected error from 5 nA to 20 uA over draws of injector error, offset and reading noise.
 
-    Offset and injector errors are drawn from normal laws with the mean and
-    spread of the mismatch runs' block figures. Every reading carries its
-    own noise, the channel's rms output noise from 10 Hz to 100 kHz.
+    Every reading carries its own noise, the channel's rms output noise from
+    10 Hz to 100 kHz. The two-point and three-point corrections, both the
+    product's own code, calibrate from the same readings of each draw.
     """
     if len(seeds) < 2:
         raise RecordError("fewer than two mismatch runs, so there is no spread to draw from")
     generator = np.random.default_rng(seed)
-    offset = spread([channel.ota.offset for channel in seeds])
-    low = spread([channel.injectors.low_error for channel in seeds])
-    high = spread([channel.injectors.high_error for channel in seeds])
+    offset, low, high, mean, covariance = draw_inputs(seeds, draws, generator)
     sigma_noise = nominal.noise.total_vrms if reading_noise else 0.0
-
     drawn = replace(
         nominal,
-        ota=replace(nominal.ota, offset=generator.normal(offset[0], offset[1], draws)),
-        injectors=Injectors(
-            low_error=generator.normal(low[0], low[1], draws),
-            high_error=generator.normal(high[0], high[1], draws),
-        ),
+        ota=replace(nominal.ota, offset=offset),
+        injectors=Injectors(low_error=low, high_error=high),
     )
 
     # Noiseless levels of every draw
@@ -133,34 +163,42 @@ def correction_record(nominal, seeds, draws=DRAWS, seed=DRAW_SEED, reading_noise
     high_level = drawn.reading("high")
     levels = np.array([drawn.out(current) for current in ERROR_CURRENTS])
 
-    # Calibrate and correct each draw with the product's code
-    errors = np.full((len(ERROR_CURRENTS), draws), np.nan)
-    refused = []
+    # Calibrate and correct each draw with each fit
+    errors = {name: np.full((len(ERROR_CURRENTS), draws), np.nan) for name in FITS}
+    accepted = {name: np.zeros(draws, dtype=bool) for name in FITS}
+    refused = {name: [] for name in FITS}
+    flagged = {name: [] for name in FITS}
     for index in range(draws):
         noisy = generator.normal(0, sigma_noise, 3)
-        try:
-            calibration = calibrate(
-                zero[index] + noisy[0], low_level[index] + noisy[1], high_level[index] + noisy[2], vref=nominal.vref
-            )
-        except CalibrationError as error:
-            refused.append(str(error))
-            continue
+        tests = (zero[index] + noisy[0], low_level[index] + noisy[1], high_level[index] + noisy[2])
         readings = levels[:, index] + generator.normal(0, sigma_noise, len(ERROR_CURRENTS))
-        for point, current in enumerate(ERROR_CURRENTS):
-            errors[point, index] = correct(calibration, readings[point]) / current - 1
-    kept = errors[:, ~np.isnan(errors[0])]
-    if kept.shape[1] == 0:
-        raise RecordError("every draw was refused by the calibration")
-    return {
+        for name, fit in FITS.items():
+            try:
+                calibration = fit(*tests, vref=nominal.vref)
+            except CalibrationError as error:
+                refused[name].append(str(error))
+                continue
+            accepted[name][index] = True
+            for point, current in enumerate(ERROR_CURRENTS):
+                try:
+                    errors[name][point, index] = correct(calibration, readings[point]) / current - 1
+                except OutOfRangeError as error:
+                    flagged[name].append(f"{current * 1e9:g} nA: {error}")
+
+    record = {
         "currents": ERROR_CURRENTS,
-        "mean": kept.mean(axis=1),
-        "sigma": kept.std(axis=1, ddof=1),
-        "worst": np.max(np.abs(kept), axis=1),
-        "quantile": np.quantile(np.abs(kept), 0.9973, axis=1),
-        "draws": draws,
-        "refused": refused,
-        "inputs": {"offset": offset, "low": low, "high": high, "noise_vrms": sigma_noise, "seeds": len(seeds)},
+        "inputs": {
+            "offset": (float(mean[0]), math.sqrt(covariance[0, 0])),
+            "low": (float(mean[1]), math.sqrt(covariance[1, 1])),
+            "high": (float(mean[2]), math.sqrt(covariance[2, 2])),
+            "low_high_correlation": correlation(covariance, 1, 2),
+            "noise_vrms": sigma_noise,
+            "seeds": len(seeds),
+        },
     }
+    for name in FITS:
+        record[name] = error_statistics(errors[name], accepted[name], refused[name], flagged[name], draws)
+    return record
 
 
 # Report
@@ -213,44 +251,63 @@ def write_report(runs, transfers, corrections, path, source):
         "",
         f"## Corrected error, {DRAWS} draws at each corner",
         "",
-        "The draws take offset and both injector errors from normal laws with the mean and",
-        "spread of the mismatch runs. With reading noise, each of the three calibration",
+        "The draws take offset and both injector errors from one normal law with the mean",
+        "and covariance of the mismatch runs. With reading noise, each of the three calibration",
         "readings and each later reading is a single sample with the channel's rms output",
-        "noise from 10 Hz to 100 kHz at 2 uA. The two-point correction is the product's own",
-        "code. The tables give the 99.73 % quantile of the error's magnitude.",
+        "noise from 10 Hz to 100 kHz at 2 uA. Both corrections are the product's own code and",
+        "calibrate from the same readings: the two-point fit through test low and test high,",
+        "and the three-point fit with its intercept from test zero and its transimpedance from",
+        "test high against test zero. The tables give the 99.73 % quantile of the error's",
+        "magnitude, over the readings that the correction did not refuse as out of range.",
     ]
-    for title, key in (("With reading noise", "noisy"), ("Without reading noise", "quiet")):
-        lines += [
-            "",
-            f"### {title}",
-            "",
-            "| Corner | " + " | ".join(f"{current * 1e9:g} nA" for current in TABLE_CURRENTS) + " | Refused |",
-            "|---|" + "---|" * (len(TABLE_CURRENTS) + 1),
-        ]
-        for corner in CORNERS:
-            record = corrections.get(corner, {}).get(key)
-            if record is None:
-                lines.append(f"| {corner} | " + " | ".join("not made" for _ in TABLE_CURRENTS) + " | |")
-                continue
-            cells = [
-                percent(np.interp(current, record["currents"], record["quantile"])) + " %" for current in TABLE_CURRENTS
+    for fit in FITS:
+        for title, key in (("with reading noise", "noisy"), ("without reading noise", "quiet")):
+            lines += [
+                "",
+                f"### {FIT_TITLES[fit]} fit, {title}",
+                "",
+                "| Corner | "
+                + " | ".join(f"{current * 1e9:g} nA" for current in TABLE_CURRENTS)
+                + " | Refused draws | Readings out of range |",
+                "|---|" + "---|" * (len(TABLE_CURRENTS) + 2),
             ]
-            lines.append(f"| {corner} | " + " | ".join(cells) + f" | {len(record['refused'])} of {record['draws']} |")
+            for corner in CORNERS:
+                record = corrections.get(corner, {}).get(key)
+                if record is None:
+                    lines.append(f"| {corner} | " + " | ".join("not made" for _ in TABLE_CURRENTS) + " | | |")
+                    continue
+                statistics = record[fit]
+                cells = [
+                    percent(np.interp(current, record["currents"], statistics["quantile"])) + " %"
+                    for current in TABLE_CURRENTS
+                ]
+                lines.append(
+                    f"| {corner} | " + " | ".join(cells)
+                    + f" | {len(statistics['refused'])} of {statistics['draws']} | {len(statistics['flagged'])} |"
+                )
 
-    lines += ["", "| Corner | Offset (mV) | Low injector error (%) | High injector error (%) | Reading noise (uV rms) |", "|---|---|---|---|---|"]
+    lines += [
+        "",
+        "| Corner | Input offset (mV) | Low injector error e1 (%) | High injector error e2 (%) "
+        "| Correlation of e1 and e2 | Reading noise (uV rms) |",
+        "|---|---|---|---|---|---|",
+    ]
     for corner in CORNERS:
         if corner not in corrections:
             continue
         inputs = corrections[corner]["noisy"]["inputs"]
+        correlation_cell = "no spread" if inputs["low_high_correlation"] is None else f"{inputs['low_high_correlation']:+.3f}"
         lines.append(
             f"| {corner} | {inputs['offset'][0] * 1e3:.3f} +- {inputs['offset'][1] * 1e3:.3f} "
             f"| {inputs['low'][0] * 100:.3f} +- {inputs['low'][1] * 100:.3f} "
             f"| {inputs['high'][0] * 100:.3f} +- {inputs['high'][1] * 100:.3f} "
-            f"| {inputs['noise_vrms'] * 1e6:.2f} |"
+            f"| {correlation_cell} | {inputs['noise_vrms'] * 1e6:.2f} |"
         )
     for corner, pair in corrections.items():
-        for reason in sorted(set(pair["noisy"]["refused"]))[:3]:
-            lines.append(f"\nRefused at {corner}: {reason}")
+        for fit in FITS:
+            reasons = pair["noisy"][fit]["refused"] + pair["noisy"][fit]["flagged"]
+            for reason in sorted(set(reasons))[:3]:
+                lines.append(f"\nRefused at {corner}, {FIT_TITLES[fit].lower()} fit: {reason}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -281,13 +338,16 @@ def plot(transfers, corrections, folder):
 
     figure, axes = plt.subplots(figsize=(6, 3.5))
     for corner, pair in corrections.items():
-        line = axes.loglog(pair["noisy"]["currents"], pair["noisy"]["quantile"] * 100, label=f"{corner}")
-        axes.loglog(pair["quiet"]["currents"], pair["quiet"]["quantile"] * 100, linestyle="--", color=line[0].get_color())
+        currents = pair["noisy"]["currents"]
+        line = axes.loglog(currents, pair["noisy"]["two_point"]["quantile"] * 100, label=f"{corner}")
+        color = line[0].get_color()
+        axes.loglog(currents, pair["quiet"]["two_point"]["quantile"] * 100, linestyle="--", color=color)
+        axes.loglog(currents, pair["quiet"]["three_point"]["quantile"] * 100, linestyle=":", color=color)
     axes.axhline(3, color="k", linestyle="--", linewidth=0.8)
     axes.axhline(10, color="k", linestyle=":", linewidth=0.8)
     axes.set_xlabel("photocurrent (A)")
     axes.set_ylabel("corrected error, 99.73 % (%)")
-    axes.set_title("solid: single noisy readings, dashed: noiseless", fontsize=9)
+    axes.set_title("two-point, solid: single noisy readings, dashed: noiseless; three-point, dotted: noiseless", fontsize=8)
     axes.legend()
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
@@ -317,7 +377,7 @@ def main(argv=None):
                     "noisy": correction_record(entry["nominal"], entry["seeds"]),
                     "quiet": correction_record(entry["nominal"], entry["seeds"], reading_noise=False),
                 }
-            except RecordError as error:
+            except (RecordError, ModelError) as error:
                 entry["failed"].append(f"corrected error: {error}")
         write_report(runs, transfers, corrections, arguments.report, arguments.runs)
         if arguments.plots:
@@ -326,7 +386,7 @@ def main(argv=None):
         if not transfers:
             print("records: no corner had a model", file=sys.stderr)
             return 1
-    except RecordError as error:
+    except (RecordError, ModelError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
     return 0

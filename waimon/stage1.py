@@ -4,13 +4,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + 273.15) / CHARGE
-
 
 @dataclass(frozen=True)
 class Stage1:
