@@ -235,6 +235,15 @@ def test_settle_before_the_supply_is_up_reads_zero():
     assert startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=150e-6) == 0.0
 
 
+def test_settle_refuses_a_record_without_start_up():
+    time = np.arange(0, 200e-6, 0.1e-6)
+    value = 1.3 + 0.5e-3 * np.exp(-time / 20e-6)
+    with pytest.raises(MeasurementError, match="no start-up"):
+        settle_time(time, value, 1.3)
+    with pytest.raises(MeasurementError, match="no start-up"):
+        startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6)
+
+
 def test_settle_falling_edge():
     time, value = exponential_start()
     falling = 2.2 - value
@@ -262,10 +271,10 @@ def test_startup_refuses_a_final_value_outside_the_row(final):
         startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6)
 
 
-@pytest.mark.parametrize("final", [1.2 + 2e-6 * 44e3 - 19e-3, 1.2 + 2e-6 * 56e3 + 19e-3])
-def test_startup_accepts_a_final_value_inside_the_row(final):
+@pytest.mark.parametrize("final, expected_us", [(1.269, 71.4598), (1.331, 71.9369)])
+def test_startup_accepts_a_final_value_inside_the_row(final, expected_us):
     time, value = exponential_start(final=final)
-    assert startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6) > 0
+    assert startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6) == pytest.approx(expected_us, abs=2e-3)
 
 
 def test_tail_movement_takes_only_the_last_50_us():
@@ -279,7 +288,9 @@ def test_startup_judges_the_last_50_us(step, settled):
     time, value = exponential_start()
     value = value + np.where(time > 180e-6, step, 0.0)
     if settled:
-        assert startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6) > 0
+        # The final value is 40 uV above 1.3 V, so the band is met 0.96 mV below 1.3 V.
+        expected_us = 10 * math.log(1.3 / 0.96e-3)
+        assert startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6) == pytest.approx(expected_us, abs=2e-3)
     else:
         with pytest.raises(MeasurementError, match="not settled"):
             startup_settle_us(time, value, iph=2e-6, vref=1.2, t0=10e-6)
@@ -344,6 +355,7 @@ def test_startup_post_settled(tmp_path, case):
     [
         ({"startup.log": "run.log", "startup_latched.txt": "startup.txt"}, "settles at"),
         ({"startup.log": "run.log", "startup_drifting.txt": "startup.txt"}, "not settled"),
+        ({"startup.log": "run.log", "startup_flat.txt": "startup.txt"}, "no start-up"),
         ({"startup.log": "run.log", "startup_garbled.txt": "startup.txt"}, "not numeric"),
         ({"startup.log": "run.log"}, "cannot read"),
         ({"startup_no_t0.log": "run.log", "startup_settled.txt": "startup.txt"}, "t0"),

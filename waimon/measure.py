@@ -222,7 +222,9 @@ def settle_time(time, value, final, band=SETTLE_BAND_V):
     error = np.abs(value - final)
     outside = np.nonzero(error > band)[0]
     if len(outside) == 0:
-        return float(time[0])
+        raise MeasurementError(
+            f"the value never leaves {band * 1e3:g} mV of its final {final:.4f} V, so the record shows no start-up"
+        )
     last = outside[-1]
     if last == len(time) - 1:
         raise MeasurementError("the value is outside the band at the end of the record")
