@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -50 80 -50 {}
-L 4 80 -50 80 50 {}
-L 4 80 50 -80 50 {}
-L 4 -80 50 -80 -50 {}
+L 4 80 -50 80 70 {}
+L 4 80 70 -80 70 {}
+L 4 -80 70 -80 -50 {}
 L 4 -100 -30 -80 -30 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=nbias dir=in}
 T {nbias} -75 -36 0 0 0.2 0.2 {}
@@ -24,10 +24,13 @@ L 4 100 -10 80 -10 {}
 B 5 97.5 -12.5 102.5 -7.5 {name=ihi dir=inout}
 T {ihi} 75 -16 0 1 0.2 0.2 {}
 L 4 100 10 80 10 {}
-B 5 97.5 7.5 102.5 12.5 {name=VDD dir=inout}
-T {VDD} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=itn dir=inout}
+T {itn} 75 4 0 1 0.2 0.2 {}
 L 4 100 30 80 30 {}
-B 5 97.5 27.5 102.5 32.5 {name=VSS dir=inout}
-T {VSS} 75 24 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=VDD dir=inout}
+T {VDD} 75 24 0 1 0.2 0.2 {}
+L 4 100 50 80 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=VSS dir=inout}
+T {VSS} 75 44 0 1 0.2 0.2 {}
 T {@symname} -80 -70 0 0 0.25 0.25 {}
-T {@name} -80 55 0 0 0.2 0.2 {}
+T {@name} -80 75 0 0 0.2 0.2 {}
