@@ -17,13 +17,17 @@ cload OUT 0 10p
 * copy the core at the channel's OUT and inn
 * Only Rf passes vfb. The copy's inn hangs on einn, so what its unpowered MSU
 * draws there (about 0.7 pA) stays out of the reading.
-xcopy 0 copy_inn 0 copy_fb 0 0 0 0 0 0 0 0 0 tia_core
+* The copy's rb follows the channel's, so vfb carries the current of Rf
+* alone. Its MLG is held off with the gate at VDD and the well on its own
+* source, which leaves no junction across it.
+xcopy 0 copy_inn 0 copy_fb 0 0 0 0 0 0 0 0 0 copy_rb VDD copy_fb tia_core
 efb fb_src 0 OUT 0 1
 vfb fb_src copy_fb 0
 einn copy_inn 0 xdut.xopen.inn 0 1
+erb copy_rb 0 xdut.xopen.rb 0 1
 
 * copy the injectors at the channel's bias, cascode and injector lines
-xinjectors copy_nbias copy_ncas copy_ilo copy_ihi VDD 0 testgen
+xinjectors copy_nbias copy_ncas copy_ilo copy_ihi copy_itn VDD 0 testgen
 enbias copy_nbias 0 xdut.xopen.nbias 0 1
 encas copy_ncas 0 xdut.xopen.ncas 0 1
 eilo ilo_src 0 xdut.xopen.ilo 0 1

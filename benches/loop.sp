@@ -5,7 +5,7 @@
 
 bsupply vdd_src 0 v={vdd} * v(soft)
 rsupply vdd_src VDD 1
-xdut VDD 0 IREF VREF PD vo fb TM1 TM0 waimon_open
+xdut VDD 0 IREF VREF PD vo fb LOG TM1 TM0 waimon_open
 cload vo 0 10p
 
 * probe: series voltage into fb, shunt current into fb
@@ -13,16 +13,30 @@ vinj fb vo dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 
 .csparam logarithmic = {logarithmic}
+.csparam photocurrent = {iph}
+.csparam test_low = {(1 - tm1) * tm0}
 
 .control
 save v(fb) i(vinj) v(vo) v(xdut.xcore.x)
 alter iphoto acmag = 0
 
 * lengthen the start-up transient in the log range
-* At picoamps the log loop settles with Clog UT / I, 12 ms at 20 pA, so the
-* 300 us of the linear range leave OUT moving.
+* At picoamps the charge that Clog couples onto inn during the supply ramp
+* leaves only through the photocurrent, about 130 ms at 20 pA and 3 ms at
+* 1 nA, and through the 10 nA injector in log test low, so the 300 us of the
+* linear range leave OUT moving.
 if logarithmic > 0.5
-  optran 0 0 0 20u 60m 0
+  if photocurrent < 0.1n
+    optran 0 0 0 10u 200m 0
+  else
+    if photocurrent < 10n
+      optran 0 0 0 1u 10m 0
+    else
+      if test_low > 0.5
+        optran 0 0 0 1u 10m 0
+      end
+    end
+  end
 end
 
 * run on from the operating point, which must have settled

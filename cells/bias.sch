@@ -10,7 +10,6 @@ C {opin.sym} -400 -280 0 0 {name=p2 lab=nbias}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=ncas}
 C {opin.sym} -400 -240 0 0 {name=p4 lab=pbias}
 C {ipin.sym} -400 -220 0 0 {name=p7 lab=VREF}
-C {opin.sym} -400 -200 0 0 {name=p8 lab=vlog}
 C {opin.sym} -400 -180 0 0 {name=p9 lab=VW}
 C {iopin.sym} -400 -160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -140 0 0 {name=p6 lab=VSS}
@@ -69,15 +68,8 @@ C {sg13g2_pr/cap_cpara.sym} 600 650 0 0 {name=CPB model=cparasitic C=20f spicepr
 C {lab_pin.sym} 600 620 0 1 {name=l31 lab=pbias}
 C {lab_pin.sym} 600 680 0 1 {name=l32 lab=VSS}
 T {line to the OTA} 630 640 0 0 0.2 0.2 {}
-T {Log element gate and well} 1600 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 -100 0 0 {name=RG w=1u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 -130 0 1 {name=l40 lab=VREF}
-C {lab_pin.sym} 1600 -70 0 1 {name=l41 lab=vlog}
-T {20 kOhm, gate level at VREF with no DC current, so it follows neither VDD nor temperature} 1630 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 100 0 0 {name=CG model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 70 0 1 {name=l42 lab=vlog}
-C {lab_pin.sym} 1600 130 0 1 {name=l43 lab=VSS}
-T {1 pF, with RG a filter at 8 MHz against coupling onto the gate line} 1630 90 0 0 0.2 0.2 {}
+T {Log element well} 1600 -260 0 0 0.2 0.2 {}
+T {The log element's gate takes VREF itself in the log range, a low-impedance pin that needs no filter here.} 1600 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 250 0 0 {name=MPW l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 1 {name=l44 lab=VDD}
 C {lab_pin.sym} 1580 250 0 0 {name=l45 lab=pbias}

@@ -26,9 +26,6 @@ T {pbias} 75 4 0 1 0.2 0.2 {}
 L 4 100 30 80 30 {}
 B 5 97.5 27.5 102.5 32.5 {name=VREF dir=in}
 T {VREF} 75 24 0 1 0.2 0.2 {}
-L 4 100 50 80 50 {}
-B 5 97.5 47.5 102.5 52.5 {name=vlog dir=out}
-T {vlog} 75 44 0 1 0.2 0.2 {}
 L 4 100 70 80 70 {}
 B 5 97.5 67.5 102.5 72.5 {name=VW dir=out}
 T {VW} 75 64 0 1 0.2 0.2 {}

@@ -21,24 +21,24 @@ C {opin.sym} -400 -100 0 0 {name=p13 lab=linb}
 C {iopin.sym} -400 -80 0 0 {name=p14 lab=VDD}
 C {iopin.sym} -400 -60 0 0 {name=p15 lab=VSS}
 T {Open pin pull-downs} -40 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=MPDLOG l=400u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=MPDLOG l=200u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=LOG}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -120 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -150 0 1 {name=l4 lab=VSS}
-T {0.2 to 0.3 uA with the pin at VDD} 160 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -150 0 0 {name=MPD1 l=400u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {L 200 um, twice the current of 400 um (0.2 to 0.3 uA at VDD): with 400 um the channel's .dc supply ramp stopped at 0.2 V of VDD} 160 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -150 0 0 {name=MPD1 l=200u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 1 {name=l5 lab=TM1}
 C {lab_pin.sym} 480 -150 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 520 -120 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 520 -150 0 1 {name=l8 lab=VSS}
-T {0.2 to 0.3 uA with the pin at VDD} 660 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -150 0 0 {name=MPD0 l=400u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {L 200 um, twice the current of 400 um (0.2 to 0.3 uA at VDD): with 400 um the channel's .dc supply ramp stopped at 0.2 V of VDD} 660 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -150 0 0 {name=MPD0 l=200u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -180 0 1 {name=l9 lab=TM0}
 C {lab_pin.sym} 980 -150 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 1020 -120 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1020 -150 0 1 {name=l12 lab=VSS}
-T {0.2 to 0.3 uA with the pin at VDD} 1160 -170 0 0 0.2 0.2 {}
+T {L 200 um, twice the current of 400 um (0.2 to 0.3 uA at VDD): with 400 um the channel's .dc supply ramp stopped at 0.2 V of VDD} 1160 -170 0 0 0.2 0.2 {}
 T {Input buffers} -40 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MPILOG l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l13 lab=VDD}

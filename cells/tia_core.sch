@@ -100,32 +100,32 @@ T {11 pF, loop crossover 170 to 190 kHz with M5 and M6 at 5u} 1360 -100 0 0 0.2 
 T {two equal plates, each under the 5,625 um2 of one MIM device} 1360 -80 0 0 0.2 0.2 {}
 
 T {linear feedback, bottom on rb, joined to inn by the channel's T in the linear range} 1800 -740 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1800 -640 0 0 {name=RF1 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -640 0 0 {name=RF1 w=1u l=23.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -670 0 1 {name=l51 lab=fb}
 C {lab_pin.sym} 1800 -610 0 1 {name=l52 lab=rf1}
-C {sg13g2_pr/rppd.sym} 1860 -640 0 0 {name=RF2 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1860 -640 0 0 {name=RF2 w=1u l=23.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1860 -670 0 1 {name=l53 lab=rf1}
 C {lab_pin.sym} 1860 -610 0 1 {name=l54 lab=rf2}
-C {sg13g2_pr/rppd.sym} 1920 -640 0 0 {name=RF3 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 -640 0 0 {name=RF3 w=1u l=23.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -670 0 1 {name=l55 lab=rf2}
 C {lab_pin.sym} 1920 -610 0 1 {name=l56 lab=rf3}
-C {sg13g2_pr/rppd.sym} 1980 -640 0 0 {name=RF4 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1980 -640 0 0 {name=RF4 w=1u l=23.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980 -670 0 1 {name=l57 lab=rf3}
 C {lab_pin.sym} 1980 -610 0 1 {name=l58 lab=rf4}
-C {sg13g2_pr/rppd.sym} 2040 -640 0 0 {name=RF5 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2040 -640 0 0 {name=RF5 w=1u l=23.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 -670 0 1 {name=l59 lab=rf4}
 C {lab_pin.sym} 2040 -610 0 1 {name=l60 lab=rf5}
-C {sg13g2_pr/rppd.sym} 2100 -640 0 0 {name=RF6 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 -640 0 0 {name=RF6 w=1u l=23.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -670 0 1 {name=l61 lab=rf5}
 C {lab_pin.sym} 2100 -610 0 1 {name=l62 lab=rf6}
-C {sg13g2_pr/rppd.sym} 2160 -640 0 0 {name=RF7 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2160 -640 0 0 {name=RF7 w=1u l=23.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 -670 0 1 {name=l63 lab=rf6}
 C {lab_pin.sym} 2160 -610 0 1 {name=l64 lab=rf7}
-C {sg13g2_pr/rppd.sym} 2220 -640 0 0 {name=RF8 w=1u l=24.055u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2220 -640 0 0 {name=RF8 w=1u l=23.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2220 -670 0 1 {name=l65 lab=rf7}
 C {lab_pin.sym} 2220 -610 0 1 {name=l66 lab=rb}
 T {50 kOhm transimpedance, 1 um wide for matching and low voltage coefficient} 1800 -700 0 0 0.2 0.2 {}
-T {eight straight segments as drawn, each 35 Ohm head counted, 50.0 kOhm at typical} 1800 -590 0 0 0.2 0.2 {}
+T {eight straight segments as drawn, each 35 Ohm head counted, 50.0 kOhm at typical with the 0.29 kOhm of the closed Rf T} 1800 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -480 0 0 {name=CF1 model=cap_cmim w=63.25u l=63.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -510 0 1 {name=l67 lab=fb}
 C {lab_pin.sym} 1800 -450 0 1 {name=l68 lab=rb}

@@ -21,7 +21,7 @@ xvw VW VSS cparasitic C=23.4f
 .subckt waimon_open VDD VSS IREF VREF PD vo fb LOG TM1 TM0
 
 * bias and test injectors
-xbias IREF nbias ncas pbias VREF vlog VW VDD VSS bias
+xbias IREF nbias ncas pbias VREF VW VDD VSS bias
 xtestgen nbias ncas ilo ihi itn VDD VSS testgen
 xmodedec LOG TM1 TM0 nrm nrmb lo lob hi hib tn tnb lin linb VDD VSS modedec
 
@@ -32,11 +32,14 @@ xwells s1 s2 tail inp_s inn_s VW VDD VSS core_junctions
 * Rf T: rb to inn in the linear range, midpoint at VREF in the log range
 xfb rb inn VREF lin linb VDD VSS fbswitch
 
-* log element's gate: vlog in the log range, VDD in the linear range
+* log element's gate: VREF in the log range, VDD in the linear range
 * VDD rather than VW holds MLG off, since OUT reaches 2.2 V in the linear
 * range, above VW at fast_hot.
-xs_g1 vlog VG linb lin VDD VSS tgate
-xs_g2 VG VDD lin linb VDD VSS tgate
+* The pull-up to VDD uses the tgate's PMOS alone, with its NMOS held off:
+* with both halves the gate line had no DC path while a .dc sweep ramped
+* VDD from zero, and the sweep stopped near 0.4 V.
+xs_g1 VREF VG linb lin VDD VSS tgate
+xs_g2 VG VDD VSS linb VDD VSS tgate
 
 * photodiode T: PD to inn in normal mode, midpoint at VREF otherwise
 xs_pd1 PD pd_mid nrm nrmb VDD VSS tgate

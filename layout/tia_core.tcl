@@ -1,7 +1,7 @@
 # tia_core layout
 
 # Rf segment length, the same as each RFn in the schematic
-set segment_length 24.055
+set segment_length 23.92
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out

@@ -105,6 +105,19 @@ def test_parse_refuses_no_normal_reading():
 
 
 # Calibration figures
+def test_three_point_leaves_the_low_injector_out_of_the_intercept():
+    # Test low reads 1 % of its 5 mV step high: the two-point intercept takes it, the three-point fit does not
+    text = CAL_HEAD.replace("1.208", "1.20805") + normal_line(5e-9, 0) + normal_line(2e-6, 0)
+    figures = calibration_figures(parse_calibration(text))
+    rt = (1.703 - 1.20805) / (10e-6 - 100e-9)
+    intercept = 1.20805 - 100e-9 * rt
+    two_point = abs((1.203 + 5e-9 * 50e3 - intercept) / rt / 5e-9 - 1) * 100
+    assert two_point == pytest.approx(20.2, abs=0.1)
+    assert figures["error_5n_pct"] == pytest.approx(two_point, rel=1e-6)
+    assert figures["three_point_5n_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["three_point_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_figures_known_answer():
     text = CAL_HEAD + normal_line(5e-9, 0.04) + normal_line(2e-7, -0.005) + normal_line(2e-6, 0.01)
     figures = calibration_figures(parse_calibration(text + normal_line(2e-5, 0.0025)))
@@ -312,7 +325,7 @@ def test_startup_refuses_a_moving_tail():
 def test_calibration_post_good(tmp_path):
     result, figures = run_post("calibration_post.py", tmp_path, {"calibration_good.log": "run.log"})
     assert result.returncode == 0, result.stderr
-    assert list(figures) == ["error_pct", "error_5n_pct", "offset_mv"]
+    assert list(figures) == ["error_pct", "error_5n_pct", "three_point_pct", "three_point_5n_pct", "offset_mv"]
     assert figures["error_pct"] == pytest.approx(1.0, abs=1e-4)
     assert figures["error_5n_pct"] == pytest.approx(4.0, abs=1e-4)
     assert figures["offset_mv"] == pytest.approx(3.0, abs=1e-4)
@@ -322,7 +335,7 @@ def test_calibration_post_good(tmp_path):
 def test_calibration_post_worst_in_either_order(tmp_path, case):
     result, figures = run_post("calibration_post.py", tmp_path, {case: "run.log"})
     assert result.returncode == 0, result.stderr
-    assert figures == pytest.approx({"error_pct": 1.5, "offset_mv": 3.0}, abs=1e-4)
+    assert figures == pytest.approx({"error_pct": 1.5, "three_point_pct": 1.5, "offset_mv": 3.0}, abs=1e-4)
 
 
 @pytest.mark.parametrize(

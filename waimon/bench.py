@@ -54,11 +54,14 @@ def stage1_check(corner):
 def build_channel(corner):
     """The channel model from its block runs at one corner."""
     resistor, rf_raw = blocks.rf_block(corner)
+    switch_ohm, switch_raw = blocks.switch_block(corner)
     ota, core_raw = blocks.core_block(corner)
     injectors, injector_raw = blocks.testgen_block(corner)
     noise, noise_raw = blocks.noise_block(corner)
-    channel = Channel(resistor=resistor, ota=ota, injectors=injectors, noise=noise, temp_c=corner.temp)
-    raw = {"rf": rf_raw, "core": core_raw, "injectors": injector_raw, "noise": noise_raw}
+    channel = Channel(
+        resistor=resistor, ota=ota, injectors=injectors, noise=noise, temp_c=corner.temp, switch_ohm=switch_ohm
+    )
+    raw = {"rf": rf_raw, "switch": switch_raw, "core": core_raw, "injectors": injector_raw, "noise": noise_raw}
     return channel, raw
 
 
@@ -71,6 +74,7 @@ def channel_record(channel, corner, raw):
         "ota": asdict(channel.ota),
         "injectors": asdict(channel.injectors),
         "noise": asdict(channel.noise),
+        "switch_ohm": channel.switch_ohm,
         "raw": raw,
     }
 

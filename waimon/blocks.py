@@ -59,7 +59,8 @@ def _bias_lines():
         "vdd VDD 0 {vdd}\n"
         f"iref 0 IREF {IREF}\n"
         "riref IREF 0 1G\n"
-        "xbias IREF nbias ncas pbias VDD 0 bias\n"
+        "vbias_vref bias_vref 0 1.2\n"
+        "xbias IREF nbias ncas pbias bias_vref VW VDD 0 bias\n"
     )
 
 
@@ -276,7 +277,7 @@ SUPPLY = "bsupply vdd_src 0 v={vdd} * v(soft)\nrsupply vdd_src VDD 1\n"
 # Rf string
 
 def rf_segments(netlist_text):
-    """The rppd segments between fb and inn of the drawn core, in order."""
+    """The rppd segments between fb and rb of the drawn core, in order."""
     segments = []
     for line in spice.subcircuit(netlist_text, "tia_core")[1:-1]:
         words = line.split()
@@ -284,11 +285,11 @@ def rf_segments(netlist_text):
             parameters = dict(word.split("=", 1) for word in words[5:] if "=" in word)
             segments.append((words[1], words[2], parameters.get("w"), parameters.get("l")))
 
-    # Walk from fb to inn through two-terminal neighbours
+    # Walk from fb to rb through two-terminal neighbours
     chain = []
     node = "fb"
     remaining = list(segments)
-    while node != "inn":
+    while node != "rb":
         step = [segment for segment in remaining if node in segment[:2]]
         if len(step) != 1:
             raise spice.SimulationError(f"Rf string: {len(step)} rppd segments at net {node}")
@@ -297,7 +298,7 @@ def rf_segments(netlist_text):
         chain.append(segment)
         node = segment[1] if segment[0] == node else segment[0]
         if len(chain) > 100:
-            raise spice.SimulationError("Rf string: no end at inn")
+            raise spice.SimulationError("Rf string: no end at rb")
     sizes = {(w, l) for _, _, w, l in chain}
     if len(sizes) != 1 or None in next(iter(sizes)):
         raise spice.SimulationError(f"Rf string: segments of sizes {sorted(sizes)}, one size expected")
@@ -350,6 +351,31 @@ def rf_block(corner):
     return resistor, {"grid": [[level, temp, value] for (level, temp), value in grid.items()]}
 
 
+# Rf T
+
+SWITCH_STEP = 0.05
+
+
+def switch_block(corner):
+    """On-resistance of the closed Rf T between two nodes at VREF."""
+    deck = (
+        "* Rf T closed\n"
+        + _includes(corner)
+        + "vdd VDD 0 {vdd}\n"
+        + f"vref VREF 0 {VREF}\n"
+        + f"vhigh high 0 {VREF + SWITCH_STEP / 2}\n"
+        + f"vlow low 0 {VREF - SWITCH_STEP / 2}\n"
+        + "xswitch high low VREF VDD 0 VDD 0 fbswitch\n"
+        + ".control\nop\n"
+        + "\n".join(_echo("switch_ohm", f"{SWITCH_STEP} / -i(vhigh)"))
+        + "\n.endc\n.end\n"
+    )
+    log = spice.run(deck, corner.folder / "switch", "rf_switch")
+    found = spice.values(log, ["switch_ohm"], "rf_switch")
+    _positive(found, "rf_switch")
+    return found["switch_ohm"], found
+
+
 # OTA offset and gain
 
 # Fit currents that bracket each agreement point without meeting one, so
@@ -387,9 +413,9 @@ def core_block(corner):
         f".include {Path('channel/waimon.spice').resolve()}",
         f".include {Path('benches/fixture.inc').resolve()}",
         SUPPLY.strip(),
-        "xbias IREF nbias ncas pbias VDD 0 bias",
-        "xcore VREF PD vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s tia_core",
-        "xwells s1 s2 tail inp_s inn_s VDD 0 core_junctions",
+        "xbias IREF nbias ncas pbias VREF VW VDD 0 bias",
+        "xcore VREF PD vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s PD VDD VW tia_core",
+        "xwells s1 s2 tail inp_s inn_s VW VDD 0 core_junctions",
         "cload vo 0 10p",
         ".control",
         OPTRAN,
@@ -419,9 +445,10 @@ def testgen_block(corner):
         "* injectors\n"
         + _includes(corner)
         + _bias_lines()
-        + "xtestgen nbias ncas ilo ihi VDD 0 testgen\n"
+        + "xtestgen nbias ncas ilo ihi itn VDD 0 testgen\n"
         f"vlo ilo 0 {VREF}\n"
         f"vhi ihi 0 {VREF}\n"
+        f"vtn itn 0 {VREF}\n"
         ".control\nop\n"
         + "\n".join(_echo("ilo", "-i(vlo)") + _echo("ihi", "-i(vhi)"))
         + "\n.endc\n.end\n"
@@ -446,7 +473,7 @@ def channel_points(corner, currents=AGREEMENT_CURRENTS):
         f".include {Path('benches/fixture.inc').resolve()}",
         f".include {Path('benches/pins.inc').resolve()}",
         SUPPLY.strip(),
-        "xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon",
+        "xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon",
         "cload OUT 0 10p",
         ".control",
         OPTRAN,
@@ -587,7 +614,7 @@ def noise_block(corner, current=NOISE_CURRENT):
         # ngspice 45 runs no .noise analysis with KLU
         ".option sparse",
         SUPPLY.strip(),
-        "xdut VDD 0 IREF VREF PD OUT TM1 TM0 waimon",
+        "xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon",
         "cload OUT 0 10p",
         ".control",
         OPTRAN,

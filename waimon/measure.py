@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from waimon.correction import RT_MAX_OHM, RT_MIN_OHM, calibrate, correct
+from waimon.correction import RT_MAX_OHM, RT_MIN_OHM, calibrate, calibrate_three_point, correct
 
 CAL_MODES = ("vref", "zero", "low", "high", "normal")
 STARTUP_KEYS = ("iph", "vref", "t0")
@@ -99,33 +99,45 @@ def _relative_error_pct(calibration, iph, vout):
     return abs(correct(calibration, vout) - iph) / iph * 100
 
 
-def calibration_figures(readings):
-    """error_pct, error_5n_pct (if read at 5 nA) and offset_mv from parsed readings."""
-    vref = readings["vref"][0][1]
-    zero = readings["zero"][0][1]
-
-    # Calibrate
-    calibration = calibrate(zero, readings["low"][0][1], readings["high"][0][1], vref=vref)
+def _fit_errors(calibration, normal, prefix):
+    """Worst corrected error in the band and at 5 nA for one fit."""
 
     # Pick the worst in the band
     slack = 1 + CURRENT_MATCH
     band = [
         _relative_error_pct(calibration, iph, vout)
-        for iph, vout in readings["normal"]
+        for iph, vout in normal
         if BAND_MIN_A / slack <= iph <= BAND_MAX_A * slack
     ]
     if not band:
         raise MeasurementError("no normal reading between 200 nA and 20 uA")
-    figures = {"error_pct": max(band)}
+    figures = {f"{prefix}_pct": max(band)}
 
     # Pick the worst at 5 nA
     stretch = [
         _relative_error_pct(calibration, iph, vout)
-        for iph, vout in readings["normal"]
+        for iph, vout in normal
         if abs(iph / STRETCH_A - 1) <= CURRENT_MATCH
     ]
     if stretch:
-        figures["error_5n_pct"] = max(stretch)
+        figures[f"{prefix}_5n_pct"] = max(stretch)
+    return figures
+
+
+def calibration_figures(readings):
+    """Corrected errors of the two-point and three-point fits, and offset_mv, from parsed readings.
+
+    error_pct and error_5n_pct (if read at 5 nA) come from the two-point fit,
+    three_point_pct and three_point_5n_pct from the three-point fit.
+    """
+    vref = readings["vref"][0][1]
+    zero = readings["zero"][0][1]
+    low = readings["low"][0][1]
+    high = readings["high"][0][1]
+
+    # Calibrate both ways
+    figures = _fit_errors(calibrate(zero, low, high, vref=vref), readings["normal"], "error")
+    figures.update(_fit_errors(calibrate_three_point(zero, low, high, vref=vref), readings["normal"], "three_point"))
 
     figures["offset_mv"] = (zero - vref) * 1e3
     return figures
@@ -260,3 +272,103 @@ def startup_settle_us(time, value, iph, vref, t0):
     # Measure from the ramp
     settled = settle_time(time, value, final)
     return max(0.0, settled - t0) * 1e6
+
+
+# Log range transfer
+
+LOG_LIGHT_LOW_A = 20e-12
+LOG_LIGHT_HIGH_A = 100e-9
+LOG_FIT_LOW_A = 10e-9
+LOG_FIT_HIGH_A = 100e-9
+LOG_MIN_POINTS = 100
+
+# The figure must not move when abstol and reltol are tightened tenfold:
+# 20 uV is 0.08 % of current at 27 C.
+LOG_TOLERANCE_SHIFT_V = 20e-6
+
+
+def read_log_transfer(path, dark):
+    """Whole photodiode current and OUT over the light steps of a log transfer wrdata file.
+
+    The columns are vtri, shape, vtri, OUT; the light steps are the points
+    with vtri from 0, where the light is LOG_LIGHT_LOW_A (LOG_LIGHT_HIGH_A /
+    LOG_LIGHT_LOW_A) ** shape and the dark current adds to it.
+    """
+    whole = []
+    vout = []
+    rows = 0
+    for number, line in enumerate(read_text(path).splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 4:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, 4 expected")
+        rows += 1
+        sweep = _number(fields[0], f"{path}:{number}")
+        if sweep < -1e-9:
+            continue
+        shape = _number(fields[1], f"{path}:{number}")
+        light = LOG_LIGHT_LOW_A * (LOG_LIGHT_HIGH_A / LOG_LIGHT_LOW_A) ** shape
+        whole.append(light + dark)
+        vout.append(_number(fields[3], f"{path}:{number}"))
+    if len(whole) < LOG_MIN_POINTS:
+        raise MeasurementError(f"{path}: {len(whole)} light steps, at least {LOG_MIN_POINTS} expected")
+    return np.array(whole), np.array(vout)
+
+
+def log_dark_current(text):
+    """Dark current that the log transfer bench printed for each sweep, the same in both."""
+    values = [_number(fields[2], "log transfer dark current")
+              for _, fields in _tagged_lines(text, "log_transfer:") if fields[:2] == ["dark", "current"]]
+    if len(values) != 2 or values[0] != values[1] or not values[0] >= 0:
+        raise MeasurementError(f"log transfer: dark current lines {values}, two equal ones expected")
+    return values[0]
+
+
+def log_line(whole, vout, low=LOG_FIT_LOW_A, high=LOG_FIT_HIGH_A):
+    """Intercept and slope per decade of OUT = a + b log10(I) through two currents on the sweep."""
+    whole = np.asarray(whole, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if np.any(whole <= 0) or np.any(np.diff(whole) <= 0):
+        raise MeasurementError("log transfer: the currents do not rise through positive values")
+    if np.any(np.diff(vout) <= 0):
+        raise MeasurementError("log transfer: OUT does not rise with the current")
+    decades = np.log10(whole)
+    if not decades[0] <= math.log10(low) and math.log10(high) <= decades[-1]:
+        raise MeasurementError(
+            f"log transfer: the sweep from {whole[0]:.3g} A to {whole[-1]:.3g} A "
+            f"does not hold {low:.3g} A and {high:.3g} A"
+        )
+    out_low = float(np.interp(math.log10(low), decades, vout))
+    out_high = float(np.interp(math.log10(high), decades, vout))
+    slope = (out_high - out_low) / (math.log10(high) - math.log10(low))
+    return out_low - slope * math.log10(low), slope
+
+
+def log_conformance_pct(whole, vout, low=LOG_FIT_LOW_A, high=LOG_FIT_HIGH_A):
+    """Worst error of the current read through the two-point line, as a share of the whole current."""
+    intercept, slope = log_line(whole, vout, low, high)
+    read = np.power(10.0, (np.asarray(vout) - intercept) / slope)
+    return float(np.max(np.abs(read / np.asarray(whole) - 1)) * 100)
+
+
+def log_transfer_figures(first, second):
+    """Figures of the log transfer, refused unless the tighter sweep agrees."""
+    whole, vout = first
+    whole_tight, vout_tight = second
+    if len(whole) != len(whole_tight) or np.max(np.abs(whole / whole_tight - 1)) > CURRENT_MATCH:
+        raise MeasurementError("log transfer: the two sweeps do not share their currents")
+    shift = float(np.max(np.abs(vout - vout_tight)))
+    if not shift <= LOG_TOLERANCE_SHIFT_V:
+        raise MeasurementError(
+            f"log transfer: OUT moves by {shift * 1e6:.1f} uV when abstol and reltol are tightened, "
+            f"more than {LOG_TOLERANCE_SHIFT_V * 1e6:.0f} uV"
+        )
+    _, slope = log_line(whole, vout)
+    return {
+        "out_low_v": float(vout[0]),
+        "out_high_v": float(vout[-1]),
+        "slope_mv": slope * 1e3,
+        "conformance_pct": log_conformance_pct(whole, vout),
+        "tolerance_shift_uv": shift * 1e6,
+    }

@@ -119,20 +119,22 @@ class Channel:
     noise: Noise
     temp_c: float
     vref: float = VREF
+    switch_ohm: float = 0.0
 
     def out(self, current):
         """OUT for a current drawn from inn, the photodiode's leakage added.
 
-        OUT = vinn + I Rf(vinn, OUT), with vinn = VREF - e(OUT). Currents and
+        OUT = vinn + I (Rf(vinn, OUT) + Rs), with vinn = VREF - e(OUT) and Rs
+        the closed Rf T, which both ends hold near VREF. Currents and
         the OTA's and injectors' figures may be arrays of draws.
         """
         current = np.asarray(current, dtype=float) + photodiode_leakage(self.temp_c)
 
         def balance(vo):
             vinn = self.vref - self.ota.error(vo)
-            return vo - vinn - current * self.resistor.drop(vinn, vo, self.temp_c)
+            return vo - vinn - current * (self.resistor.drop(vinn, vo, self.temp_c) + self.switch_ohm)
 
-        start = self.vref + current * self.resistor.drop(self.vref, self.vref, self.temp_c)
+        start = self.vref + current * (self.resistor.drop(self.vref, self.vref, self.temp_c) + self.switch_ohm)
         figures = (start, self.ota.offset, self.ota.gain, self.ota.curvature)
         shape = np.broadcast_shapes(*(np.shape(figure) for figure in figures))
         return solve(balance, start + np.zeros(shape))

@@ -43,6 +43,7 @@ def load_channel(path):
             injectors=Injectors(**record["injectors"]),
             noise=Noise(**record["noise"]),
             temp_c=float(record["temp_c"]),
+            switch_ohm=float(record["switch_ohm"]),
         )
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise RecordError(f"{path} is not a model file: {error!r}") from error
