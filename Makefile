@@ -7,14 +7,15 @@ BASE_PYTHON := $(shell command -v python3)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := tia_core ota_stage1 bias testgen tgate nswitch modedec fbswitch
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
-BENCHES  := transfer ota_dc loop closed noise calibration supply startup settle leakage
+BENCHES  := transfer ota_dc loop closed noise calibration supply startup settle leakage \
+            log_transfer log_supply log_settle range_settle
 BENCH    ?= transfer
 JOBS     ?= 8
 CORNER   ?= typical
 CONFIG   := signoff/waimon.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots records crossings logic-bench logic-flow $(BENCHES) clean
+.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots records crossings logic-bench logic-flow mlg-sweep $(BENCHES) clean
 
 all: netlists venv
 
@@ -114,6 +115,11 @@ crossings: netlists venv layout
 	  --samples 0 --out build/crossings
 	{ echo '<!-- written by make crossings from build/crossings/spec/table.md -->'; \
 	  cat build/crossings/spec/table.md; } > doc/crossings.md
+
+# Sweep of the log element alone at the three corners, outside CI
+mlg-sweep: venv
+	$(PYTHON) tools/mlg_sweep.py --size 20u,2u,4 --gate 1.0
+	$(PYTHON) tools/mlg_sweep.py --size 48u,0.5u,6 --gate 1.0
 
 clean:
 	rm -rf build

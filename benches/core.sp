@@ -26,7 +26,7 @@ rpb pbias 0 1G
 * core with fb on vo, the ADC's 10 pF and the well junctions
 * rb on inn as the closed T joins them, the log element off with its gate and well at VDD
 xcore inp inn vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s inn VDD VDD tia_core
-xwells s1 s2 tail inp_s inn_s VDD 0 core_junctions
+xwells s1 s2 tail inp_s inn_s VDD VDD 0 core_junctions
 cload vo 0 10p
 
 .control

@@ -27,10 +27,7 @@ csoft soft 0 1n
 * The reference follows the soft start, since 1.2 V on VREF and the T
 * midpoints into a dead core stopped the start-up transient ("timestep too
 * small") on one mismatch sample.
-* It also stays under half the supply, as a reference powered from VDD
-* would, so that no PMOS junction on a T midpoint is forward biased while a
-* .dc sweep ramps VDD from zero: seven of them stopped that ramp at 0.3 V.
-bvref vref_src 0 v=min(1.2 * v(soft), 0.5 * v(vdd_src))
+bvref vref_src 0 v=1.2 * v(soft)
 rvref vref_src VREF 1k
 
 * tester reference current into IREF, 1 GOhm output resistance

@@ -23,8 +23,8 @@ alter iphoto acmag = 0
 * lengthen the start-up transient in the log range
 * At picoamps the charge that Clog couples onto inn during the supply ramp
 * leaves only through the photocurrent, about 130 ms at 20 pA and 3 ms at
-* 1 nA, and through the 10 nA injector in log test low, so the 300 us of the
-* linear range leave OUT moving.
+* 1 nA, and through the 10 nA injector in log test low (0.3 ms), so the
+* 300 us of the linear range leave OUT moving.
 if logarithmic > 0.5
   if photocurrent < 0.1n
     optran 0 0 0 10u 200m 0
@@ -33,7 +33,7 @@ if logarithmic > 0.5
       optran 0 0 0 1u 10m 0
     else
       if test_low > 0.5
-        optran 0 0 0 1u 10m 0
+        optran 0 0 0 1u 2m 0
       end
     end
   end

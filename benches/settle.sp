@@ -34,6 +34,7 @@ let hold = v(hold_time)[0]
 * settling after each change, to 1 mV of the level at the end of its hold
 * A failed meas keeps the value set before it, which no crossing can have.
 let settle_worst = 0
+let fine_worst = 0
 let drift_worst = 0
 let lost = 0
 foreach change 1 2 3 4
@@ -66,6 +67,13 @@ foreach change 1 2 3 4
   if settle > settle_worst
     let settle_worst = settle
   end
+
+  * time to 10 uV, 0.2 nA at 50 kOhm, for the calibration wait
+  let outside = (error gt 10u) and (time gt start) and (time lt stop)
+  let fine = vecmax(time * outside) - start
+  if fine > fine_worst
+    let fine_worst = fine
+  end
 end
 
 * reference line during the whole run
@@ -95,6 +103,12 @@ if $figure = 1
   let bias_shift_mv = 1000 * (nbias_high - nbias_low)
   echo "settle_us = $&settle_us"
   echo "bias_shift_mv = $&bias_shift_mv"
+  if drift_worst < 2u
+    let settle_fine_us = 1e6 * fine_worst
+    echo "settle_fine_us = $&settle_fine_us"
+  else
+    echo "OUT moves more than 2 uV at the end of a hold, so there is no 10 uV figure"
+  end
 else
   echo "the run stopped early or a change had not settled, so there are no figures"
 end

@@ -6,6 +6,8 @@
 
 * The recovery from the upper rail during a slow ramp stops trapezoidal
 * integration with "timestep too small"; gear with a tighter reltol runs.
+* Steps of 0.5 us at most: with 2 us the start of the injectors' second
+* mirror stage stopped the run at 136 us on two of twelve cases.
 .option method=gear reltol=1e-4
 
 * VDD ramps from 0 after 10 us
@@ -21,7 +23,7 @@ save v(OUT) v(VREF) v(photocurrent) v(ramp_end)
 op
 let tstop = v(ramp_end) + 400u
 set tstop = "$&tstop"
-tran 0.1u $tstop 0 2u
+tran 0.1u $tstop 0 0.5u
 wrdata startup.txt v(OUT)
 
 * conditions for the post script

@@ -35,10 +35,10 @@ xfb rb inn VREF lin linb VDD VSS fbswitch
 * log element's gate: VREF in the log range, VDD in the linear range
 * VDD rather than VW holds MLG off, since OUT reaches 2.2 V in the linear
 * range, above VW at fast_hot.
-* The pull-up to VDD uses the tgate's PMOS alone, with its NMOS held off:
-* with both halves the gate line had no DC path while a .dc sweep ramped
-* VDD from zero, and the sweep stopped near 0.4 V.
-xs_g1 VREF VG linb lin VDD VSS tgate
+* VREF passes through an NMOS alone and VDD through the tgate's PMOS alone,
+* with its NMOS held off. With a tgate each the gate line had no DC path
+* while a .dc sweep ramped VDD from zero, and the sweep stopped near 0.4 V.
+xs_g1 VREF VG linb VSS nswitch
 xs_g2 VG VDD VSS linb VDD VSS tgate
 
 * photodiode T: PD to inn in normal mode, midpoint at VREF otherwise
@@ -70,9 +70,11 @@ xs_hm hi_mid VREF hib hi VDD VSS tgate
 xs_hv ihi VDD hib VSS nswitch
 
 * 10 nA injector: T into inn in log test low, else to VDD
+* Its midpoint switch is an NMOS alone, which holds VREF well and leaves
+* VREF one PMOS junction fewer to forward bias while VDD ramps.
 xs_t1 itn tn_mid tn tnb VDD VSS tgate
 xs_t2 tn_mid inn tn VSS nswitch
-xs_tm tn_mid VREF tnb tn VDD VSS tgate
+xs_tm tn_mid VREF tnb VSS nswitch
 xs_tv itn VDD tnb VSS nswitch
 
 * estimated wire loads

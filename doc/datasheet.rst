@@ -6,10 +6,13 @@ of an optical-link transceiver, on IHP SG13G2 with sg13_hv devices only. It
 holds the photodiode cathode at VREF (1.2 V) and gives
 OUT = VREF + offset + Iph Rf with Rf = 50 kOhm, so 20 nA to 20 uA of
 photocurrent reads as 1.2 V to 2.2 V on the 10 pF sampling capacitor of the
-monitor ADC. Two static pins select test modes in which the photodiode is
-parked and a mirror of the reference current is injected instead, so that
-you can measure the offset and transimpedance of each part and correct later
-readings with the Python code in ``waimon/``.
+monitor ADC. A third static pin, LOG, selects a logarithmic range from
+20 pA to 100 nA, in which a PMOS log element replaces Rf in the feedback and
+OUT rises by UT ln 10 (46 to 71 mV) per decade. Two static pins select test
+modes in which the photodiode is parked and a mirror of the reference
+current is injected instead, so that you can measure the offset and
+transimpedance (or the log slope) of each part and correct later readings
+with the Python code in ``waimon/``.
 
 Block diagram
 -------------
@@ -30,16 +33,29 @@ Block diagram
                  [S_KM]-> VREF
    TM1, TM0 --> [ modedec ] --> switch controls
 
+In the log range the feedback network is::
+
+   fb --+--[ Rf 50 kOhm ]--+-- rb --[S_R1]--r--[S_R2]-- inn      T closed when LOG = 0,
+        +--[ Cf 6 pF    ]--+            |                        r held at VREF when LOG = 1
+        |                            [S_RM]-> VREF
+        +--[ Clog 9 pF ]------------------------------------ inn  always connected
+        +--[ MLG source ]  drain ---------------------------- inn gate: VREF when LOG = 1,
+                                                                  VDD when LOG = 0; n-well at VW
+
 ========== ==================================================== ============
 Cell       Contents                                             Drawn
 ========== ==================================================== ============
-tia_core   shifters, stage 1, stage 2, Cc and Rz, Rf and Cf     in Magic
+tia_core   shifters, stage 1, stage 2, Cc and Rz, Rf, Cf, Clog  in Magic
+           and the log element MLG
 ota_stage1 stage 1 with partial positive feedback               inside tia_core
-bias       reference diode on IREF and the bias lines           no
-testgen    100 nA and 10 uA injectors from the reference unit   no
+bias       reference diode on IREF, the bias lines and VW       no
+testgen    10 nA, 100 nA and 10 uA injectors from the reference no
+           unit, the 10 nA and 100 nA ones through a second
+           mirror stage
+fbswitch   the Rf T, NMOS only, 0.29 kOhm closed                no
 tgate      sg13_hv transmission gate, one per switch            no
 nswitch    NMOS switch that steers an unused injector to VDD    no
-modedec    mode decoder with weak pull-downs on TM1 and TM0     no
+modedec    mode decoder with weak pull-downs on LOG, TM1, TM0   no
 ========== ==================================================== ============
 
 Operation
@@ -56,7 +72,16 @@ and M4 at the tail, as drawn in isolated p-wells. PMOS mirrors scaled to 0.1
 of the load current form the high-impedance node x. Stage 2 is a PMOS common
 source with an NMOS sink, compensated by 11 pF of cmim and a 5 kOhm rppd
 nulling resistor. Rf is a string of eight straight rppd segments of
-24.055 um by 1 um, and Cf is 15 pF of cmim across it, in two plates.
+23.92 um by 1 um, which with the 0.29 kOhm of the closed Rf T gives 50 kOhm
+at typical. Cf (6 pF) is across Rf and Clog (9 pF, two plates) runs from fb
+to inn, so the linear range sees 15 pF.
+
+In the log range the Rf T opens and MLG, a 48u/0.5u sg13_hv PMOS, carries the
+photocurrent from fb to inn. Its source is on OUT and its gate and n-well
+sit on fixed potentials (VREF and VW), so it follows I = I0 exp(VS / UT)
+and the slope factor drops out. VW comes from a copy of the reference
+current into three NMOS diodes (2.0 to 2.7 V over the corners), above the
+log range's OUT. Clog alone sets the log loop's feedback at high frequency.
 
 A narrow NMOS from x to inn, with its gate on VREF, conducts only while inn
 is far below VREF. It pulls x down and turns the output stage on, so that
@@ -77,19 +102,24 @@ VREF       input      1.2 V              non-inverting input and T-switch midpoi
 PD         input      1.2 V              photodiode cathode, anode at VSS
 OUT        output     1.2 V to 2.2 V     to the ADC sampling capacitor
 TM1, TM0   input      0 or VDD, static   mode select, open pins read 0
+LOG        input      0 or VDD, static   0: linear range, 1: log range, open reads 0
 =========  =========  =================  ==========================================
 
 Modes
 -----
 
-====  ====  =========  =============  =================
-TM1   TM0   Mode       Photodiode     Injected into inn
-====  ====  =========  =============  =================
-0     0     normal     on inn         none
-0     1     test low   parked at VSS  100 nA
-1     0     test high  parked at VSS  10 uA
-1     1     test zero  parked at VSS  none
-====  ====  =========  =============  =================
+===  ====  ====  ==============  =============  ================================
+LOG  TM1   TM0   Mode            Photodiode     Injected into inn
+===  ====  ====  ==============  =============  ================================
+0    0     0     normal          on inn         none
+0    0     1     test low        parked at VSS  100 nA
+0    1     0     test high       parked at VSS  10 uA
+0    1     1     test zero       parked at VSS  none
+1    0     0     log normal      on inn         none
+1    0     1     log test low    parked at VSS  10 nA
+1    1     0     log test high   parked at VSS  100 nA
+1    1     1     log test zero   parked at VSS  none, reading undefined, not used
+===  ====  ====  ==============  =============  ================================
 
 Every switch on inn or PD is half of a T whose midpoint is held at VREF while
 the T is open, so that its leakage flows from VREF and not into inn. The
@@ -100,8 +130,9 @@ into inn or into VDD, so that a mode change moves no bias line. This costs
 
 The decoder is specified once in ``rtl/mode_decoder.sv`` and built in
 sg13_hv transistors as modedec. Its outputs are active high with
-complements (nrm, lo, hi and nrmb, lob, hib). Both pins have weak
-pull-downs, so an open part powers up in normal mode.
+complements (nrm, lo, hi, tn, lin and nrmb, lob, hib, tnb, linb). All
+three pins have weak pull-downs, so an open part powers up in linear normal
+mode.
 
 Calibration
 -----------
@@ -119,12 +150,17 @@ test low and test high, then pass the readings to the correction code:
 
 ``calibrate`` fits the transimpedance from the low and high readings, takes
 the intercept from the low reading, and refuses readings that cannot come
-from a working channel, with an error that says why:
+from a working channel, with an error that says why. The three-point fit,
+``calibrate_three_point``, takes the same readings and the same refusals,
+but its intercept is the test-zero reading and its transimpedance comes
+from test high against test zero, so the 100 nA injector's error leaves the
+intercept and serves only in the ratio check. Use it below about 200 nA.
 
 - the readings do not rise from test zero to test low to test high, as with
   crossed mode pins or a missing reference current;
-- the transimpedance is outside 44 to 56 kOhm, as with a reference current
-  at half its value;
+- the transimpedance is outside 43.12 to 57.12 kOhm (the 44 to 56 kOhm of
+  the channel widened by the 2 % IREF tolerance below), as with a
+  reference current at half its value;
 - the ratio (V_low - V_zero) / (V_high - V_zero) is more than 8.1 % from its
   nominal 0.0100. The window is the worst injector ratio error (2 % and 1 %
   of the two injectors in opposite directions) plus three sigma of the
@@ -136,6 +172,27 @@ corrected reading, and no check of the readings can see it. The corrected
 error of the channel itself is at most 0.73 % over the corners and seeds of
 the CI run below, so IREF must be within 2 % of 1 uA during calibration to
 keep the corrected error under 3 %.
+
+``correct`` refuses a later reading above 105 % of the 20 uA level, or with
+OUT outside 1.0 to 2.5 V, with an ``OutOfRangeError`` that says why. A part
+without IREF sits at 2.6 to 3.4 V and would otherwise read 30 to 40 uA.
+
+In the log range, set LOG high, read OUT in log test low (10 nA) and log
+test high (100 nA), and fit OUT = a + b log10(I) through the two:
+
+.. code-block:: python
+
+   from waimon.correction import calibrate_log, correct_log
+
+   calibration = calibrate_log(v_low, v_high)
+   iph = correct_log(calibration, v_out)
+
+``calibrate_log`` refuses readings that fall instead of rising and a slope
+outside 41.6 to 78.2 mV per decade, which is UT ln 10 over -40 to 85 C with
+10 % of margin. ``correct_log`` refuses a reading above 115 % of the 100 nA
+level. Log test zero has no settled reading and is not used. The log range
+reads the photodiode's whole current, light and dark, and its dark current
+(320 pA at 85 C) cannot be calibrated out.
 
 Two errors stay after calibration and grow towards low currents. The
 photodiode's own leakage (5 pA at 25 C, 320 pA at 85 C) flows only in normal

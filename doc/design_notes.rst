@@ -483,3 +483,162 @@ Decoder
   its pull-down such a pin would divide to about VDD / 2, and the check of
   an open pin depends on the decoder's own pull-downs (no run was made
   without them).
+
+Log element
+-----------
+
+MLG was sized from ``make mlg-sweep`` (``tools/mlg_sweep.py``), which sweeps
+the source of the device alone with its drain at 1.2 V, its gate at 1.0 V and
+its well at 2.5 V, at the three corners. The conformance column is the worst
+error from 20 pA to 1 nA of the current read through the line of OUT at
+10 nA and 100 nA. It includes the device's own drain junction, which is
+why the fast_hot figure is large against 20 pA of channel current. In the
+channel, the photodiode's 320 pA of dark current at 85 C adds to the light.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size
+     - Corner
+     - OUT at 20 pA (V)
+     - OUT at 100 nA (V)
+     - mV per decade, 100 pA to 100 nA
+     - Conformance (%)
+   * - 20u/2u, 4 fingers
+     - typical
+     - 1.636
+     - 1.859
+     - 59.6, 59.8, 62.1
+     - 27.3
+   * -
+     - slow_cold
+     - 1.786
+     - 1.960
+     - 46.3, 46.5, 48.9
+     - 37.2
+   * -
+     - fast_hot
+     - 1.490
+     - 1.760
+     - 71.9, 71.4, 73.6
+     - 13.0
+   * - 48u/0.5u, 6 fingers
+     - typical
+     - 1.535
+     - 1.755
+     - 59.3, 59.4, 59.6
+     - 3.1
+   * -
+     - slow_cold
+     - 1.700
+     - 1.871
+     - 46.1, 46.2, 46.5
+     - 4.5
+   * -
+     - fast_hot
+     - 1.368
+     - 1.642
+     - 72.5, 70.9, 71.0
+     - 30.4
+
+The 20u/2u device of the plan runs at an inversion coefficient of about 0.2
+at 100 nA, and its top decade is 4 % steeper than the one below. A line
+through 10 nA and 100 nA then misses 20 pA by 27 % at typical, so W/L went
+to 96. Hand runs of 32u/0.5u, 40u/1u and 64u/1u gave 4.5 %, 6.5 % and 4.0 %
+at typical, and the drain junction at ff and 85 C grows with the width
+(4.4, 5.6 and 8.9 pA against 6.7 pA for 48u/0.5u). In the drawn core the
+outer diffusions of the six fingers are sources, so inn sees three drain
+stripes rather than four.
+
+The gate sits at VREF in the log range, passed by an NMOS switch, so it
+follows neither the supply nor the temperature and needs no filter. The well
+VW comes from a 1 uA copy of the PMOS reference into three NMOS diodes of
+8u/1u, with 1 pF across them. A first choice of four 1u/4u diodes put VW at
+3.3 V at typical and 3.6 V at slow_cold, above the supply. With three 4u/1u
+diodes slow_cold reached 2.76 V, which left the PMOS source 0.24 V at 3.0 V.
+OUT moves by about 0.27 of a change of VW, so the 0.7 V spread of VW over
+the corners (2.0 to 2.7 V) shifts the log intercept, which calibration
+removes. In the linear range the gate goes to VDD rather than to VW,
+because OUT at 20 uA (2.11 V at fast_hot) lies above VW there.
+
+Log loop phase margin
+---------------------
+
+With Clog at 3 pF, as planned, the loop bench in log normal at 100 nA at
+typical read 28.7 degrees, and 33.5 degrees in log test high. The loop
+gain showed a second pole near 300 Hz and a phase of -175 degrees at
+10 kHz before the zeros brought it back at the 170 kHz crossover. A
+schematic run with Clog at 9 pF read 61.2 degrees, and one at 7.5 pF read
+55.6 to 58.8 degrees over the corners. Clog is now two plates of 4.5 pF, and
+Cf one plate of 6 pF, so the linear range keeps its 15 pF. On the extracted
+core the log normal margin at 100 nA is 56.3 degrees at typical, close to
+the 55 degree row, and settling from 1 nA to 100 pA takes 9.9 ms against
+20 ms.
+
+Operating points in the log range
+---------------------------------
+
+The start-up transient of 300 us does not settle the log range at low
+currents. Clog couples the rise of OUT onto inn, and that charge leaves
+only through the photocurrent, about 130 ms at 20 pA. A loop run at 20 pA
+read OUT moving 0.5 mV in 50 us after it, and a start-up transient of 60 ms
+still left 175 uV. The loop and leakage benches now lengthen the start-up
+transient in the log range (200 ms at 20 pA, 10 ms at 1 nA and in log test
+low). The transfer benches take their points from .dc sweeps instead.
+
+A .dc sweep ends on a DC solution, but the analyses after it start again
+from the start-up transient, so a .dc ramp cannot hand its point to a loop
+or noise run in ngspice 45.
+
+Supply ramps that stopped
+-------------------------
+
+The .dc benches ramp VDD from zero. With the first cut of the new cells
+several ramps stopped near zero supply ("timestep too small", trouble at
+VREF), each for its own reason:
+
+- The decoder's 0.3u/400u pull-downs stopped the linear transfer at
+  0.2 V of VDD. At 200 um the ramp runs.
+- The log element's gate line had two transmission gates, to VREF and to
+  VDD, and no DC path while both were off. VREF now passes through an NMOS
+  alone and VDD through the PMOS half of a tgate. The same ramp failed with
+  the gate line tied through both tgates and ran with either change alone.
+- A first filter of 20 kOhm and 1 pF between VREF and the gate line made a
+  singular rppd node, and was removed.
+- With the Rf string floating on rb while the T is open, 13 of 20 seeds of
+  ota_dc at typical stopped at the ramp's second step on a singular node
+  inside an Rf segment. ota_dc now runs with a 100 GOhm shunt on every
+  node, where the sign-off sets 1 TOhm.
+- A current drawn from PD before the switches conduct has no path. The log
+  benches raise the light from half to 80 % of the ramp.
+- Clamping VREF to half the supply in the fixture helped one ramp and
+  stopped others, and was dropped.
+
+The start-up bench stopped at 136 us on two of twelve cases after the new
+injector's second mirror stage came in. Steps of at most 0.5 us run every
+case.
+
+Second injector stage
+---------------------
+
+- The first cut fed the second stage's NMOS diode straight from the NMOS
+  feed, and the operating point settled with both small injectors at zero.
+  An NMOS diode needs a source, so a PMOS mirror of 1u/100u units now turns
+  the 1 uA feed around.
+- A plain operating point of bias and testgen alone settled at nbias of
+  -2e17 V without an error message. The injector's own check deck sets
+  nodesets on IREF, nbias and ncas and stops if nbias is outside 0.6 to
+  1.3 V.
+- The 20-seed sigma of the 10 nA injector moved from 0.36 % to 0.49 % when
+  only the order of instances in the netlist changed, since the random draws
+  follow that order. The injector was sized on 100 seeds (0.37 %).
+
+Leakage in the log range
+------------------------
+
+In log normal, dark, at fast_hot the net leakage into inn read 10.5 pA
+against the 10 pA row with four drain stripes of MLG on inn, and the
+leakage bench's first try with abstol at 1e-16 stopped its transient at
+5 ns in the supply branch. It runs with abstol 1e-15 and reltol 1e-6. The
+feedback current is read from two copies of the core, one with MLG as in
+the channel and one with MLG off, so that MLG's source junction cancels.

@@ -211,3 +211,113 @@ was reviewed in the same way. Every finding below was accepted.
      - moderate
      - The datasheet gives the IREF accuracy that calibration needs.
      - datasheet, "Calibration"
+
+Review of the plan for three-point calibration and the log range
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - A 1 nA injector matched to 1 % needs about 27,000 um2, and a line
+       through 1 nA and 100 nA reads 20 pA 15 % low at three sigma from the
+       injectors alone.
+     - serious
+     - Log test low injects 10 nA from a second mirror stage of parallel
+       units. The 10 nA and 100 nA injectors were sized for at most 0.5 %
+       sigma (0.37 % and 0.31 % over 100 seeds at typical, in the cell's
+       own check deck).
+     - log_calibration_error, not built yet (signoff/pending)
+   * - R18
+     - A PMOS log element with its well on its source follows n, which
+       moves over the range, and a high inversion coefficient bends the
+       top decade.
+     - serious
+     - MLG is driven at its source with its gate and well on fixed
+       potentials, sized 48u/0.5u for a top decade within 0.5 % of the
+       slope below it.
+     - log_conformance (3.1 % at typical); ``make mlg-sweep`` in the design
+       notes, "Log element"
+   * - R19
+     - With MLG's well on VDD, OUT follows VDD by about 30 mV per 100 mV,
+       and the leakage budget of the linear range does not fit the log
+       range.
+     - serious
+     - The gate takes VREF and the well a reference-derived VW, and the
+       inner switch of every T on inn is an NMOS. Log benches raise the
+       sign-off shunt to 100 TOhm (0.02 pA at inn) or switch it off.
+     - log_supply_sensitivity with the planted fault mlg_well_on_vdd;
+       leakage_inn_log at fast_hot
+   * - R20
+     - The Rf T's on-resistance sits outside every block run of the model,
+       which then misses by 5 to 10 mV at 20 uA.
+     - serious
+     - The model takes the closed T from its own block run at each corner
+       (``blocks.switch_block``), in series with the segment string.
+     - model_agreement
+   * - R21
+     - A corrected reading at 5 nA carries 24 % of reading noise at one
+       sigma, which a DC bench cannot see.
+     - moderate
+     - The three-point rows are judged at DC over 20 seeds and say so. The
+       model records give the error with reading noise.
+     - calibration_three_point, calibration_three_point_5n; ``make
+       records``, not rerun for this range (datasheet, "Limitations")
+
+Review of the drawn core and the model
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Finding
+     - Repair
+     - Covered by
+   * - An abstol of 1 pA is a Newton tolerance of 5 % of 20 pA.
+     - Log benches run at abstol 1e-16 and reltol 1e-6, the leakage bench
+       at 1e-15 and 1e-6. The log transfer bench sweeps again at tenfold
+       tighter tolerances and gives no figure if OUT moves by more than
+       20 uV.
+     - log_transfer's tolerance_shift_uv (0.03 uV at typical)
+   * - calibrate() refused a good part calibrated with IREF 2 % high.
+     - The transimpedance window is widened by the 2 % IREF tolerance of
+       the datasheet, to 43.12 to 57.12 kOhm.
+     - tests/test_correction.py, both sides of the window
+   * - The 100 us calibration wait came from the 1 mV settling, which is
+       20 nA at 50 kOhm.
+     - The settle bench also reports the time to 10 uV after each mode
+       change, and the datasheet's wait is taken from it.
+     - the reported row mode_settling_10uv
+   * - The model records drew the two injector errors independently.
+     - Offset and both injector errors are drawn jointly from the seed
+       runs' covariance, and every Newton draw must converge.
+     - tests/test_model.py
+   * - The OTA fit used the agreement currents themselves.
+     - The fit takes 10 nA to 22 uA apart from 20 nA, 2 uA and 20 uA,
+       refuses a slope of the wrong sign, and names the offset
+       input-referred.
+     - model_agreement; tests/test_model.py
+   * - settle_time returned the first sample for a record with no
+       start-up.
+     - Such a record is refused with a reason.
+     - tests/test_measure.py
+   * - Several tests could not fail.
+     - Each asserts a known answer tight enough to catch a factor of 2 or a
+       swapped sign.
+     - tests/test_model.py, tests/test_correction.py,
+       tests/test_measure.py
+   * - Two ngspice runners with different rules.
+     - The decoder's transistor check runs through waimon.spice.run, and
+       the physical constants and test currents live in waimon/constants.py.
+     - tests/test_logic.py
+   * - The README's range and results overstated the 5 nA figure.
+     - The README states that 3 % holds from 200 nA to 20 uA and that the
+       5 nA figure is from nominal devices.
+     - README

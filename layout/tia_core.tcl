@@ -234,7 +234,7 @@ set shifters {
     {pmos MCA {4 12 1} {inp_s VDD pbias VDD}} {pmos MCB {4 12 1} {inn_s VDD pbias VDD}}
     {gap {} 3} {pmos MSA {10 2 2} {VSS inp_s inp inp_s}}
     {gap {} 3} {pmos MSB {10 2 2} {VSS inn_s inn inn_s}}
-    {gap {} 3} {pmos MLG {8 0.5 6} {inn fb VG VW}}
+    {gap {} 3} {pmos MLG {8 0.5 6} {fb inn VG VW}}
 }
 
 set rows [list \

@@ -262,11 +262,11 @@ def test_table_shape_checked(tmp_path):
 
 
 def test_rf_string_walked_in_order():
-    print("blocks: the Rf string from fb to inn, Rz left out")
+    print("blocks: the Rf string from fb to rb, Rz left out")
     chain = blocks.rf_segments((CASES / "core_rf.spice").read_text())
     assert len(chain) == 4
     assert chain[0][:2] == ("fb", "net_a")
-    assert chain[-1][:2] == ("inn", "net_c")
+    assert chain[-1][:2] == ("rb", "net_c")
 
 
 @pytest.mark.parametrize("name", ["core_rf_open.spice", "core_rf_unequal.spice"])

@@ -88,7 +88,7 @@ def core_levels(corner):
         + _includes(corner)
         + _bias_lines()
         + f"vref inp_src 0 {VREF}\nrvref inp_src inp 1k\n"
-        "xcore inp inn vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s tia_core\n"
+        "xcore inp inn vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s inn VDD VDD tia_core\n"
         "cload vo 0 10p\n"
         ".control\n"
         "op\n"

@@ -1,9 +1,9 @@
 * tia_core with a Rf of unequal segments, for the model's tests
-.subckt tia_core inp inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s
+.subckt tia_core inp inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s rb VG VW
 X0 fb net_a VSS rppd l=24.06u w=1u
 X1 net_b net_a VSS rppd l=24.06u w=1u
 X2 net_b net_c VSS rppd l=20u w=1u
-X3 inn net_c VSS rppd l=24.06u w=1u
+X3 rb net_c VSS rppd l=24.06u w=1u
 X4 vo nz VSS rppd l=19u w=1u
 X5 nz x cap_cmim l=60.53u w=60.53u
 X6 x1_d1 inp_s s1 s1 sg13_hv_nmos w=10u l=1u

@@ -1,0 +1,83 @@
+* waimon settling after a change of range
+.include channel/waimon.spice
+.include benches/fixture.inc
+
+* transition 1: LOG 0 to 1 at 20 nA, 2: LOG 1 to 0 at 20 nA, 3: LOG 1 to 0 at 20 uA
+.param transition=1 iph=20n change_at=400u edge=1u
+.param log_before={transition == 1 ? 0 : 1}
+.param log_after={1 - log_before}
+
+* Sparse 1.3 with pivrel = 0.1 runs the change of range, as in the settle
+* bench, with trtol 1 as there; KLU stopped at the LOG edge on two of nine
+* cases, and Sparse alone in the log range at 20 uA.
+.option sparse
+.option trtol=1
+
+bsupply vdd_src 0 v={vdd} * v(soft)
+rsupply vdd_src VDD 1
+xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
+cload OUT 0 10p
+
+* mode pins through 1 kOhm, LOG changing with a 1 us edge
+blog log_src 0 v=v(vdd_src) * ({log_before} + ({log_after} - {log_before}) * min(1, max(0, (time - {change_at}) / {edge})))
+rlog log_src LOG 1k
+rtm1 TM1 0 1k
+rtm0 TM0 0 1k
+
+* thermal voltage at the run's temperature
+bthermal thermal 0 v=8.617333e-5 * (temper + 273.15)
+.csparam log_after = {log_after}
+.csparam start_check = {transition < 3 ? 1 : 0}
+
+.control
+save v(OUT) v(thermal)
+set numdgt = 10
+
+* start in the first range, change range, run on for 1.6 ms
+tran 0.1u 2m 0 0.1u
+let last = length(time) - 1
+let final = v(OUT)[last]
+let thermal_voltage = v(thermal)[0]
+
+* band: 1 mV in the linear range, 1 % of current in the log range
+let band = 1m
+if log_after > 0.5
+  let band = thermal_voltage * ln(1.01)
+end
+let start = 400u
+let before = (time gt 300u) and (time lt start)
+let tail = (time gt 1.8m)
+let before_moves = vecmax(v(OUT) * before - 1e9 * (1 - before)) - vecmin(v(OUT) * before + 1e9 * (1 - before))
+let tail_moves = vecmax(v(OUT) * tail - 1e9 * (1 - tail)) - vecmin(v(OUT) * tail + 1e9 * (1 - tail))
+let outside = (abs(v(OUT) - final) gt band) and (time gt start)
+let last_outside = vecmax(time * outside)
+let out_before = v(OUT)[0]
+echo "range_settle: OUT $&final V at the end, band $&band V"
+echo "range_settle: OUT moves $&before_moves V before the change and $&tail_moves V over the last 0.2 ms"
+
+* no figure unless the run ended, the start had settled and the end is flat
+* At 20 uA, 200 times the log range's top, OUT in the log range still creeps
+* by tens of mV per 100 us, so that start is not held to have settled.
+set figure = 0
+set start_settled = 0
+if before_moves < 50u
+  set start_settled = 1
+end
+if start_check < 0.5
+  set start_settled = 1
+end
+if time[last] > 1.999m
+  if $start_settled = 1
+    if tail_moves < band / 5
+      set figure = 1
+    end
+  end
+end
+if $figure = 1
+  let settle_us = (last_outside - start) * 1e6
+  echo "settle_us = $&settle_us"
+else
+  echo "range_settle: the run ended early, the start or the end was still moving, so there is no figure"
+end
+.endc
+.end
