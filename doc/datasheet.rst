@@ -27,11 +27,11 @@ Block diagram
                                                 +--> inp ---->| tia_core: PMOS shifters,   |
    PD --+--[S_PD1]--m--[S_PD2]-------------------+--> inn ---->| ota_stage1, stage 2,       |--> vo --+--> OUT, 10 pF
         |            |                           |             | Cc, Rz                     |         |
-        |         [S_MID]-> VREF                 +-------------| Rf 50 kOhm rppd, Cf 15 pF  |<-- fb --+
+        |         [S_MID]-> VREF                 +-------------| Rf, Cf 6 pF, Clog 9 pF, MLG|<-- fb --+
         +--[S_PK1]--k--[S_PK2]-- VSS                           +----------------------------+
                     |
                  [S_KM]-> VREF
-   TM1, TM0 --> [ modedec ] --> switch controls
+   LOG, TM1, TM0 --> [ modedec ] --> switch controls
 
 In the log range the feedback network is::
 
@@ -525,14 +525,24 @@ channel itself uses the transistor decoder modedec, which is not drawn yet.
 Limitations
 -----------
 
-No row of the specification is unmet. What the CI run does not cover:
+Every locked row of the specification is met. The log range is a first cut,
+met at the typical corner, and these items stay open in ``signoff/pending``:
 
-- bias, testgen, modedec, tgate and nswitch are not drawn, so their parts
-  of every figure come from schematics with estimated wire loads;
-- the 5 nA stretch row runs on nominal devices. Over mismatch the model
-  records give 38 to 40 % at the 99.73 % level without reading noise, as
-  explained under "Calibration". A three-point calibration that takes the
-  intercept from the test-zero reading would keep the low injector's error
-  out of the intercept, but the correction code does not offer one;
+- at slow_cold the log transfer, log supply and (typical only so far) log
+  loop and settling benches give no figure, so the log range's corners are
+  not shown;
+- the net leakage into inn in log normal at fast_hot is 10.45 pA against
+  10 pA;
+- the log calibration over 20 seeds and the start-up with LOG high have no
+  bench yet, and the mode-change bench runs the linear modes only.
+
+What the CI run does not cover:
+
+- bias, testgen, modedec, tgate, nswitch and fbswitch are not drawn, so
+  their parts of every figure come from schematics with estimated wire
+  loads;
+- the 5 nA stretch row and the three-point rows are judged at DC. The model
+  records (``make records``), which give the error with reading noise, were
+  not rerun for the three-point fit or the log range;
 - the model agrees with the channel on nominal devices only, because each
-  of its block runs draws its own mismatch.
+  of its block runs draws its own mismatch, and it has no log range yet.

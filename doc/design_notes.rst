@@ -636,9 +636,13 @@ Second injector stage
 Leakage in the log range
 ------------------------
 
-In log normal, dark, at fast_hot the net leakage into inn read 10.5 pA
-against the 10 pA row with four drain stripes of MLG on inn, and the
-leakage bench's first try with abstol at 1e-16 stopped its transient at
-5 ns in the supply branch. It runs with abstol 1e-15 and reltol 1e-6. The
-feedback current is read from two copies of the core, one with MLG as in
-the channel and one with MLG off, so that MLG's source junction cancels.
+In log normal, dark, at fast_hot the net leakage into inn read 10.51 pA
+against the 10 pA row with four drain stripes of MLG on inn, and 10.45 pA
+with three, so MLG's drain junction is not the larger part of it. The row
+stays open (signoff/pending). It sources into inn, and its source is not
+found yet. Log test low reads 5.1 pA. The leakage bench's first try with abstol at 1e-16 stopped its
+transient at 5 ns in the supply branch, so it runs with abstol 1e-15 and
+reltol 1e-6. The feedback current is read from two copies of the core, one
+with MLG as in the channel and one with MLG off, so that MLG's source
+junction cancels. A log-range leakage run takes 3.5 to 4.5 minutes, most of
+it in the lengthened start-up transient at reltol 1e-6.

@@ -233,7 +233,8 @@ Review of the plan for three-point calibration and the log range
        units. The 10 nA and 100 nA injectors were sized for at most 0.5 %
        sigma (0.37 % and 0.31 % over 100 seeds at typical, in the cell's
        own check deck).
-     - log_calibration_error, not built yet (signoff/pending)
+     - log_calibration_error_typical (nominal, typical); the row over
+       20 seeds at every corner is open (signoff/pending)
    * - R18
      - A PMOS log element with its well on its source follows n, which
        moves over the range, and a high inversion coefficient bends the

@@ -380,3 +380,112 @@ def test_startup_post_fails(tmp_path, files, reason):
     assert result.returncode != 0
     assert figures == {}
     assert reason in result.stderr
+
+
+# Log range
+def log_sweep(tmp_path, name, dark=5e-12, slope=0.0595, bend=0.0, points=101, garble=None):
+    """A wrdata file of the log transfer with a known law, OUT = 1.2 + slope log10(I / 1 fA) plus a bend."""
+    from waimon.measure import LOG_LIGHT_HIGH_A, LOG_LIGHT_LOW_A
+
+    lines = []
+    for index in range(-20, points):
+        sweep = index / (points - 1)
+        shape = max(sweep, 0.0)
+        light = LOG_LIGHT_LOW_A * (LOG_LIGHT_HIGH_A / LOG_LIGHT_LOW_A) ** shape
+        whole = light + dark
+        out = 1.2 + slope * np.log10(whole / 1e-15) + bend * np.log10(whole / 1e-8) ** 2
+        lines.append(f"{sweep:.6e} {shape:.9e} {sweep:.6e} {out:.12e}")
+    if garble is not None:
+        lines[garble] = lines[garble].replace("e", "x", 1)
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_log_conformance_known_answers(tmp_path):
+    from waimon.measure import log_conformance_pct, log_line, read_log_transfer
+
+    print("measure: an exact log law conforms, a bent one reads its known error")
+    whole, vout = read_log_transfer(log_sweep(tmp_path, "exact.txt"), 5e-12)
+    intercept, slope = log_line(whole, vout)
+    assert slope == pytest.approx(0.0595, rel=1e-6)
+    assert log_conformance_pct(whole, vout) == pytest.approx(0.0, abs=1e-6)
+
+    # A bend of 0.2 mV per decade squared misses 20 pA (2.7 decades below 10 nA) by a known amount
+    whole, vout = read_log_transfer(log_sweep(tmp_path, "bent.txt", bend=2e-4), 5e-12)
+    low = math.log10(whole[0] / 1e-8)
+    line_slope = 0.0595 + 2e-4 * 1
+    expected = abs(10 ** ((2e-4 * low * low - 2e-4 * low) / line_slope) - 1) * 100
+    assert log_conformance_pct(whole, vout) == pytest.approx(expected, rel=1e-3)
+    assert expected > 1
+
+
+def test_log_transfer_refuses_garbled_short_or_falling_sweeps(tmp_path):
+    from waimon.measure import log_line, log_transfer_figures, read_log_transfer
+
+    with pytest.raises(MeasurementError):
+        read_log_transfer(log_sweep(tmp_path, "garbled.txt", garble=50), 5e-12)
+    with pytest.raises(MeasurementError):
+        read_log_transfer(log_sweep(tmp_path, "short.txt", points=40), 5e-12)
+    with pytest.raises(MeasurementError):
+        read_log_transfer(tmp_path / "missing.txt", 5e-12)
+    whole, vout = read_log_transfer(log_sweep(tmp_path, "falling.txt", slope=-0.0595), 5e-12)
+    with pytest.raises(MeasurementError):
+        log_line(whole, vout)
+
+    # The tighter sweep must agree within 20 uV, in either order of the two
+    first = read_log_transfer(log_sweep(tmp_path, "a.txt"), 5e-12)
+    moved = (first[0], first[1] + 30e-6)
+    for pair in ((first, moved), (moved, first)):
+        with pytest.raises(MeasurementError, match="tightened"):
+            log_transfer_figures(*pair)
+    figures = log_transfer_figures(first, (first[0], first[1] + 5e-6))
+    assert figures["tolerance_shift_uv"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["out_low_v"] == pytest.approx(first[1][0])
+
+
+def test_log_dark_current_lines():
+    from waimon.measure import log_dark_current
+
+    line = "log_transfer: dark current 5.7e-12 A\n"
+    assert log_dark_current(line * 2) == pytest.approx(5.7e-12)
+    assert log_dark_current(line, sweeps=1) == pytest.approx(5.7e-12)
+    for bad in (line, line + "log_transfer: dark current 6e-12 A\n", "log_transfer: dark current x A\n" * 2):
+        with pytest.raises(MeasurementError):
+            log_dark_current(bad)
+
+
+def test_log_calibration_known_answer(tmp_path):
+    from waimon.measure import log_calibration_error_pct, parse_log_calibration, read_log_transfer
+
+    print("measure: the log fit through exact test readings reads the law back")
+    slope = 0.0595
+    v_low = 1.2 + slope * 7
+    v_high = 1.2 + slope * 8
+    text = f"logcal: test 1\nreading = {v_low:.12e}\nlogcal: test 2\nreading = {v_high:.12e}\n"
+    assert parse_log_calibration(text) == pytest.approx((v_low, v_high))
+    whole, vout = read_log_transfer(log_sweep(tmp_path, "normal.txt", points=26), 5e-12, min_points=20)
+    assert log_calibration_error_pct(whole, vout, v_low, v_high) == pytest.approx(0.0, abs=1e-6)
+
+    # Test high read 1 mV high: the slope error grows towards 20 pA
+    error = log_calibration_error_pct(whole, vout, v_low, v_high + 1e-3)
+    low = math.log10(whole[0] / 1e-8)
+    expected = abs(10 ** (low * (slope / (slope + 1e-3)) - low) - 1) * 100
+    assert error == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "logcal: test 1\nreading = 1.6\n",
+        "logcal: test 1\nreading = 1.6\nlogcal: test 2\n",
+        "logcal: test 1\nreading = 1.6\nlogcal: test 2\nreading = 1.6x\n",
+        "logcal: test 1\nreading = 1.6\nlogcal: test 1\nreading = 1.7\nlogcal: test 2\nreading = 1.8\n",
+        "logcal: test 3\nreading = 1.6\n",
+    ],
+)
+def test_log_calibration_refuses_missing_or_garbled(text):
+    from waimon.measure import parse_log_calibration
+
+    with pytest.raises(MeasurementError):
+        parse_log_calibration(text)

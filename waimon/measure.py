@@ -5,7 +5,15 @@ from pathlib import Path
 
 import numpy as np
 
-from waimon.correction import RT_MAX_OHM, RT_MIN_OHM, calibrate, calibrate_three_point, correct
+from waimon.correction import (
+    RT_MAX_OHM,
+    RT_MIN_OHM,
+    calibrate,
+    calibrate_log,
+    calibrate_three_point,
+    correct,
+    correct_log,
+)
 
 CAL_MODES = ("vref", "zero", "low", "high", "normal")
 STARTUP_KEYS = ("iph", "vref", "t0")
@@ -287,7 +295,7 @@ LOG_MIN_POINTS = 100
 LOG_TOLERANCE_SHIFT_V = 20e-6
 
 
-def read_log_transfer(path, dark):
+def read_log_transfer(path, dark, min_points=LOG_MIN_POINTS):
     """Whole photodiode current and OUT over the light steps of a log transfer wrdata file.
 
     The columns are vtri, shape, vtri, OUT; the light steps are the points
@@ -311,17 +319,17 @@ def read_log_transfer(path, dark):
         light = LOG_LIGHT_LOW_A * (LOG_LIGHT_HIGH_A / LOG_LIGHT_LOW_A) ** shape
         whole.append(light + dark)
         vout.append(_number(fields[3], f"{path}:{number}"))
-    if len(whole) < LOG_MIN_POINTS:
-        raise MeasurementError(f"{path}: {len(whole)} light steps, at least {LOG_MIN_POINTS} expected")
+    if len(whole) < min_points:
+        raise MeasurementError(f"{path}: {len(whole)} light steps, at least {min_points} expected")
     return np.array(whole), np.array(vout)
 
 
-def log_dark_current(text):
-    """Dark current that the log transfer bench printed for each sweep, the same in both."""
+def log_dark_current(text, sweeps=2):
+    """Dark current that a log bench printed for each of its sweeps, the same in all."""
     values = [_number(fields[2], "log transfer dark current")
               for _, fields in _tagged_lines(text, "log_transfer:") if fields[:2] == ["dark", "current"]]
-    if len(values) != 2 or values[0] != values[1] or not values[0] >= 0:
-        raise MeasurementError(f"log transfer: dark current lines {values}, two equal ones expected")
+    if len(values) != sweeps or len(set(values)) != 1 or not values[0] >= 0:
+        raise MeasurementError(f"log transfer: dark current lines {values}, {sweeps} equal ones expected")
     return values[0]
 
 
@@ -372,3 +380,36 @@ def log_transfer_figures(first, second):
         "conformance_pct": log_conformance_pct(whole, vout),
         "tolerance_shift_uv": shift * 1e6,
     }
+
+
+# Log range calibration
+
+def parse_log_calibration(text):
+    """Log test low and high readings, printed as 'logcal: test 1' or '2' and then 'reading = V'."""
+    readings = {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields[:2] != ["logcal:", "test"]:
+            continue
+        if len(fields) != 3 or fields[2] not in ("1", "2"):
+            raise MeasurementError(f"log calibration: garbled line {line!r}")
+        following = lines[index + 1].split() if index + 1 < len(lines) else []
+        if len(following) != 3 or following[:2] != ["reading", "="]:
+            raise MeasurementError(f"log calibration: no reading after {line!r}")
+        if fields[2] in readings:
+            raise MeasurementError(f"log calibration: test {fields[2]} read twice")
+        readings[fields[2]] = _number(following[2], "log calibration reading")
+    missing = [name for code, name in (("1", "log test low"), ("2", "log test high")) if code not in readings]
+    if missing:
+        raise MeasurementError(f"log calibration: no {' or '.join(missing)} reading")
+    return readings["1"], readings["2"]
+
+
+def log_calibration_error_pct(whole, vout, v_low, v_high):
+    """Worst error of the log fit's reading against the whole photodiode current."""
+    calibration = calibrate_log(v_low, v_high)
+    errors = [abs(correct_log(calibration, out) / current - 1) * 100 for current, out in zip(whole, vout)]
+    if not errors:
+        raise MeasurementError("log calibration: no normal reading")
+    return max(errors)
