@@ -86,7 +86,7 @@ log range's OUT. Clog alone sets the log loop's feedback at high frequency.
 A narrow NMOS from x to inn, with its gate on VREF, conducts only while inn
 is far below VREF. It pulls x down and turns the output stage on, so that
 the channel starts with light present on a slow supply ramp. OUT settles
-within 1 mV at most 110 us after VDD reaches its level, in the CI run named
+within 1 mV at most 103 us after VDD reaches its level, in the CI run named
 under "Electrical characteristics".
 
 Pins
@@ -138,7 +138,9 @@ Calibration
 -----------
 
 Calibrate each part at the temperature and supply of use. Set each test mode
-in turn, wait at least 100 us after each change, read OUT once in test zero,
+in turn, wait at least 100 us after each change (OUT is within 10 uV, or
+0.2 nA, of its new level at most 70 us after a change in the CI run below),
+read OUT once in test zero,
 test low and test high, then pass the readings to the correction code:
 
 .. code-block:: python
@@ -196,33 +198,36 @@ reads the photodiode's whole current, light and dark, and its dark current
 
 Two errors stay after calibration and grow towards low currents. The
 photodiode's own leakage (5 pA at 25 C, 320 pA at 85 C) flows only in normal
-mode, which calibration cannot see. The intercept is extrapolated from the
-100 nA test reading, so a ratio error e1 of the low injector appears as
-about e1 times 100 nA in every corrected reading, twenty times over at
-5 nA. Over mismatch e1 has a spread of 0.6 % (model records), which gives
-38 to 40 % of error at 5 nA and about 10 % at 20 nA at the 99.73 % level,
-against 1 % at 200 nA. Single readings add the output noise of 42 uVrms
-at typical in the CI run below (0.84 nA at 50 kOhm), so average several readings where you need the
-low-current figures.
+mode, which calibration cannot see. The two-point intercept is extrapolated
+from the 100 nA test reading, so a ratio error e1 of the low injector
+appears as about e1 times 100 nA in every corrected reading, twenty times
+over at 5 nA. Over mismatch e1 had a spread of 0.6 % in the model records,
+which gives 38 to 40 % of error at 5 nA at the 99.73 % level. The injector
+now uses longer units, with a spread of 0.3 % in the cell's own check, and
+the three-point fit removes e1 from the intercept: over 20 seeds at DC it
+reads at most 0.52 % at 5 nA at typical and 6.7 % at fast_hot, where the
+dark current dominates. Single readings add the output noise of 42 uVrms at
+typical (0.84 nA at 50 kOhm), so below about 20 nA use the log range.
 
 Electrical characteristics
 --------------------------
 
 The figures below are the spec/table.md of ``signoff run
 signoff/waimon.toml`` as ``.ci/run`` ran it in a clean clone of commit
-b5cbba0, at the typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C,
+78fad2d, at the typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C,
 passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs) corners, with 20
 mismatch seeds where a row names mismatch. Every channel bench simulates
 tia_core as extracted from its drawn layout (capacitance only, with the
 isolated-well junctions attached at its ports). The bias, injector, decoder
 and switch cells are not drawn and stay schematic, which is why signoff
-reads each status as "on the schematic". Every row of the channel
-therefore comes from the extracted core with the other cells as schematics.
-The stage 1 row comes from the schematic of ota_stage1 alone, the 4kTR row
-from a lone rppd, and the model row compares the model with the channel.
-The decoder's rows come from its bench (RTL and transistors) and its
-hardened layout. "Worst" is the figure nearest its limit over the corners
-and seeds.
+reads each status as "on the schematic". The stage 1 row comes from the
+schematic of ota_stage1 alone, the 4kTR row from a lone rppd, and the model
+row compares the model with the channel. The decoder's rows come from its
+bench (RTL and transistors) and its hardened layout. "Worst" is the figure
+nearest its limit over the corners and seeds. Rows headed "Log range" are
+with LOG high, against the photodiode's whole current, light and dark. A
+log row without a figure has a corner without one, and its figure at
+typical is in the limitations below.
 
 .. list-table::
    :header-rows: 1
@@ -235,200 +240,329 @@ and seeds.
      - Status
    * - Transimpedance, 20 nA to 20 uA endpoints, typical
      - at least 49.5, at most 50.5
-     - 50.01
+     - 50.007
      - kOhm
      - typical
-     - met
+     - met on the schematic
    * - Transimpedance, 20 nA to 20 uA endpoints, every corner
      - at least 44, at most 56
-     - 45.531
+     - 45.55
      - kOhm
      - fast_hot
-     - met
+     - met on the schematic
    * - Endpoint-fit nonlinearity, 20 nA to 20 uA, extracted core
      - at most 1
-     - 0.0051569
+     - 0.007108
      - mV
      - fast_hot
-     - met
+     - met on the schematic
    * - Endpoint-fit nonlinearity, stretch
      - at most 0.3
-     - 0.0051569
+     - 0.007108
      - mV
      - fast_hot
-     - met (stretch)
+     - met on the schematic (stretch)
    * - OTA DC gain over an output of 1.2 V to 2.2 V, schematic, mismatch
      - at least 70
-     - 77.857
+     - 76.837
      - dB
-     - fast_hot sample 18
-     - met
+     - fast_hot sample 1
+     - met on the schematic
    * - Up and down sweeps differ by less than 1 mV input-referred, mismatch
      - at most 0.999
-     - 0.0011121
+     - 0.0013066
      - mV
-     - fast_hot sample 18
-     - met
+     - fast_hot sample 1
+     - met on the schematic
    * - Loop phase margin with the photodiode and 10 pF, extracted
      - at least 55
-     - 71.411
+     - 70.526
      - deg
      - fast_hot iph=20n
-     - met
+     - met on the schematic
    * - Closed-loop -3 dB bandwidth at 200 nA and 20 uA, extracted
      - at least 20
-     - 145.74
+     - 146.46
      - kHz
      - slow_cold iph=20u
-     - met
+     - met on the schematic
    * - Output noise, 10 Hz to 100 kHz, typical, from .noise
      - at most 60
-     - 42.072
+     - 42.271
      - uV
      - typical iph=20u
-     - met
+     - met on the schematic
    * - Photocurrent error after two-point correction, 200 nA to 20 uA, mismatch
      - at most 3
-     - 0.7256
+     - 0.74852
      - %
-     - fast_hot sample 15
-     - met
+     - fast_hot sample 7
+     - met on the schematic
    * - Photocurrent error after two-point correction at 5 nA, stretch
      - at most 10
-     - 7.3891
+     - 5.843
      - %
      - fast_hot
-     - met (stretch), nominal devices only
+     - met on the schematic (stretch)
    * - Raw output offset before correction, reported
      - no limit
-     - 1.5455
+     - 1.5456
      - mV
      - typical
-     - measured (stretch)
+     - measured on the schematic (stretch)
    * - Supply current in normal mode, photocurrent excluded, typical
      - at most 100
-     - 42.216
+     - 44.43
      - uA
      - typical
-     - met
+     - met on the schematic
    * - Output settled within 1 mV after VDD ramps from 0
      - at most 200
-     - 105.46
+     - 98.752
      - us
      - fast_hot
-     - met
+     - met on the schematic
    * - Model output within 0.5 mV of the transistors at 20 nA, 2 uA and 20 uA
      - at most 0.5
-     - 0.0017965
+     - 0.017401
      - mV
      - slow_cold
-     - met
+     - met on the schematic
    * - Decoder RTL bench and reset test failures
      - at most 0
      - 0
-     -
+     -  
      - typical
-     - met
+     - met on the schematic
    * - Worst slack of the hardened decoder at the slow corner, 5 % derate
      - at least 0
-     - 0.60445
+     - 0.58376
      - ns
      - typical
-     - met
+     - met on the schematic
    * - Worst slack of the hardened decoder at the fast corner, 5 % derate
      - at least 0
-     - 0.36372
+     - 0.35293
      - ns
      - typical
-     - met
+     - met on the schematic
    * - Routing and DRC violations of the hardened decoder
      - at most 0
      - 0
-     -
+     -  
      - typical
-     - met
+     - met on the schematic
    * - Area of the drawn core, reported
      - no limit
-     - 65072
+     - 73056
      - um2
      - the bounding box of tia_core
      - measured (stretch)
    * - Loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop
      - at least 60
-     - 85.132
+     - 85.125
      - dB
      - fast_hot
-     - met
+     - met on the schematic
    * - Loop phase margin in every mode, photodiode parked in the test modes
      - at least 55
-     - 71.711
+     - 70.836
      - deg
      - fast_hot tm0=0 tm1=0
-     - met
+     - met on the schematic
    * - Start-up with light present, fast and 20 ms VDD ramps
      - at most 200
-     - 110.09
+     - 102.43
      - us
      - fast_hot iph=20n tramp=10u
-     - met
+     - met on the schematic
    * - A lone 50 kOhm rppd in .noise gives 4kTR
      - at least 0.9, at most 1.1
      - 1
-     -
+     -  
      - typical
-     - met
+     - met on the schematic
    * - OUT within 1 mV of its new level after each mode change, normal to test low, high, zero and back
      - at most 100
-     - 65.455
+     - 65.39
      - us
      - slow_cold iph=20u
-     - met
+     - met on the schematic
    * - Movement of the reference line nbias over every mode change
      - at most 10
-     - 0.6347
+     - 0.5823
      - mV
      - fast_hot iph=20u
-     - met
+     - met on the schematic
    * - Current into inn from everything but the photodiode, dark, every mode
      - at most 50
-     - 12.497
+     - 19.791
      - pA
      - fast_hot tm0=0 tm1=0
-     - met
+     - met on the schematic
    * - Stage 1 closed form against the DC sweep of ota_stage1 over +-60 mV, worst output-current difference as a share of full scale
      - at most 15
-     - 5.9045
+     - 5.9044
      - %
      - fast_hot
-     - met
+     - met on the schematic
+   * - Log range: OUT at 20 pA of light
+     - at least 1.32
+     -  
+     - V
+     -  
+     - not measured
+   * - Log range: OUT at 100 nA of light
+     - at most 2.15
+     -  
+     - V
+     -  
+     - not measured
+   * - Log range: current read through the line of OUT at 10 nA and 100 nA, worst error from 20 pA to 100 nA, nominal
+     - at most 5
+     -  
+     - %
+     -  
+     - not measured
+   * - Log range: OUT at 1 nA across VDD 3.0, 3.3 and 3.6 V, typical process and temperature
+     - at most 1
+     - 0.11849
+     - mV
+     - typical
+     - met on the schematic
+   * - Log range: OUT at 1 nA across VDD 3.0, 3.3 and 3.6 V
+     - at most 1
+     -  
+     - mV
+     -  
+     - not measured
+   * - Log range: OUT within 1 % of the final current after light steps from 1 nA to 100 pA
+     - at most 20
+     - 9.9388
+     - ms
+     - typical
+     - met on the schematic
+   * - Log range: magnitude of the net leakage into inn, MLG's drain junction included, log normal, dark
+     - at most 10
+     - 10.454
+     - pA
+     - fast_hot logarithmic=1 tm0=0 tm1=0
+     - missed on the schematic
+   * - Log range: current into inn from everything but the photodiode, log test low
+     - at most 50
+     - 5.0996
+     - pA
+     - fast_hot logarithmic=1 tm0=1 tm1=0
+     - met on the schematic
+   * - Log range: current into inn from everything but the photodiode, log test high
+     - at most 50
+     - 7.7504
+     - pA
+     - fast_hot logarithmic=1 tm0=0 tm1=1
+     - met on the schematic
+   * - OUT within 1 mV (linear) or 1 % of current (log) of its final level after LOG goes 0 to 1 and 1 to 0 at 20 nA, and 1 to 0 at 20 uA
+     - at most 1000
+     - 321.86
+     - us
+     - typical iph=20n transition=1
+     - met on the schematic
+   * - OUT within 1 mV of its final level after LOG goes 1 to 0 at 20 uA, no latch on the way back
+     - at most 1000
+     - 12.448
+     - us
+     - typical iph=20u transition=3
+     - met on the schematic
+   * - Log range: loop phase margin with the photodiode and 10 pF
+     - at least 55
+     - 56.265
+     - deg
+     - typical iph=100n logarithmic=1
+     - met on the schematic
+   * - Log range: loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop
+     - at least 60
+     - 70.507
+     - dB
+     - typical iph=20p logarithmic=1
+     - met on the schematic
+   * - Log range: loop phase margin in log test low, photodiode parked
+     - at least 55
+     - 74.788
+     - deg
+     - typical logarithmic=1 tm0=1 tm1=0
+     - met on the schematic
+   * - Log range: loop phase margin in log test high, photodiode parked
+     - at least 55
+     - 57.591
+     - deg
+     - typical logarithmic=1 tm0=0 tm1=1
+     - met on the schematic
+   * - Log range: supply current in log normal mode at 100 nA, photocurrent excluded
+     - at most 100
+     - 44.526
+     - uA
+     - typical iph=100n logarithmic=1
+     - met on the schematic
+   * - Photocurrent error after three-point correction, 200 nA to 20 uA, DC, mismatch
+     - at most 3
+     - 0.4847
+     - %
+     - fast_hot sample 6
+     - met on the schematic
+   * - Photocurrent error after three-point correction at 5 nA, DC, mismatch
+     - at most 10
+     - 6.6853
+     - %
+     - fast_hot sample 6
+     - met on the schematic
+   * - Log range: current error after the log fit through the 10 nA and 100 nA test readings, 20 pA to 100 nA, nominal
+     - at most 10
+     - 3.1427
+     - %
+     - typical
+     - met on the schematic
+   * - Start-up with LOG high and 100 nA of light, OUT within 1 % of current after VDD ramps from 0
+     - at most 1000
+     - 130.75
+     - us
+     - typical
+     - met on the schematic
+   * - OUT within 10 uV (0.2 nA at 50 kOhm) of its new level after each mode change, reported for the calibration wait
+     - no limit
+     - 47.234
+     - us
+     - typical iph=20n
+     - measured on the schematic (stretch)
 
-Every row is met, and the run ended SIGNOFF PASS with all four planted
-faults caught. The slack rows are those of the flow's own slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, both read in the
-one run that signoff lists as typical. Hold sets both figures; setup slack is
-2.41 ns at slow and 2.76 ns at fast.
+Every locked row is met, and the run ended SIGNOFF OPEN: every row that
+failed stands in ``signoff/pending``. All five planted faults were caught.
+The slack rows are those of the flow's own slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners, both read in the one run that signoff lists
+as typical.
 
 Model figures
 -------------
 
 The model bench fits the channel model at each corner from block runs of
 the same CI run, on nominal devices: one Rf segment of the extracted core
-against its voltage and temperature, the drawn core closed by its own Rf,
-the injectors into a node at VREF, and .noise of the channel. The stage1
+against its voltage and temperature, the closed Rf T between two nodes at
+VREF, the drawn core closed by its own Rf at currents apart from the
+agreement points, the injectors into a node at VREF, and .noise of the
+channel. The stage1
 bench fits the closed form of stage 1 from copies of the stage's own
 devices.
 
 ============================================= ======== ========= ========
 Figure                                        typical  slow_cold fast_hot
 ============================================= ======== ========= ========
-Rf at VREF (kOhm)                             50.012   54.471    45.534
-Rf temperature coefficient (ppm/K)            157.5    106.5     199.8
+Rf string at VREF (kOhm)                      49.724   54.157    45.272
+Closed Rf T (kOhm)                            0.285    0.292     0.280
+Rf temperature coefficient (ppm/K)            157.4    106.4     199.7
 OTA input error at OUT = VREF (mV)            -1.545   -1.022    -2.223
 OTA DC gain from the input error (dB)         85.5     89.8      79.7
-100 nA injector error (%)                     -0.134   -0.147    -0.111
+100 nA injector error (%)                     -0.082   -0.115    -0.034
 10 uA injector error (%)                      -0.078   -0.092    -0.067
-Output noise, 10 Hz to 100 kHz, at 2 uA (uV)  42.08    35.02     48.13
-Model against channel, worst (uV)             1.5      1.8       0.6
+Output noise, 10 Hz to 100 kHz, at 2 uA (uV)  42.15    35.08     48.21
+Model against channel, worst (uV)             15.2     17.4      13.3
 Stage 1 slope factor n                        1.404    1.419     1.407
 Stage 1 tail current IA (nA)                  1008     1011      1006
 Stage 1 bleed current IB (nA)                 125.7    125.7     125.6
@@ -448,21 +582,21 @@ The model bench splits the .noise run of the channel at 2 uA by device,
 integrates each device's output noise from 10 Hz to 100 kHz, and groups the
 devices by the nets they touch in the extracted core. The shares below are
 those of the typical corner in the CI run named above, where the total is
-42.08 uVrms (ngspice's own integral: 42.05 uVrms).
+42.15 uVrms.
 
 ================================= ============== ===============
 Group                             Share of power Output (uVrms)
 ================================= ============== ===============
 output mirrors M9, M10, MN1, MN2  24.6 %         20.9
-cross-coupled pair M3, M4         20.9 %         19.2
+cross-coupled pair M3, M4         20.9 %         19.3
 input pair M1, M2                 17.9 %         17.8
 shifters MSA, MSB                 15.5 %         16.6
 loads M5 to M8                    11.7 %         14.4
-Rf                                4.3 %          8.7
+Rf                                4.2 %          8.7
 shifter sources MCA, MCB          3.8 %          8.2
 load sinks ML1, ML2               0.7 %          3.5
-bleed sinks MB1, MB2              0.6 %          3.1
-everything else                   0.3 %          2.2
+bleed sinks MB1, MB2              0.6 %          3.2
+everything else                   0.2 %          2.0
 ================================= ============== ===============
 
 Most of the noise is flicker noise of stage 1 and its mirrors. The output
@@ -509,16 +643,18 @@ Layout
 
 tia_core is drawn in Magic by ``layout/tia_core.tcl``. M1, M2 and both
 cross-coupled pairs are in common centroid with dummies, and M1 and M2 sit
-in isolated p-wells. The core's bounding box is 65,072 um2, of which
-the plates of Cf and Cc (26 pF in all) take about 17,300 um2 by their
+in isolated p-wells. The log element MLG sits in its own n-well on VW in
+the shifter row, and one plate of Clog beside the Rz resistor, in the space
+beside the device rows. The core's bounding box is 73,056 um2, of which the
+plates of Cf, Clog and Cc (26 pF in all) take about 17,300 um2 by their
 drawn sizes. ``signoff run signoff/tia_core.toml`` in the same CI run
 found no DRC error and an LVS match. The picture is drawn by ``make
 layout-png``.
 
 .. image:: img/tia_core.png
 
-The decoder, hardened by the stock OpenROAD flow for the logic rows, has 14
-standard cells (111 um2) in a 100 um by 100 um die with a 60 um core, in the
+The decoder, hardened by the stock OpenROAD flow for the logic rows, has 25
+standard cells (210 um2) in a 100 um by 100 um die with a 60 um core, in the
 flow's 6_report.json of the same CI run. The
 channel itself uses the transistor decoder modedec, which is not drawn yet.
 

@@ -4,32 +4,48 @@ waimon is a DC-coupled receive-power monitor for the monitor photodiode of an
 optical-link transceiver, on IHP SG13G2 with sg13_hv devices only. A
 transimpedance amplifier holds the photodiode cathode at 1.2 V and turns 20 nA
 to 20 uA of photocurrent into 1.2 V to 2.2 V on the 10 pF sampling capacitor of
-the transceiver's monitor ADC. Two static mode pins disconnect the photodiode
-and inject 100 nA or 10 uA from mirrors of the reference current, so that a
-production tester can measure offset and transimpedance and correct later
-readings with the Python code in `waimon/`.
+the transceiver's monitor ADC. A third static pin, LOG, selects a logarithmic
+range from 20 pA to 100 nA, in which a PMOS log element driven at its source
+takes the place of the 50 kOhm feedback resistor, and OUT rises by UT ln 10
+(46 to 71 mV) per decade. Two static mode pins disconnect the photodiode and
+inject 10 nA, 100 nA or 10 uA from mirrors of the reference current, so that
+a production tester can calibrate each range and correct later readings with
+the Python code in `waimon/`: a two-point or three-point fit in the linear
+range and a log fit in the log range.
+
+After correction the linear range holds 3 % of reading from 200 nA to 20 uA
+over the corners and 20 mismatch seeds. The 5 nA figure in the results is
+from nominal devices: over mismatch the two-point fit reads 38 to 40 % off at
+5 nA at the 99.73 % level in the model's records, because the 100 nA
+injector's spread enters its intercept. The three-point fit takes the
+intercept from test zero instead. Below about 20 nA, use the log range.
 
 The OTA's first stage uses partial positive feedback: an NMOS input pair with
 split sources, cross-coupled to the tail with bleed sinks, under a PMOS diode
-load with its own cross-coupled pair. It gives 77.9 to 89.8 dB of DC gain over
-the corners and seeds of the CI run below from a two-stage Miller OTA with 1 uA of stage 1 tail
-current.
+load with its own cross-coupled pair. It gives 76.8 to 89.3 dB of DC gain
+over the corners and seeds of the CI run below from a two-stage Miller OTA
+with 1 uA of stage 1 tail current.
 
 ```
-   IREF 1 uA ->[ bias ]--nbias, ncas, pbias---------------------------+
-                  |                                                    |
-                  +--> [ testgen ] 100 nA, 10 uA, steered to inn or VDD |
-                                                                       |
-   VREF 1.2 V ----------------------------------+             +--------v-------------------+
+   IREF 1 uA ->[ bias ]--nbias, ncas, pbias, VW--------------------------+
+                  |                                                       |
+                  +--> [ testgen ] 10 nA, 100 nA, 10 uA, steered to inn or VDD
+                                                                          |
+   VREF 1.2 V ----------------------------------+             +-----------v----------------+
                                                 +--> inp ---->| tia_core: PMOS shifters,   |
    PD --+--[S_PD1]--m--[S_PD2]-------------------+--> inn ---->| ota_stage1, stage 2,       |--> vo --+--> OUT, 10 pF
-        |            |                           |             | Cc, Rz                     |         |
-        |         [S_MID]-> VREF                 +-------------| Rf 50 kOhm rppd, Cf 15 pF  |<-- fb --+
+        |            |                           |             | Cc, Rz, Clog 9 pF, MLG     |         |
+        |         [S_MID]-> VREF                 +--<-[fbswitch T]--- rb: Rf 50 kOhm, Cf 6 pF |<-- fb --+
         +--[S_PK1]--k--[S_PK2]-- VSS                           +----------------------------+
                     |
                  [S_KM]-> VREF
-   TM1, TM0 --> [ modedec ] --> switch controls
+   LOG, TM1, TM0 --> [ modedec ] --> switch controls
 ```
+
+In the linear range the fbswitch T joins rb to inn, and Rf with Cf and Clog
+(15 pF) is the feedback. In the log range the T opens with its midpoint at
+VREF, and the log element MLG (source on fb, drain on inn, gate at VREF, well
+at VW) carries the photocurrent, with Clog alone across it.
 
 ## Pins
 
@@ -40,79 +56,110 @@ current.
 | IREF | input | 1 uA into the pin | reference current |
 | VREF | input | 1.2 V | OTA non-inverting input |
 | PD | input | 1.2 V | photodiode cathode, anode at VSS |
-| OUT | output | 1.2 V to 2.2 V | OUT = VREF + offset + Iph Rf |
+| OUT | output | 1.2 V to 2.2 V | linear: OUT = VREF + offset + Iph Rf; log: OUT = a + b log10(Iph) |
+| LOG | input | 0 or VDD, static | 0: linear range, 1: log range; an open pin reads 0 |
 | TM1, TM0 | input | 0 or VDD, static | mode select; open pins read 0 |
 
-| TM1 | TM0 | Mode | Photodiode | Injected into inn |
-|---|---|---|---|---|
-| 0 | 0 | normal | on inn | none |
-| 0 | 1 | test low | parked at VSS | 100 nA |
-| 1 | 0 | test high | parked at VSS | 10 uA |
-| 1 | 1 | test zero | parked at VSS | none |
+| LOG | TM1 | TM0 | Mode | Photodiode | Injected into inn |
+|---|---|---|---|---|---|
+| 0 | 0 | 0 | normal | on inn | none |
+| 0 | 0 | 1 | test low | parked at VSS | 100 nA |
+| 0 | 1 | 0 | test high | parked at VSS | 10 uA |
+| 0 | 1 | 1 | test zero | parked at VSS | none |
+| 1 | 0 | 0 | log normal | on inn | none |
+| 1 | 0 | 1 | log test low | parked at VSS | 10 nA |
+| 1 | 1 | 0 | log test high | parked at VSS | 100 nA |
+| 1 | 1 | 1 | log test zero | parked at VSS | none; its reading is undefined and not used |
 
 ## Results
 
 The table is the spec/table.md of `signoff run signoff/waimon.toml` as
-`.ci/run` ran it in a clean clone of commit b5cbba0, at the typical
-(tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot
-(ff, 3.6 V, 85 C, passives bcs) corners, with 20 mismatch seeds for the gain,
-hysteresis and calibration rows. That whole run of `.ci/run` took
-8 min 34 s on the 8 cores of this machine. The commits after it change
-documents and the inputs of one test only, and `.ci/run` on the final
-commit gave the same table.
+`.ci/run` ran it in a clean clone of commit 78fad2d with an empty HOME, at
+the typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs)
+and fast_hot (ff, 3.6 V, 85 C, passives bcs) corners, with 20 mismatch
+seeds for the gain, hysteresis and calibration rows. That whole run of
+`.ci/run` took 20 min 17 s on the 8 cores of this machine. The commit after it
+changes documents only.
+
+Every locked row of the specification is met at every corner with the log
+range's parts in place. The log range is a first cut: its rows are met at
+the typical corner, and where a row asks for more corners or misses, it
+stands in `signoff/pending` with its figure. Those are the log transfer rows
+and the log supply row, whose benches give no figure at slow_cold (and the
+transfer none at fast_hot), the net leakage in log normal at fast_hot
+(10.45 pA against 10 pA), the log calibration over 20 seeds, and the log test
+modes in the mode-change bench. All five planted faults were caught, the new
+one (the log element's well wired to VDD) by the log supply row at typical.
 
 Every channel bench simulates tia_core as extracted from its drawn layout
-(capacitance only, with the isolated-well junctions attached at its ports),
-so the transimpedance, nonlinearity, gain, phase margin, bandwidth, noise,
-calibration and leakage figures are all on the extracted core. bias, testgen,
-modedec, tgate and nswitch are not drawn and stay schematic, which is why
-signoff reads each status as "on the schematic". The model row compares the
-model, fitted from block runs at each corner, with the whole channel. The
-stage 1 row holds the weak-inversion closed form to a sweep of the
-ota_stage1 schematic. The decoder's rows come from its Icarus bench (with a
-transistor check of modedec against the same mode table) and from the stock
-OpenROAD flow at its slow and fast Liberty corners. The area is that of the
-drawn core. `signoff run signoff/tia_core.toml` passed in the same run: no
-DRC error, an LVS match, and the extracted core alone at 45.53 to
-54.47 kOhm. Both configurations ended SIGNOFF PASS, all four planted faults
-were caught, and signoff/pending is empty.
+(capacitance only, with the isolated-well junctions attached at its ports).
+bias, testgen, fbswitch, modedec, tgate and nswitch are not drawn and stay
+schematic, which is why signoff reads each status as "on the schematic".
+The model row compares the model, fitted from block runs at each corner
+(now with the closed Rf T from its own block run), with the whole channel.
+The three-point rows and the 5 nA stretch row are judged at DC. The area is
+that of the drawn core. `signoff run signoff/tia_core.toml` passed in the
+same run: no DRC error, an LVS match with MLG and Clog drawn, and the
+extracted core alone inside 44 to 56 kOhm.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transimpedance, 20 nA to 20 uA endpoints, typical | at least 49.5, at most 50.5 | 50.01 | kOhm | typical | 50.01 | 50.01 | met on the schematic |
-| Transimpedance, 20 nA to 20 uA endpoints, every corner | at least 44, at most 56 | 45.531 | kOhm | fast_hot | 45.531 | 54.469 | met on the schematic |
-| Endpoint-fit nonlinearity, 20 nA to 20 uA, extracted core | at most 1 | 0.0051569 | mV | fast_hot | 0.0019203 | 0.0051569 | met on the schematic |
-| Endpoint-fit nonlinearity, stretch | at most 0.3 | 0.0051569 | mV | fast_hot | 0.0019203 | 0.0051569 | met on the schematic (stretch) |
-| OTA DC gain over an output of 1.2 V to 2.2 V, schematic, mismatch | at least 70 | 77.857 | dB | fast_hot sample 18 | 77.857 | 89.846 | met on the schematic |
-| Up and down sweeps differ by less than 1 mV input-referred, mismatch | at most 0.999 | 0.0011121 | mV | fast_hot sample 18 | 2.1973e-06 | 0.0011121 | met on the schematic |
-| Loop phase margin with the photodiode and 10 pF, extracted | at least 55 | 71.411 | deg | fast_hot iph=20n | 71.411 | 77.383 | met on the schematic |
-| Closed-loop -3 dB bandwidth at 200 nA and 20 uA, extracted | at least 20 | 145.74 | kHz | slow_cold iph=20u | 145.74 | 191.35 | met on the schematic |
-| Output noise, 10 Hz to 100 kHz, typical, from .noise | at most 60 | 42.072 | uV | typical iph=20u | 42.053 | 42.072 | met on the schematic |
-| Photocurrent error after two-point correction, 200 nA to 20 uA, mismatch | at most 3 | 0.7256 | % | fast_hot sample 15 | 0.050277 | 0.7256 | met on the schematic |
-| Photocurrent error after two-point correction at 5 nA, stretch | at most 10 | 7.3891 | % | fast_hot | 1.234 | 7.3891 | met on the schematic (stretch) |
-| Raw output offset before correction, reported | no limit | 1.5455 | mV | typical | 1.0229 | 2.2237 | measured on the schematic (stretch) |
-| Supply current in normal mode, photocurrent excluded, typical | at most 100 | 42.216 | uA | typical | 42.216 | 42.216 | met on the schematic |
-| Output settled within 1 mV after VDD ramps from 0 | at most 200 | 105.46 | us | fast_hot | 78.132 | 105.46 | met on the schematic |
-| Model output within 0.5 mV of the transistors at 20 nA, 2 uA and 20 uA | at most 0.5 | 0.0017965 | mV | slow_cold | 0.0006439 | 0.0017965 | met on the schematic |
+| Transimpedance, 20 nA to 20 uA endpoints, typical | at least 49.5, at most 50.5 | 50.007 | kOhm | typical | 50.007 | 50.007 | met on the schematic |
+| Transimpedance, 20 nA to 20 uA endpoints, every corner | at least 44, at most 56 | 45.55 | kOhm | fast_hot | 45.55 | 54.448 | met on the schematic |
+| Endpoint-fit nonlinearity, 20 nA to 20 uA, extracted core | at most 1 | 0.007108 | mV | fast_hot | 0.0057045 | 0.007108 | met on the schematic |
+| Endpoint-fit nonlinearity, stretch | at most 0.3 | 0.007108 | mV | fast_hot | 0.0057045 | 0.007108 | met on the schematic (stretch) |
+| OTA DC gain over an output of 1.2 V to 2.2 V, schematic, mismatch | at least 70 | 76.837 | dB | fast_hot sample 1 | 76.837 | 89.252 | met on the schematic |
+| Up and down sweeps differ by less than 1 mV input-referred, mismatch | at most 0.999 | 0.0013066 | mV | fast_hot sample 1 | 1.2882e-06 | 0.0013066 | met on the schematic |
+| Loop phase margin with the photodiode and 10 pF, extracted | at least 55 | 70.526 | deg | fast_hot iph=20n | 70.526 | 76.806 | met on the schematic |
+| Closed-loop -3 dB bandwidth at 200 nA and 20 uA, extracted | at least 20 | 146.46 | kHz | slow_cold iph=20u | 146.46 | 194.2 | met on the schematic |
+| Output noise, 10 Hz to 100 kHz, typical, from .noise | at most 60 | 42.271 | uV | typical iph=20u | 42.116 | 42.271 | met on the schematic |
+| Photocurrent error after two-point correction, 200 nA to 20 uA, mismatch | at most 3 | 0.74852 | % | fast_hot sample 7 | 0.097815 | 0.74852 | met on the schematic |
+| Photocurrent error after two-point correction at 5 nA, stretch | at most 10 | 5.843 | % | fast_hot | 0.32861 | 5.843 | met on the schematic (stretch) |
+| Raw output offset before correction, reported | no limit | 1.5456 | mV | typical | 1.023 | 2.2237 | measured on the schematic (stretch) |
+| Supply current in normal mode, photocurrent excluded, typical | at most 100 | 44.43 | uA | typical | 44.43 | 44.43 | met on the schematic |
+| Output settled within 1 mV after VDD ramps from 0 | at most 200 | 98.752 | us | fast_hot | 65.98 | 98.752 | met on the schematic |
+| Model output within 0.5 mV of the transistors at 20 nA, 2 uA and 20 uA | at most 0.5 | 0.017401 | mV | slow_cold | 0.013268 | 0.017401 | met on the schematic |
 | Decoder RTL bench and reset test failures | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Worst slack of the hardened decoder at the slow corner, 5 % derate | at least 0 | 0.60445 | ns | typical | 0.60445 | 0.60445 | met on the schematic |
-| Worst slack of the hardened decoder at the fast corner, 5 % derate | at least 0 | 0.36372 | ns | typical | 0.36372 | 0.36372 | met on the schematic |
+| Worst slack of the hardened decoder at the slow corner, 5 % derate | at least 0 | 0.58376 | ns | typical | 0.58376 | 0.58376 | met on the schematic |
+| Worst slack of the hardened decoder at the fast corner, 5 % derate | at least 0 | 0.35293 | ns | typical | 0.35293 | 0.35293 | met on the schematic |
 | Routing and DRC violations of the hardened decoder | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Area of the drawn core, reported | no limit | 65072 | um2 | the bounding box of tia_core | 65072 | 65072 | measured (stretch) |
-| Loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop | at least 60 | 85.132 | dB | fast_hot | 85.132 | 87.05 | met on the schematic |
-| Loop phase margin in every mode, photodiode parked in the test modes | at least 55 | 71.711 | deg | fast_hot tm0=0 tm1=0 | 71.711 | 80.022 | met on the schematic |
-| Start-up with light present, fast and 20 ms VDD ramps | at most 200 | 110.09 | us | fast_hot iph=20n tramp=10u | 0 | 110.09 | met on the schematic |
+| Area of the drawn core, reported | no limit | 73056 | um2 | the bounding box of tia_core | 73056 | 73056 | measured (stretch) |
+| Loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop | at least 60 | 85.125 | dB | fast_hot | 85.125 | 87.04 | met on the schematic |
+| Loop phase margin in every mode, photodiode parked in the test modes | at least 55 | 70.836 | deg | fast_hot tm0=0 tm1=0 | 70.836 | 79.3 | met on the schematic |
+| Start-up with light present, fast and 20 ms VDD ramps | at most 200 | 102.43 | us | fast_hot iph=20n tramp=10u | 0 | 102.43 | met on the schematic |
 | A lone 50 kOhm rppd in .noise gives 4kTR | at least 0.9, at most 1.1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| OUT within 1 mV of its new level after each mode change, normal to test low, high, zero and back | at most 100 | 65.455 | us | slow_cold iph=20u | 25.897 | 65.455 | met on the schematic |
-| Movement of the reference line nbias over every mode change | at most 10 | 0.6347 | mV | fast_hot iph=20u | 0.5 | 0.6347 | met on the schematic |
-| Current into inn from everything but the photodiode, dark, every mode | at most 50 | 12.497 | pA | fast_hot tm0=0 tm1=0 | 8.0374 | 12.497 | met on the schematic |
-| Stage 1 closed form against the DC sweep of ota_stage1 over +-60 mV, worst output-current difference as a share of full scale | at most 15 | 5.9045 | % | fast_hot | 5.1848 | 5.9045 | met on the schematic |
+| OUT within 1 mV of its new level after each mode change, normal to test low, high, zero and back | at most 100 | 65.39 | us | slow_cold iph=20u | 25.849 | 65.39 | met on the schematic |
+| Movement of the reference line nbias over every mode change | at most 10 | 0.5823 | mV | fast_hot iph=20u | 0.47 | 0.5823 | met on the schematic |
+| Current into inn from everything but the photodiode, dark, every mode | at most 50 | 19.791 | pA | fast_hot tm0=0 tm1=0 | 13.082 | 19.791 | met on the schematic |
+| Stage 1 closed form against the DC sweep of ota_stage1 over +-60 mV, worst output-current difference as a share of full scale | at most 15 | 5.9044 | % | fast_hot | 5.1868 | 5.9044 | met on the schematic |
+| Log range: OUT at 20 pA of light | at least 1.32 |  | V |  |  |  | not measured |
+| Log range: OUT at 100 nA of light | at most 2.15 |  | V |  |  |  | not measured |
+| Log range: current read through the line of OUT at 10 nA and 100 nA, worst error from 20 pA to 100 nA, nominal | at most 5 |  | % |  |  |  | not measured |
+| Log range: OUT at 1 nA across VDD 3.0, 3.3 and 3.6 V, typical process and temperature | at most 1 | 0.11849 | mV | typical | 0.11849 | 0.11849 | met on the schematic |
+| Log range: OUT at 1 nA across VDD 3.0, 3.3 and 3.6 V | at most 1 |  | mV |  |  |  | not measured |
+| Log range: OUT within 1 % of the final current after light steps from 1 nA to 100 pA | at most 20 | 9.9388 | ms | typical | 9.9388 | 9.9388 | met on the schematic |
+| Log range: magnitude of the net leakage into inn, MLG's drain junction included, log normal, dark | at most 10 | 10.454 | pA | fast_hot logarithmic=1 tm0=0 tm1=0 | 10.454 | 10.454 | missed on the schematic |
+| Log range: current into inn from everything but the photodiode, log test low | at most 50 | 5.0996 | pA | fast_hot logarithmic=1 tm0=1 tm1=0 | 5.0996 | 5.0996 | met on the schematic |
+| Log range: current into inn from everything but the photodiode, log test high | at most 50 | 7.7504 | pA | fast_hot logarithmic=1 tm0=0 tm1=1 | 7.7504 | 7.7504 | met on the schematic |
+| OUT within 1 mV (linear) or 1 % of current (log) of its final level after LOG goes 0 to 1 and 1 to 0 at 20 nA, and 1 to 0 at 20 uA | at most 1000 | 321.86 | us | typical iph=20n transition=1 | 33.664 | 321.86 | met on the schematic |
+| OUT within 1 mV of its final level after LOG goes 1 to 0 at 20 uA, no latch on the way back | at most 1000 | 12.448 | us | typical iph=20u transition=3 | 12.448 | 12.448 | met on the schematic |
+| Log range: loop phase margin with the photodiode and 10 pF | at least 55 | 56.265 | deg | typical iph=100n logarithmic=1 | 56.265 | 78.898 | met on the schematic |
+| Log range: loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop | at least 60 | 70.507 | dB | typical iph=20p logarithmic=1 | 70.507 | 131.91 | met on the schematic |
+| Log range: loop phase margin in log test low, photodiode parked | at least 55 | 74.788 | deg | typical logarithmic=1 tm0=1 tm1=0 | 74.788 | 74.788 | met on the schematic |
+| Log range: loop phase margin in log test high, photodiode parked | at least 55 | 57.591 | deg | typical logarithmic=1 tm0=0 tm1=1 | 57.591 | 57.591 | met on the schematic |
+| Log range: supply current in log normal mode at 100 nA, photocurrent excluded | at most 100 | 44.526 | uA | typical iph=100n logarithmic=1 | 44.526 | 44.526 | met on the schematic |
+| Photocurrent error after three-point correction, 200 nA to 20 uA, DC, mismatch | at most 3 | 0.4847 | % | fast_hot sample 6 | 0.037167 | 0.4847 | met on the schematic |
+| Photocurrent error after three-point correction at 5 nA, DC, mismatch | at most 10 | 6.6853 | % | fast_hot sample 6 | 0.019412 | 6.6853 | met on the schematic |
+| Log range: current error after the log fit through the 10 nA and 100 nA test readings, 20 pA to 100 nA, nominal | at most 10 | 3.1427 | % | typical | 3.1427 | 3.1427 | met on the schematic |
+| Start-up with LOG high and 100 nA of light, OUT within 1 % of current after VDD ramps from 0 | at most 1000 | 130.75 | us | typical | 130.75 | 130.75 | met on the schematic |
+| OUT within 10 uV (0.2 nA at 50 kOhm) of its new level after each mode change, reported for the calibration wait | no limit | 47.234 | us | typical iph=20n | 44.716 | 69.778 | measured on the schematic (stretch) |
 
 The records that are too long for CI come from the model: the 1,000-point
 transfer and the corrected error over 5,000 draws at each corner, in
-`doc/model_records.md` (`make records`). The datasheet, `doc/datasheet.rst`,
-gives the electrical characteristics, the noise contributions by device and
-the calibration procedure.
+`doc/model_records.md` (`make records`). They were not rerun for the
+three-point fit or the log range. The datasheet, `doc/datasheet.rst`, gives
+the electrical characteristics, the noise contributions by device and the
+calibration procedures of both ranges.
 
 ## Getting started
 
@@ -149,6 +196,7 @@ These targets run what CI leaves out or prints on its own:
 | `make plots` | runs the loop, closed and noise benches at typical and draws their datasheet curves |
 | `make crossings` | runs the shortest benches at five corner crossings and writes `doc/crossings.md` |
 | `make logic-bench`, `make logic-flow` | run the decoder's bench and its OpenROAD flow alone |
+| `make mlg-sweep` | sweeps the log element alone at the three corners (the table in the design notes, "Log element") |
 
 ## Sign-off
 
@@ -170,7 +218,7 @@ the planted faults in `tests/cases/faults/`.
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem schematics: tia_core, ota_stage1, bias, testgen, tgate, nswitch, modedec |
+| `cells/` | xschem schematics: tia_core, ota_stage1, bias, testgen, tgate, nswitch, fbswitch, modedec |
 | `channel/waimon.spice` | the channel, waimon_open (vo and fb apart) and waimon (joined as OUT) |
 | `benches/` | ngspice benches, their shared fixture and the post scripts |
 | `waimon/` | correction procedure, bench measurements, the model and its block runs, the decoder's bench and flow scripts (Python) |
@@ -178,7 +226,7 @@ the planted faults in `tests/cases/faults/`.
 | `logic/` | the mode table, the decoder's Icarus testbench, and its OpenROAD flow configuration and constraints |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `layout/tia_core.tcl` | the Magic script that draws tia_core |
-| `tools/` | GDS finishing, the layout picture and the datasheet plots |
+| `tools/` | GDS finishing, the layout picture, the datasheet plots and the log element's sweep |
 | `crossings/` | configuration of the corner crossings, outside CI |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, the crossings table and the model records |
