@@ -484,6 +484,15 @@ Decoder
   an open pin depends on the decoder's own pull-downs (no run was made
   without them).
 
+Log range runs
+--------------
+
+The figures in the sections below, from "Log element" on, come from
+``signoff sim`` runs of one bench at one corner on the working tree while
+the log range was built (between commits a9cc034 and 78fad2d, on this
+machine), unless they name the CI run of a272460 or 78fad2d. Those single
+runs are not kept.
+
 Log element
 -----------
 
@@ -646,3 +655,31 @@ reltol 1e-6. The feedback current is read from two copies of the core, one
 with MLG as in the channel and one with MLG off, so that MLG's source
 junction cancels. A log-range leakage run takes 3.5 to 4.5 minutes, most of
 it in the lengthened start-up transient at reltol 1e-6.
+
+More bench failures of the log range
+------------------------------------
+
+- The first whole sign-off run with the log range read no value on 22 of
+  the 60 ota_dc runs, and on stage1, startup and settle at slow_cold. stage1
+  still instantiated tia_core with its old ports, the start-up needed
+  shorter steps, settle stopped on the VREF clamp that was then dropped, and
+  ota_dc needed the shunt described above. The second
+  whole run, with a 100 GOhm shunt, still lost 4 of 60; 10 GOhm runs all.
+- A first log supply bench ramped VDD by .dc to 3.6 V and read OUT at 3.0
+  and 3.3 V on the way. It stopped at its first point at typical and at
+  slow_cold, also with the light held at zero, so it now starts up at each
+  supply with a 10 ms transient and reads OUT after a further 1 ms.
+- In that bench a reset undid the ``alter`` that moves the light from the
+  fixture's source to the bench's own ramped one, and the ramps stopped
+  with 1 nA drawn from PD at zero supply.
+- The log calibration bench's .dc ramps stopped at fast_hot as well, and a
+  nominal run takes 3 minutes, so only a nominal row at typical is in the
+  configuration.
+- With range_settle on KLU, two of nine cases stopped at the LOG edge, and
+  on Sparse alone the log range at 20 uA stopped before the change. Sparse
+  with trtol 1 runs all three cases at typical. At 20 uA in the log range,
+  200 times the range's top, OUT creeps by tens of mV per 100 us, so that
+  start is not held to have settled.
+- In the CI run of 78fad2d the log transfer's first sweep stopped at fast_hot
+  at 0.41 of the ramp. An earlier single run without the light ramp had run
+  there (1.47 % conformance).
