@@ -669,8 +669,12 @@ met at the typical corner, and these items stay open in ``signoff/pending``:
   not shown;
 - the net leakage into inn in log normal at fast_hot is 10.45 pA against
   10 pA;
-- the log calibration over 20 seeds and the start-up with LOG high have no
-  bench yet, and the mode-change bench runs the linear modes only.
+- the log calibration over 20 seeds is not configured (a nominal run at
+  typical reads 3.14 %), and the mode-change bench runs the linear modes
+  only;
+- the log benches other than leakage run with a 100 TOhm shunt on every
+  node (0.012 pA at inn) rather than none, and only the log transfer bench
+  shows its figure unmoved under tenfold tighter tolerances.
 
 What the CI run does not cover:
 

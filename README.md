@@ -88,7 +88,11 @@ stands in `signoff/pending` with its figure. Those are the log transfer rows
 and the log supply row, whose benches give no figure at slow_cold (and the
 transfer none at fast_hot), the net leakage in log normal at fast_hot
 (10.45 pA against 10 pA), the log calibration over 20 seeds, and the log test
-modes in the mode-change bench. All five planted faults were caught, the new
+modes in the mode-change bench. The list also records that the log benches
+other than leakage run with the sign-off shunt raised to 100 TOhm rather
+than off, that only the log transfer bench shows its figure unmoved under
+tenfold tighter tolerances, and that the cells other than tia_core are not
+drawn. All five planted faults were caught, the new
 one (the log element's well wired to VDD) by the log supply row at typical.
 
 Every channel bench simulates tia_core as extracted from its drawn layout
