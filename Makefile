@@ -15,7 +15,7 @@ CORNER   ?= typical
 CONFIG   := signoff/waimon.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots records crossings logic-bench logic-flow mlg-sweep $(BENCHES) clean
+.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots records crossings tolerance-check logic-bench logic-flow mlg-sweep $(BENCHES) clean
 
 all: netlists venv
 
@@ -115,6 +115,24 @@ crossings: netlists venv layout
 	  --samples 0 --out build/crossings
 	{ echo '<!-- written by make crossings from build/crossings/spec/table.md -->'; \
 	  cat build/crossings/spec/table.md; } > doc/crossings.md
+
+# Log benches at their own and at tenfold tighter abstol and reltol, outside
+# CI (each bench's tight parameter). A run that fails shows as "no value".
+TOLERANCE := build/tolerance
+tolerance-check: netlists venv layout
+	rm -rf $(TOLERANCE)
+	-signoff sim $(CONFIG) log_supply --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/log_supply
+	-signoff sim $(CONFIG) log_settle --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/log_settle
+	-signoff sim $(CONFIG) log_calibration --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/log_calibration
+	-signoff sim $(CONFIG) startup_log --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/startup_log
+	-signoff sim $(CONFIG) range_settle --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/range_settle
+	-signoff sim $(CONFIG) loop --corner typical --samples 0 --at logarithmic=1 --at iph=20p,1n,100n \
+	  --at tm1=0 --at tm0=0 --at tight=0,1 --out $(TOLERANCE)/loop
+	-signoff sim $(CONFIG) leakage --corner fast_hot --samples 0 --at logarithmic=1 --at tm1=0 --at tm0=0 \
+	  --at tight=0,1 --out $(TOLERANCE)/leakage
+	$(PYTHON) tools/tolerance_table.py $(TOLERANCE)/log_supply $(TOLERANCE)/log_settle \
+	  $(TOLERANCE)/log_calibration $(TOLERANCE)/startup_log $(TOLERANCE)/range_settle \
+	  $(TOLERANCE)/loop $(TOLERANCE)/leakage --out doc/tolerance_check.md
 
 # Sweep of the log element alone at the three corners, outside CI
 mlg-sweep: venv

@@ -10,6 +10,11 @@
 * sits far below the smallest current.
 .option rshunt=1e30 reltol=1e-6 abstol=1e-15
 
+* tight = 1 runs at tenfold tighter abstol and reltol, for make
+* tolerance-check; the sign-off runs with tight = 0
+.param tight=0
+.csparam tight={tight}
+
 bsupply vdd_src 0 v={vdd} * v(soft)
 rsupply vdd_src VDD 1
 xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
@@ -64,6 +69,11 @@ cprobe probe 0 1f
 save v(OUT) v(VREF) v(xdut.xopen.inn) v(xdut.xopen.xcore.x)
 + i(vfb) i(vfb_off) i(vilo) i(vihi) i(vitn) i(vshunt) v(normal) v(low) v(high) v(tiny)
 set numdgt = 10
+
+* make tolerance-check: abstol and reltol tenfold tighter
+if tight > 0.5
+  option abstol=1e-16 reltol=1e-7
+end
 
 * lengthen the start-up transient in the log range
 * The charge that Clog couples onto inn during the supply ramp leaves only

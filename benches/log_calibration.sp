@@ -2,57 +2,84 @@
 .include channel/waimon.spice
 .include benches/fixture.inc
 .include benches/pins.inc
-.include benches/sweep.inc
+.include benches/log_stair.inc
 
 .param logarithmic=1
 
-* No sign-off shunt of 1 TOhm, as in the log transfer bench
-.option rshunt=1e14 abstol=1e-16 reltol=1e-6
+* The normal readings step the light by a quarter decade, 16 levels from
+* 100 nA to 20 pA, which the log fit's error needs; the transfer bench
+* takes tenths.
+.param stair_step=0.25
 
+* No sign-off shunt, as in the log transfer bench
+.option rshunt=1e30 abstol=1e-15 reltol=1e-6
+
+* tight = 1 runs at tenfold tighter abstol and reltol, for make
+* tolerance-check; the sign-off runs with tight = 0
+.param tight=0
+.csparam tight={tight}
+
+bsupply vdd_src 0 v={vdd} * v(soft)
+rsupply vdd_src VDD 1
 xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
 cload OUT 0 10p
 
-* light from 20 pA to 100 nA, rising from half to 80 % of the supply ramp
-.param light_low=20p light_high=100n
-blight PD 0 i={light_low} * pow({light_high} / {light_low}, v(shape)) * max(0, min(1, (v(tri) + 0.5) / 0.3))
-
 .control
-save v(OUT) v(shape)
+save v(OUT) v(decade)
 set numdgt = 10
+alter iphoto dc = 0
 
-* log test low and high, each the end of a supply ramp from zero
-* Mode 1 is log test low (TM0 high) and 2 log test high (TM1 high).
+* log test low and high, each from its own start-up at the corner's supply
+* Mode 1 is log test low (TM0 high) and 2 log test high (TM1 high). The
+* charge that Clog couples onto inn at start-up leaves through the injector,
+* within 1 ms at 10 nA; OUT must then move less than 20 uV over the last
+* 1 ms of 4 ms. The photodiode stays lit and parked, as in the field.
 foreach mode 1 2
   let tm1 = floor($mode / 2)
   let tm0 = $mode - 2 * tm1
   alterparam tm1 = $&tm1
   alterparam tm0 = $&tm0
   reset
+  * make tolerance-check: abstol and reltol tenfold tighter, after the
+  * reset, which drops options set here
+  if tight > 0.5
+    option abstol=1e-16 reltol=1e-7
+  end
   alter iphoto dc = 0
-  option itl2=200
-  optran 1 1 1 100n 10u 0
-  dc vtri -1 0 0.02
-  let total = length(v(OUT))
-  if total > 50
-    let reading = v(OUT)[total - 1]
+  tran 10u 4m 0 20u
+  let last = length(time) - 1
+  let tail = (time gt 3m)
+  let tail_moves = vecmax(v(OUT) * tail - 1e9 * (1 - tail)) - vecmin(v(OUT) * tail + 1e9 * (1 - tail))
+  echo "log_calibration: test $mode moves $&tail_moves V over its last 1 ms"
+  set settled = 0
+  if time[last] > 3.999m
+    if tail_moves < 20u
+      set settled = 1
+    end
+  end
+  if $settled = 1
+    let reading = v(OUT)[last]
     echo "logcal: test $mode"
     print reading
   else
-    echo "logcal: the ramp in test $mode stopped early"
+    echo "logcal: the start-up in test $mode stopped or had not settled"
   end
   destroy all
 end
 
-* log normal, light steps after the ramp
+* log normal, the light staircase after its own start-up
 alterparam tm1 = 0
 alterparam tm0 = 0
 reset
+* make tolerance-check: abstol and reltol tenfold tighter, after the
+* reset, which drops options set here
+if tight > 0.5
+  option abstol=1e-16 reltol=1e-7
+end
 alter iphoto dc = 0
-option itl2=200
-optran 1 1 1 100n 10u 0
-dc vtri -1 1.01 0.04
+tran 10u $&stair_stop 0 1m
 let dark = @bleak[i]
 echo "log_transfer: dark current $&dark A"
-wrdata log_normal.txt v(shape) v(OUT)
+wrdata log_normal.txt v(decade) v(OUT)
 .endc
 .end

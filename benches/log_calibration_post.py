@@ -14,12 +14,12 @@ from waimon.measure import (  # noqa: E402
     log_calibration_error_pct,
     log_dark_current,
     parse_log_calibration,
-    read_log_transfer,
+    read_log_stair,
     read_text,
 )
 
-# Light steps of the normal sweep
-NORMAL_POINTS = 20
+# Levels of the normal staircase, quarter decades from 100 nA to 20 pA
+NORMAL_LEVELS = 16
 
 
 def main():
@@ -34,7 +34,7 @@ def main():
         v_low, v_high = parse_log_calibration(log)
         dark = log_dark_current(log, sweeps=1)
         print(f"log_calibration_post: test low {v_low:.6f} V, test high {v_high:.6f} V", file=sys.stderr)
-        whole, vout = read_log_transfer(Path(run_dir) / "log_normal.txt", dark, min_points=NORMAL_POINTS)
+        whole, vout = read_log_stair(Path(run_dir) / "log_normal.txt", dark, min_levels=NORMAL_LEVELS)
 
         # Correct the normal readings
         error = log_calibration_error_pct(whole, vout, v_low, v_high)

@@ -6,7 +6,12 @@
 .param logarithmic=1 iph=1n step_at=1m
 
 * No sign-off shunt of 1 TOhm, as in the log transfer bench
-.option rshunt=1e14 abstol=1e-15 reltol=1e-6
+.option rshunt=1e30 abstol=1e-15 reltol=1e-6
+
+* tight = 1 runs at tenfold tighter abstol and reltol, for make
+* tolerance-check; the sign-off runs with tight = 0
+.param tight=0
+.csparam tight={tight}
 
 bsupply vdd_src 0 v={vdd} * v(soft)
 rsupply vdd_src VDD 1
@@ -22,6 +27,11 @@ bthermal thermal 0 v=8.617333e-5 * (temper + 273.15)
 .control
 save v(OUT) v(thermal)
 set numdgt = 10
+
+* make tolerance-check: abstol and reltol tenfold tighter
+if tight > 0.5
+  option abstol=1e-16 reltol=1e-7
+end
 
 * start up at 1 nA
 * The start-up transient runs 10 ms, since the charge that Clog couples onto

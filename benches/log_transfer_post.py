@@ -12,7 +12,7 @@ from waimon.measure import (  # noqa: E402
     MeasurementError,
     log_dark_current,
     log_transfer_figures,
-    read_log_transfer,
+    read_log_stair,
     read_text,
 )
 
@@ -31,7 +31,7 @@ def main():
         for tolerance in (1, 2):
             path = Path(run_dir) / f"log_transfer_{tolerance}.txt"
             print(f"log_transfer_post: reading {path}", file=sys.stderr)
-            sweeps.append(read_log_transfer(path, dark))
+            sweeps.append(read_log_stair(path, dark))
 
         # Figures from the first, held against the tighter second
         figures = log_transfer_figures(*sweeps)

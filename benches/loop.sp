@@ -12,24 +12,60 @@ cload vo 0 10p
 vinj fb vo dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 
+* light in the log range: 100 nA as the start-up transient begins, then
+* down to iph in log current while lightctl charges from 0.5 to 0.95 V, from
+* 0.7 ms to 3 ms
+* At 100 nA the charge that Clog couples onto inn at start-up leaves within
+* a millisecond; from a start-up at 20 pA itself it takes well over 200 ms
+* without the shunt. A light source that fell from the first 0.2 ms left
+* OUT rising from 1.1 V. In a DC solution lightctl is 1 V, so the light is
+* iph. In the linear range this source is zero and the fixture's iphoto
+* carries the light.
+vlightctl lightctl_src 0 1
+rlightctl lightctl_src lightctl 100k
+clightctl lightctl 0 10n
+* At 100 nA and above the light is iph from the start.
+blight PD 0 i={logarithmic * iph} * pow({max(1, 100n / iph)}, 1 - min(1, max(0, (v(lightctl) - 0.5) / 0.45)))
+
+* probe for rshunt, 1 V on a capacitor
+vprobe probe_src 0 1
+vshunt probe_src probe 0
+cprobe probe 0 1f
+
+.param tight=0
+.csparam tight = {tight}
 .csparam logarithmic = {logarithmic}
 .csparam photocurrent = {iph}
 .csparam test_low = {(1 - tm1) * tm0}
 
 .control
-save v(fb) i(vinj) v(vo) v(xdut.xcore.x)
+save v(fb) i(vinj) v(vo) v(xdut.xcore.x) i(vshunt)
+
+* the log range without the sign-off shunt and at picoampere tolerances
+* The shunt's 1 TOhm on every node draws 2.4 pA at inn and PD, 12 % of
+* 20 pA, and the default abstol of 1 pA is 5 % of it. The option here
+* follows signoff's and wins, which the shunt probe checks.
+* tight = 1 (make tolerance-check) makes both tenfold tighter there.
+if logarithmic > 0.5
+  option rshunt=1e30 abstol=1e-15 reltol=1e-6
+  if tight > 0.5
+    option abstol=1e-16 reltol=1e-7
+  end
+  alter iphoto dc = 0
+end
 alter iphoto acmag = 0
 
 * lengthen the start-up transient in the log range
-* At picoamps the charge that Clog couples onto inn during the supply ramp
-* leaves only through the photocurrent, about 130 ms at 20 pA and 3 ms at
-* 1 nA, and through the 10 nA injector in log test low (0.3 ms), so the
-* 300 us of the linear range leave OUT moving.
+* The light source reaches iph by 3 ms. OUT then follows it down by slew
+* and settles, in about 100 ms at 20 pA and 3 ms at 1 nA, so every light
+* below 100 nA gets at least 10 ms. In log test low the charge leaves
+* through the 10 nA injector (0.3 ms). The 300 us of the linear range leave
+* OUT moving.
 if logarithmic > 0.5
   if photocurrent < 0.1n
-    optran 0 0 0 10u 200m 0
+    optran 0 0 0 100u 150m 0
   else
-    if photocurrent < 10n
+    if photocurrent < 100n
       optran 0 0 0 1u 10m 0
     else
       if test_low > 0.5
@@ -48,11 +84,17 @@ tran 1u 50u 0 1u
 let last = length(time) - 1
 let vo_moves = vecmax(v(vo)) - vecmin(v(vo))
 let x_moves = vecmax(v(xdut.xcore.x)) - vecmin(v(xdut.xcore.x))
-echo "operating point: OUT moves $&vo_moves V, x moves $&x_moves V in 50 us"
+let shunt = abs(i(vshunt)[last])
+echo "operating point: OUT moves $&vo_moves V, x moves $&x_moves V in 50 us, shunt probe $&shunt A"
+* In the log range the shunt probe must read no shunt.
+let shunt_limit = 1
+if logarithmic > 0.5
+  let shunt_limit = 1e-15
+end
 set settled = 0
 if time[last] > 49.9u
   if vo_moves < 50u
-    if x_moves < 50u
+    if x_moves < 50u and shunt < shunt_limit
       set settled = 1
     end
   end

@@ -13,6 +13,13 @@
 .option sparse
 .option trtol=1
 
+* No sign-off shunt, and abstol far below the 20 nA of the smallest case,
+* as in the log benches. tight = 1 runs at tenfold tighter abstol and reltol,
+* for make tolerance-check; the sign-off runs with tight = 0.
+.option rshunt=1e30 abstol=1e-15 reltol=1e-6
+.param tight=0
+.csparam tight={tight}
+
 bsupply vdd_src 0 v={vdd} * v(soft)
 rsupply vdd_src VDD 1
 xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
@@ -32,6 +39,9 @@ bthermal thermal 0 v=8.617333e-5 * (temper + 273.15)
 .control
 save v(OUT) v(thermal)
 set numdgt = 10
+if tight > 0.5
+  option abstol=1e-16 reltol=1e-7
+end
 
 * start in the first range, change range, run on for 1.6 ms
 tran 0.1u 2m 0 0.1u

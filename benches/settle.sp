@@ -12,14 +12,25 @@ xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
 cload OUT 0 10p
 
 * mode pins through 1 kOhm with 1 us edges
-* normal, then test low, test high, test zero and normal again, 400 us each
-.param hold=400u edge=1u
-vtm1 tm1_src 0 pwl(0 0 {2*hold} 0 {2*hold+edge} {vdd} {4*hold} {vdd} {4*hold+edge} 0)
+* Linear range: normal, then test low, test high, test zero and normal
+* again, 400 us each. Log range (LOG high from the start): log normal, then
+* log test low, log test high, log test high again and log normal. Log test
+* zero has no current into inn, so OUT has no level to settle to there, and
+* the third hold repeats test high instead.
+* In the log range the first hold is 1 ms longer (lead), since the charge
+* that Clog couples onto inn at start-up leaves through the 20 nA of light.
+.param logarithmic=0 hold=400u edge=1u lead={1m * logarithmic}
+vtm1 tm1_src 0 pwl(0 0 {lead+2*hold} 0 {lead+2*hold+edge} {vdd} {lead+4*hold} {vdd} {lead+4*hold+edge} 0)
 rtm1 tm1_src TM1 1k
-vtm0 tm0_src 0 pwl(0 0 {hold} 0 {hold+edge} {vdd} {2*hold} {vdd} {2*hold+edge} 0
-+ {3*hold} 0 {3*hold+edge} {vdd} {4*hold} {vdd} {4*hold+edge} 0)
+vtm0 tm0_src 0 pwl(0 0 {lead+hold} 0 {lead+hold+edge} {vdd} {lead+2*hold} {vdd} {lead+2*hold+edge} 0
++ {lead+3*hold} 0 {lead+3*hold+edge} {vdd * (1 - logarithmic)} {lead+4*hold} {vdd * (1 - logarithmic)} {lead+4*hold+edge} 0)
 rtm0 tm0_src TM0 1k
+blog log_src 0 v={logarithmic} * v(vdd_src)
+rlog log_src LOG 1k
 bhold hold_time 0 v={hold}
+.csparam logarithmic={logarithmic}
+.csparam lead={lead}
+.csparam run_stop={lead + 5 * hold}
 .option method=gear reltol=1e-4 trtol=1
 
 .control
@@ -28,7 +39,7 @@ save v(OUT) v(xdut.xopen.nbias) v(hold_time)
 * Newton fails at VREF where the T switches change state ("timestep too
 * small") unless the steps are short there: 0.1 us at most, gear
 * integration, reltol 1e-4 and trtol 1.
-tran 0.1u 2m 0 0.1u
+tran 0.1u $&run_stop 0 0.1u
 let hold = v(hold_time)[0]
 
 * settling after each change, to 1 mV of the level at the end of its hold
@@ -38,7 +49,12 @@ let fine_worst = 0
 let drift_worst = 0
 let lost = 0
 foreach change 1 2 3 4
-  let start = $change * hold
+  if logarithmic > 0.5
+    if $change = 3
+      continue
+    end
+  end
+  let start = lead + $change * hold
   let stop = start + hold - 1u
   let before = stop - 50u
   let level = -1e9
@@ -77,8 +93,9 @@ foreach change 1 2 3 4
 end
 
 * reference line during the whole run
-meas tran nbias_high max v(xdut.xopen.nbias) from=200u
-meas tran nbias_low min v(xdut.xopen.nbias) from=200u
+let bias_from = lead + 200u
+meas tran nbias_high max v(xdut.xopen.nbias) from=$&bias_from
+meas tran nbias_low min v(xdut.xopen.nbias) from=$&bias_from
 
 * no figure while OUT still moves at the end of a hold
 * The figures need the whole run and every test evaluated and passed, since
@@ -91,7 +108,7 @@ if drift_worst > 50u
   echo "OUT still moves at the end of a hold"
 end
 set figure = 0
-if time[length(time) - 1] > 1.999m
+if time[length(time) - 1] > run_stop - 1u
   if lost = 0
     if drift_worst < 50u
       set figure = 1

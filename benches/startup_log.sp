@@ -6,7 +6,12 @@
 .param logarithmic=1 iph=100n tramp=10u
 
 * No sign-off shunt of 1 TOhm, as in the log transfer bench
-.option rshunt=1e14 abstol=1e-15 reltol=1e-6
+.option rshunt=1e30 abstol=1e-15 reltol=1e-6
+
+* tight = 1 runs at tenfold tighter abstol and reltol, for make
+* tolerance-check; the sign-off runs with tight = 0
+.param tight=0
+.csparam tight={tight}
 
 * VDD ramps from 0 after 10 us
 vsupply vdd_src 0 pwl(0 0 10u 0 {10u + tramp} {vdd})
@@ -19,6 +24,11 @@ bramp ramp_end 0 v={10u + tramp}
 bthermal thermal 0 v=8.617333e-5 * (temper + 273.15)
 
 .control
+* make tolerance-check: abstol and reltol tenfold tighter
+if tight > 0.5
+  option abstol=1e-16 reltol=1e-7
+end
+
 save v(OUT) v(ramp_end) v(thermal)
 op
 tran 0.1u 2m 0 0.5u

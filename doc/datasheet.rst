@@ -180,7 +180,10 @@ OUT outside 1.0 to 2.5 V, with an ``OutOfRangeError`` that says why. A part
 without IREF sits at 2.6 to 3.4 V and would otherwise read 30 to 40 uA.
 
 In the log range, set LOG high, read OUT in log test low (10 nA) and log
-test high (100 nA), and fit OUT = a + b log10(I) through the two:
+test high (100 nA), waiting at least 200 us after each change (at 20 nA of
+light OUT is within 10 uV of its new level at most 181 us after a change,
+in single runs of the settle bench at the three corners), and fit
+OUT = a + b log10(I) through the two:
 
 .. code-block:: python
 
@@ -229,6 +232,7 @@ with LOG high, against the photodiode's whole current, light and dark. A
 log row without a figure has a corner without one, and its figure at
 typical is in the limitations below.
 
+.. results table: tools/results_table.py from the CI run's spec/table.md
 .. list-table::
    :header-rows: 1
 
@@ -661,20 +665,20 @@ channel itself uses the transistor decoder modedec, which is not drawn yet.
 Limitations
 -----------
 
-Every locked row of the specification is met. The log range is a first cut,
-met at the typical corner, and these items stay open in ``signoff/pending``:
+Every locked row of the specification is met. The log range's DC rows are
+met at every corner; its loop, settling and start-up rows stand at the
+typical corner, and its behaviour above 100 nA and over temperature after
+one calibration is not yet held by any row. These items stay open in
+``signoff/pending``:
 
-- at slow_cold the log transfer, log supply and (typical only so far) log
-  loop and settling benches give no figure, so the log range's corners are
-  not shown;
-- the net leakage into inn in log normal at fast_hot is 10.45 pA against
-  10 pA;
-- the log calibration over 20 seeds is not configured (a nominal run at
-  typical reads 3.14 %), and the mode-change bench runs the linear modes
-  only;
-- the log benches other than leakage run with a 100 TOhm shunt on every
-  node (0.012 pA at inn) rather than none, and only the log transfer bench
-  shows its figure unmoved under tenfold tighter tolerances.
+- after a mode change in the log range OUT takes about 120 to 130 us to
+  settle within 1 mV, against 100 us in the linear range, when log test
+  high returns to log normal at 20 nA, so wait at least 200 us after a
+  mode change in the log range (the 10 uV figures of the same runs are 161
+  to 181 us);
+- the leakage bench has no run at tenfold tighter tolerances
+  (``doc/tolerance_check.md``), and the OTA's DC bench keeps a 10 GOhm shunt
+  on every node.
 
 What the CI run does not cover:
 

@@ -489,9 +489,9 @@ Log range runs
 
 The figures in the sections below, from "Log element" on, come from
 ``signoff sim`` runs of one bench at one corner on the working tree while
-the log range was built (between commits a9cc034 and 78fad2d, on this
-machine), unless they name the CI run of a272460 or 78fad2d. Those single
-runs are not kept.
+the log range was built (between commits a9cc034 and 78fad2d, and on the
+working tree after 8cad854, on this machine), unless they name a CI run.
+Those single runs are not kept.
 
 Log element
 -----------
@@ -591,13 +591,79 @@ The start-up transient of 300 us does not settle the log range at low
 currents. Clog couples the rise of OUT onto inn, and that charge leaves
 only through the photocurrent, about 130 ms at 20 pA. A loop run at 20 pA
 read OUT moving 0.5 mV in 50 us after it, and a start-up transient of 60 ms
-still left 175 uV. The loop and leakage benches now lengthen the start-up
+still left 175 uV. The loop and leakage benches lengthen the start-up
 transient in the log range (200 ms at 20 pA, 10 ms at 1 nA and in log test
-low). The transfer benches take their points from .dc sweeps instead.
+low).
 
-A .dc sweep ends on a DC solution, but the analyses after it start again
-from the start-up transient, so a .dc ramp cannot hand its point to a loop
-or noise run in ngspice 45.
+The start-up transient ends on the transient's last state, not on a DC
+solution: a start-up of 3 ms at 20 pA left OUT at 1.051 V, where the DC
+level is 1.637 V. A .dc sweep ends on a DC solution, but the analyses after
+it start again from the start-up transient, so a .dc ramp cannot hand its
+point to a loop or noise run in ngspice 45.
+
+A DC method for the log range
+-----------------------------
+
+The first log transfer and log calibration benches ramped VDD from zero by
+.dc and then stepped the light. The ramps stopped with "timestep too small"
+at VREF at slow_cold (at zero supply) and at fast_hot (at 0.41 of the
+ramp), so five rows had no figure there (see "Supply ramps that stopped").
+A .dc of the light alone after a start-up transient also stopped at its
+first point at typical: the .dc's first point runs its own start-up
+transient, which failed there, and does not start from the state that the
+one before it left.
+
+What runs at every corner is a transient at the corner's own supply:
+start up with 100 nA of light, where Clog's charge leaves within the first
+millisecond, and then step the light down to 20 pA (``log_stair.inc``).
+Each level is held for a time inversely proportional to its current, 20 us
+at 100 nA and 100 ms at 20 pA, since a falling step settles by slew and
+then by the loop's small-signal time constant, both inversely proportional
+to the current. The post script reads OUT at the end of each level and
+refuses a level whose OUT moved more than 20 uV over the last fifth of its
+hold. Single runs at typical, on the working tree before this commit:
+
+- A falling step from 100 nA to 20 pA settled to 1.636800 V within 100 ms
+  (0.1 mV by 50 ms), where the .dc ramp had read 1.637 V, and 15 s of run
+  time covered 400 ms.
+- Held 20 us and 40 us per 100 nA, the 38 levels agreed within 4.3 uV
+  (0.02 % of current). Over the last fifth of each hold OUT moved at most
+  3.2 uV at typical, 1.6 uV at slow_cold and 5.3 uV at fast_hot.
+- The transfer bench's two staircases take about 25 s each. The first
+  light source, pow(10, v(decade)) with decade in log10 of amperes, stopped
+  the start-up transient: Newton's first guess of 0 V on the node is 1 A.
+  The node now holds log10 of the light over 100 nA.
+- At slow_cold the staircase stopped at 0.82 ms with "timestep too small"
+  at VREF when abstol was 1e-16 and reltol 1e-6. abstol 1e-15 with reltol
+  1e-6 runs, and so does the tenfold tighter check at 1e-16 and 1e-7.
+
+The log calibration bench reads log test low and high each from its own
+start-up of 4 ms (OUT moves less than 20 uV over the last 1 ms), and its
+normal readings from a staircase of quarter decades, 16 levels. The log
+supply bench starts at each supply with 100 nA and steps down to 1 nA at
+1 ms; a start-up at 1 nA itself had not settled after 10 ms at slow_cold,
+where OUT still moved 2.6 to 3.1 mV over the next 1 ms.
+
+Every log bench now runs without the sign-off shunt, at abstol 1e-15 and
+reltol 1e-6. The loop bench switches both in the log range from its
+control section, and a shunt probe (1 V on a capacitor) checks that the
+shunt is off. Without the shunt its start-up transient no longer settled
+at 20 pA: after 200 ms OUT still moved 104 uV in 50 us, since Clog's charge
+then leaves only through the light. Its light in the log range now starts
+at 100 nA and falls to the case's current between 0.7 and 3 ms of the
+start-up transient, on an RC node that is 1 V in any DC solution; a first
+fall within 0.2 ms left OUT rising from 1.1 V, because the core had not
+reached the 100 nA level yet. With 150 ms at 20 pA the point then moves
+0.3 nV in 50 us, and the log normal margins read as before at typical:
+78.9, 78.6 and 56.3 degrees at 20 pA, 1 nA and 100 nA. The range-settle
+bench runs its three cases with the shunt off at the same tolerances (322,
+34 and 12 us at typical).
+
+Each log bench has a parameter tight that makes abstol and reltol tenfold
+tighter, and ``make tolerance-check`` runs each at both into
+``doc/tolerance_check.md``. A ``reset`` in ngspice drops options set in
+the control section, so the benches that reset between runs set them again
+after each reset.
 
 Supply ramps that stopped
 -------------------------
@@ -616,8 +682,13 @@ VREF), each for its own reason:
   singular rppd node, and was removed.
 - With the Rf string floating on rb while the T is open, 13 of 20 seeds of
   ota_dc at typical stopped at the ramp's second step on a singular node
-  inside an Rf segment. ota_dc now runs with a 100 GOhm shunt on every
-  node, where the sign-off sets 1 TOhm.
+  inside an Rf segment. ota_dc now runs with a 10 GOhm shunt on every
+  node, where the sign-off sets 1 TOhm. The shunt moves its figures: on
+  nominal devices at fast_hot the smallest gain reads 78.87 dB with it and
+  79.19 dB with the sign-off's 1 TOhm, and the input at which OUT crosses
+  2.2 V -2.58 against -2.22 mV; at typical and slow_cold the run without it stops in its
+  start-up transient (single runs on a copy of the working tree). The
+  shunt stays, and dropping it stays open (signoff/pending).
 - A current drawn from PD before the switches conduct has no path. The log
   benches raise the light from half to 80 % of the ramp.
 - Clamping VREF to half the supply in the fixture helped one ramp and
@@ -626,6 +697,23 @@ VREF), each for its own reason:
 The start-up bench stopped at 136 us on two of twelve cases after the new
 injector's second mirror stage came in. Steps of at most 0.5 us run every
 case.
+
+Mode changes in the log range
+-----------------------------
+
+The settle bench also runs the log range at 20 nA: log normal, log test
+low, log test high and back to log normal (log test zero has no current
+into inn, so OUT has no level there). The first run at slow_cold gave no
+figure: the start-up at 20 nA had not settled by the first change at
+400 us, and OUT still moved 218 uV over the last 50 us of a hold. The first
+hold is now 1 ms longer in the log range. Single runs at the three corners
+then read 118.8 to 129.5 us against the 100 us of the linear row, set by
+the change from log test high (100 nA) back to 20 nA: OUT falls 42 mV, and
+MLG's current, which falls with it, discharges Clog and the input node, a
+time constant of about 34 us at 20 nA. The changes into log test low and
+high settle in 42 to 64 us and 10 to 13 us. nbias moves 0.40 to 0.46 mV.
+mode_settling_log stays open (signoff/pending); a faster fall needs less
+capacitance on inn, which the log loop's margin does not allow.
 
 Second injector stage
 ---------------------
@@ -647,14 +735,20 @@ Leakage in the log range
 
 In log normal, dark, at fast_hot the net leakage into inn read 10.51 pA
 against the 10 pA row with four drain stripes of MLG on inn, and 10.45 pA
-with three, so MLG's drain junction is not the larger part of it. The row
-stays open (signoff/pending). It sources into inn, and its source is not
-found yet. Log test low reads 5.1 pA. The leakage bench's first try with abstol at 1e-16 stopped its
-transient at 5 ns in the supply branch, so it runs with abstol 1e-15 and
-reltol 1e-6. The feedback current is read from two copies of the core, one
-with MLG as in the channel and one with MLG off, so that MLG's source
-junction cancels. A log-range leakage run takes 3.5 to 4.5 minutes, most of
-it in the lengthened start-up transient at reltol 1e-6.
+with three, so MLG's drain junction is not the larger part of it. In
+normal modes PD and pd_mid join inn, and the photodiode T's two tgates (PD
+to pd_mid, pd_mid to VREF) and the park T's tgate on PD put PMOS drain
+junctions in wells at VDD on those nodes. With those three made NMOS
+switches alone, the third attempt, the leakage bench reads 4.20 pA there
+(single run at fast_hot on the working tree). PD and pd_mid sit near VREF,
+1.2 V, about 2 V below the switch gates' high level, and the park switch
+only ever passes VSS. Log test low reads 5.1 pA. The leakage bench's first
+try with abstol at 1e-16 stopped its transient at 5 ns in the supply
+branch, so it runs with abstol 1e-15 and reltol 1e-6. The feedback current
+is read from two copies of the core, one with MLG as in the channel and one
+with MLG off, so that MLG's source junction cancels. A log-range leakage
+run takes 3.5 to 4.5 minutes, most of it in the lengthened start-up
+transient at reltol 1e-6.
 
 More bench failures of the log range
 ------------------------------------
@@ -673,8 +767,10 @@ More bench failures of the log range
   fixture's source to the bench's own ramped one, and the ramps stopped
   with 1 nA drawn from PD at zero supply.
 - The log calibration bench's .dc ramps stopped at fast_hot as well, and a
-  nominal run takes 3 minutes, so only a nominal row at typical is in the
-  configuration.
+  nominal run took 3 minutes, so only a nominal row at typical was in the
+  configuration. On the staircase of "A DC method for the log range" a
+  nominal run takes about 35 s, and the row over 20 seeds at every corner
+  is in the configuration.
 - With range_settle on KLU, two of nine cases stopped at the LOG edge, and
   on Sparse alone the log range at 20 uA stopped before the change. Sparse
   with trtol 1 runs all three cases at typical. At 20 uA in the log range,

@@ -233,8 +233,8 @@ Review of the plan for three-point calibration and the log range
        units. The 10 nA and 100 nA injectors were sized for at most 0.5 %
        sigma (0.37 % and 0.31 % over 100 seeds at typical, in the cell's
        own check deck).
-     - log_calibration_error_typical (nominal, typical); the row over
-       20 seeds at every corner is open (signoff/pending)
+     - log_calibration_error (20 seeds, every corner);
+       log_calibration_error_typical (nominal, typical)
    * - R18
      - A PMOS log element with its well on its source follows n, which
        moves over the range, and a high inversion coefficient bends the
@@ -251,8 +251,8 @@ Review of the plan for three-point calibration and the log range
        range.
      - serious
      - The gate takes VREF and the well a reference-derived VW, and the
-       inner switch of every T on inn is an NMOS. Log benches raise the
-       sign-off shunt to 100 TOhm (0.02 pA at inn) or switch it off.
+       inner switch of every T on inn is an NMOS, as is every switch on PD
+       and pd_mid (R25). Log benches switch the sign-off shunt off.
      - log_supply_sensitivity with the planted fault mlg_well_on_vdd;
        leakage_inn_log at fast_hot
    * - R20
@@ -271,6 +271,41 @@ Review of the plan for three-point calibration and the log range
      - calibration_three_point, calibration_three_point_5n; ``make
        records``, not rerun for this range (datasheet, "Limitations")
 
+Review of the first cut of the log range
+----------------------------------------
+
+Findings R22, R23 and R26 to R32 of the same review belong to the log
+range's stability and temperature work, which follows this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The log transfer and log calibration benches ramped VDD from zero
+       by .dc and stopped at slow_cold and fast_hot, so five log rows had
+       no figure there.
+     - serious
+     - No VDD ramps in the log benches: a start-up transient at the
+       corner's supply with 100 nA of light, then a staircase of light
+       down to 20 pA, each level held in proportion to 1 / I and read at
+       its end (design notes, "A DC method for the log range"). ota_dc
+       keeps its 10 GOhm shunt; that part of the fix is open.
+     - log_out_low, log_out_high, log_conformance, log_supply_sensitivity
+       and log_calibration_error at every corner
+   * - R25
+     - Log normal at fast_hot: 10.45 pA of net leakage against 10 pA, from
+       PMOS drain junctions of the tgates on PD and pd_mid.
+     - serious
+     - The photodiode T's two switches and the park T's switch on PD are
+       NMOS alone.
+     - leakage_inn_log (4.20 pA in a single run at fast_hot)
+
 Review of the drawn core and the model
 --------------------------------------
 
@@ -282,11 +317,13 @@ Review of the drawn core and the model
      - Repair
      - Covered by
    * - An abstol of 1 pA is a Newton tolerance of 5 % of 20 pA.
-     - Log benches run at abstol 1e-16 and reltol 1e-6, the leakage bench
-       at 1e-15 and 1e-6. The log transfer bench sweeps again at tenfold
-       tighter tolerances and gives no figure if OUT moves by more than
-       20 uV.
-     - log_transfer's tolerance_shift_uv (0.03 uV at typical)
+     - Log benches, the leakage bench and the loop and range-settle runs
+       with LOG high run at abstol 1e-15 and reltol 1e-6. The log transfer
+       bench runs again at tenfold tighter tolerances and gives no figure
+       if OUT moves by more than 20 uV; every other log bench takes a tight
+       parameter for ``make tolerance-check``.
+     - log_transfer's tolerance_shift_uv; ``make tolerance-check``,
+       recorded in doc/tolerance_check.md
    * - calibrate() refused a good part calibrated with IREF 2 % high.
      - The transimpedance window is widened by the 2 % IREF tolerance of
        the datasheet, to 43.12 to 57.12 kOhm.

@@ -383,18 +383,31 @@ def test_startup_post_fails(tmp_path, files, reason):
 
 
 # Log range
-def log_sweep(tmp_path, name, dark=5e-12, slope=0.0595, bend=0.0, points=101, garble=None):
-    """A wrdata file of the log transfer with a known law, OUT = 1.2 + slope log10(I / 1 fA) plus a bend."""
+def log_sweep(tmp_path, name, dark=5e-12, slope=0.0595, bend=0.0, step=0.1, garble=None, drift=0.0, drop=None):
+    """A wrdata file of a log staircase with a known law, OUT = 1.2 + slope log10(I / 1 fA) plus a bend.
+
+    Each level holds five samples, with a ramp sample between levels, and
+    OUT moves by drift over each level's last half.
+    """
     from waimon.measure import LOG_LIGHT_HIGH_A, LOG_LIGHT_LOW_A
 
+    bottom = math.log10(LOG_LIGHT_LOW_A / LOG_LIGHT_HIGH_A)
+    count = math.ceil(-bottom / step - 1e-6) + 1
+    decades = [max(bottom, -level * step) for level in range(count)]
     lines = []
-    for index in range(-20, points):
-        sweep = index / (points - 1)
-        shape = max(sweep, 0.0)
-        light = LOG_LIGHT_LOW_A * (LOG_LIGHT_HIGH_A / LOG_LIGHT_LOW_A) ** shape
-        whole = light + dark
+    time = 0.0
+    for level, decade in enumerate(decades):
+        if level == drop:
+            continue
+        whole = LOG_LIGHT_HIGH_A * 10**decade + dark
         out = 1.2 + slope * np.log10(whole / 1e-15) + bend * np.log10(whole / 1e-8) ** 2
-        lines.append(f"{sweep:.6e} {shape:.9e} {sweep:.6e} {out:.12e}")
+        if level:
+            time += 1e-6
+            lines.append(f"{time:.9e} {decade + step / 2:.12e} {time:.9e} {out:.12e}")
+        for sample in range(5):
+            time += 1e-4
+            moved = drift * max(0.0, sample - 2) / 2
+            lines.append(f"{time:.9e} {decade:.12e} {time:.9e} {out + moved:.12e}")
     if garble is not None:
         lines[garble] = lines[garble].replace("e", "x", 1)
     path = tmp_path / name
@@ -403,16 +416,19 @@ def log_sweep(tmp_path, name, dark=5e-12, slope=0.0595, bend=0.0, points=101, ga
 
 
 def test_log_conformance_known_answers(tmp_path):
-    from waimon.measure import log_conformance_pct, log_line, read_log_transfer
+    from waimon.measure import LOG_LIGHT_HIGH_A, LOG_LIGHT_LOW_A, log_conformance_pct, log_line, read_log_stair
 
     print("measure: an exact log law conforms, a bent one reads its known error")
-    whole, vout = read_log_transfer(log_sweep(tmp_path, "exact.txt"), 5e-12)
+    whole, vout = read_log_stair(log_sweep(tmp_path, "exact.txt"), 5e-12)
+    assert len(whole) == 38
+    assert whole[0] == pytest.approx(LOG_LIGHT_LOW_A + 5e-12, rel=1e-9)
+    assert whole[-1] == pytest.approx(LOG_LIGHT_HIGH_A + 5e-12, rel=1e-9)
     intercept, slope = log_line(whole, vout)
     assert slope == pytest.approx(0.0595, rel=1e-6)
     assert log_conformance_pct(whole, vout) == pytest.approx(0.0, abs=1e-6)
 
     # A bend of 0.2 mV per decade squared misses 20 pA (2.7 decades below 10 nA) by a known amount
-    whole, vout = read_log_transfer(log_sweep(tmp_path, "bent.txt", bend=2e-4), 5e-12)
+    whole, vout = read_log_stair(log_sweep(tmp_path, "bent.txt", bend=2e-4), 5e-12)
     low = math.log10(whole[0] / 1e-8)
     line_slope = 0.0595 + 2e-4 * 1
     expected = abs(10 ** ((2e-4 * low * low - 2e-4 * low) / line_slope) - 1) * 100
@@ -420,21 +436,42 @@ def test_log_conformance_known_answers(tmp_path):
     assert expected > 1
 
 
+def test_log_stair_refuses_unsettled_levels(tmp_path):
+    from waimon.measure import read_log_stair
+
+    print("measure: a level moving 16 uV over its last fifth is read, one moving 24 uV is refused")
+    # OUT moves by drift over the last two samples of a 0.4 ms hold, so its
+    # last fifth (0.08 ms) sees 0.4 drift
+    whole, vout = read_log_stair(log_sweep(tmp_path, "slow.txt", drift=40e-6), 5e-12)
+    assert len(whole) == 38
+    with pytest.raises(MeasurementError, match="last fifth"):
+        read_log_stair(log_sweep(tmp_path, "moving.txt", drift=60e-6), 5e-12)
+    with pytest.raises(MeasurementError, match="last fifth"):
+        read_log_stair(log_sweep(tmp_path, "falling.txt", drift=-60e-6), 5e-12)
+
+
 def test_log_transfer_refuses_garbled_short_or_falling_sweeps(tmp_path):
-    from waimon.measure import log_line, log_transfer_figures, read_log_transfer
+    from waimon.measure import log_line, log_transfer_figures, read_log_stair
 
     with pytest.raises(MeasurementError):
-        read_log_transfer(log_sweep(tmp_path, "garbled.txt", garble=50), 5e-12)
+        read_log_stair(log_sweep(tmp_path, "garbled.txt", garble=50), 5e-12)
+    with pytest.raises(MeasurementError, match="levels"):
+        read_log_stair(log_sweep(tmp_path, "short.txt", drop=20), 5e-12)
+    with pytest.raises(MeasurementError, match="levels run"):
+        read_log_stair(log_sweep(tmp_path, "no_bottom.txt", drop=37), 5e-12, min_levels=37)
+    with pytest.raises(MeasurementError, match="levels run"):
+        read_log_stair(log_sweep(tmp_path, "no_top.txt", drop=0), 5e-12, min_levels=37)
     with pytest.raises(MeasurementError):
-        read_log_transfer(log_sweep(tmp_path, "short.txt", points=40), 5e-12)
+        read_log_stair(tmp_path / "missing.txt", 5e-12)
+    (tmp_path / "empty.txt").write_text("")
     with pytest.raises(MeasurementError):
-        read_log_transfer(tmp_path / "missing.txt", 5e-12)
-    whole, vout = read_log_transfer(log_sweep(tmp_path, "falling.txt", slope=-0.0595), 5e-12)
+        read_log_stair(tmp_path / "empty.txt", 5e-12)
+    whole, vout = read_log_stair(log_sweep(tmp_path, "falling_out.txt", slope=-0.0595), 5e-12)
     with pytest.raises(MeasurementError):
         log_line(whole, vout)
 
     # The tighter sweep must agree within 20 uV, in either order of the two
-    first = read_log_transfer(log_sweep(tmp_path, "a.txt"), 5e-12)
+    first = read_log_stair(log_sweep(tmp_path, "a.txt"), 5e-12)
     moved = (first[0], first[1] + 30e-6)
     for pair in ((first, moved), (moved, first)):
         with pytest.raises(MeasurementError, match="tightened"):
@@ -456,7 +493,7 @@ def test_log_dark_current_lines():
 
 
 def test_log_calibration_known_answer(tmp_path):
-    from waimon.measure import log_calibration_error_pct, parse_log_calibration, read_log_transfer
+    from waimon.measure import log_calibration_error_pct, parse_log_calibration, read_log_stair
 
     print("measure: the log fit through exact test readings reads the law back")
     slope = 0.0595
@@ -464,7 +501,8 @@ def test_log_calibration_known_answer(tmp_path):
     v_high = 1.2 + slope * 8
     text = f"logcal: test 1\nreading = {v_low:.12e}\nlogcal: test 2\nreading = {v_high:.12e}\n"
     assert parse_log_calibration(text) == pytest.approx((v_low, v_high))
-    whole, vout = read_log_transfer(log_sweep(tmp_path, "normal.txt", points=26), 5e-12, min_points=20)
+    whole, vout = read_log_stair(log_sweep(tmp_path, "normal.txt", step=0.25), 5e-12, min_levels=16)
+    assert len(whole) == 16
     assert log_calibration_error_pct(whole, vout, v_low, v_high) == pytest.approx(0.0, abs=1e-6)
 
     # Test high read 1 mV high: the slope error grows towards 20 pA

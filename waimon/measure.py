@@ -288,40 +288,84 @@ LOG_LIGHT_LOW_A = 20e-12
 LOG_LIGHT_HIGH_A = 100e-9
 LOG_FIT_LOW_A = 10e-9
 LOG_FIT_HIGH_A = 100e-9
-LOG_MIN_POINTS = 100
+
+# Levels of the light staircase: 100 nA to 20 pA in tenths of a decade
+LOG_MIN_LEVELS = 38
+
+# A level is read at its end and refused if OUT moved more than this over
+# the last fifth of its hold: 20 uV is 0.08 % of current at 27 C.
+LOG_SETTLED_V = 20e-6
+LOG_TAIL_SHARE = 0.2
+
+# Samples that a level needs to be read
+LOG_LEVEL_SAMPLES = 3
 
 # The figure must not move when abstol and reltol are tightened tenfold:
 # 20 uV is 0.08 % of current at 27 C.
 LOG_TOLERANCE_SHIFT_V = 20e-6
 
 
-def read_log_transfer(path, dark, min_points=LOG_MIN_POINTS):
-    """Whole photodiode current and OUT over the light steps of a log transfer wrdata file.
+def read_log_stair(path, dark, min_levels=LOG_MIN_LEVELS):
+    """Whole photodiode current and OUT at the end of each level of a log staircase.
 
-    The columns are vtri, shape, vtri, OUT; the light steps are the points
-    with vtri from 0, where the light is LOG_LIGHT_LOW_A (LOG_LIGHT_HIGH_A /
-    LOG_LIGHT_LOW_A) ** shape and the dark current adds to it.
+    The wrdata columns are time, decade, time, OUT, where decade is log10 of
+    the light over LOG_LIGHT_HIGH_A. A level is a run of samples with one
+    decade; the light falls from LOG_LIGHT_HIGH_A to LOG_LIGHT_LOW_A, and the
+    dark current adds to it. A level still moving over the last fifth of its
+    hold is refused. The result rises with the current.
     """
-    whole = []
-    vout = []
-    rows = 0
+    rows = []
     for number, line in enumerate(read_text(path).splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
         if len(fields) != 4:
             raise MeasurementError(f"{path}:{number}: {len(fields)} columns, 4 expected")
-        rows += 1
-        sweep = _number(fields[0], f"{path}:{number}")
-        if sweep < -1e-9:
+        where = f"{path}:{number}"
+        rows.append((_number(fields[0], where), _number(fields[1], where), _number(fields[3], where)))
+    if not rows:
+        raise MeasurementError(f"{path}: no samples")
+    time, decade, out = (np.array(column) for column in zip(*rows))
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not rise")
+
+    # Runs of equal decade with enough samples are the levels
+    levels = []
+    first = 0
+    for index in range(1, len(decade) + 1):
+        if index < len(decade) and abs(decade[index] - decade[first]) < 1e-9:
             continue
-        shape = _number(fields[1], f"{path}:{number}")
-        light = LOG_LIGHT_LOW_A * (LOG_LIGHT_HIGH_A / LOG_LIGHT_LOW_A) ** shape
+        if index - first >= LOG_LEVEL_SAMPLES:
+            levels.append((first, index - 1))
+        first = index
+    if len(levels) < min_levels:
+        raise MeasurementError(f"{path}: {len(levels)} levels, at least {min_levels} expected")
+
+    whole = []
+    vout = []
+    for first, last in levels:
+        hold = time[last] - time[first]
+        before = float(np.interp(time[last] - LOG_TAIL_SHARE * hold, time, out))
+        moved = abs(out[last] - before)
+        light = LOG_LIGHT_HIGH_A * 10 ** decade[first]
+        if not moved <= LOG_SETTLED_V:
+            raise MeasurementError(
+                f"{path}: OUT moves {moved * 1e6:.1f} uV over the last fifth of the level at "
+                f"{light:.4g} A, more than {LOG_SETTLED_V * 1e6:.0f} uV"
+            )
         whole.append(light + dark)
-        vout.append(_number(fields[3], f"{path}:{number}"))
-    if len(whole) < min_points:
-        raise MeasurementError(f"{path}: {len(whole)} light steps, at least {min_points} expected")
-    return np.array(whole), np.array(vout)
+        vout.append(out[last])
+    whole = np.array(whole[::-1])
+    vout = np.array(vout[::-1])
+    if np.any(np.diff(whole) <= 0):
+        raise MeasurementError(f"{path}: the light does not fall from level to level")
+    ends = (LOG_LIGHT_LOW_A + dark, LOG_LIGHT_HIGH_A + dark)
+    if abs(whole[0] / ends[0] - 1) > CURRENT_MATCH or abs(whole[-1] / ends[1] - 1) > CURRENT_MATCH:
+        raise MeasurementError(
+            f"{path}: the levels run from {whole[0]:.4g} A to {whole[-1]:.4g} A, "
+            f"not {ends[0]:.4g} A to {ends[1]:.4g} A"
+        )
+    return whole, vout
 
 
 def log_dark_current(text, sweeps=2):

@@ -82,18 +82,26 @@ seeds for the gain, hysteresis and calibration rows. That whole run of
 changes documents only.
 
 Every locked row of the specification is met at every corner with the log
-range's parts in place. The log range is a first cut: its rows are met at
-the typical corner, and where a row asks for more corners or misses, it
-stands in `signoff/pending` with its figure. Those are the log transfer rows
-and the log supply row, whose benches give no figure at slow_cold (and the
-transfer none at fast_hot), the net leakage in log normal at fast_hot
-(10.45 pA against 10 pA), the log calibration over 20 seeds, and the log test
-modes in the mode-change bench. The list also records that the log benches
-other than leakage run with the sign-off shunt raised to 100 TOhm rather
-than off, that only the log transfer bench shows its figure unmoved under
-tenfold tighter tolerances, and that the cells other than tia_core are not
-drawn. All five planted faults were caught, the new
-one (the log element's well wired to VDD) by the log supply row at typical.
+range's parts in place. The log range's DC rows (OUT at 20 pA and 100 nA,
+conformance, supply sensitivity and the log calibration over 20 seeds) are
+met at every corner, and its net leakage in log normal at fast_hot is inside
+10 pA. Its loop, settling and start-up rows stand at the typical corner so
+far. One row misses and stands in `signoff/pending` with its figure: OUT
+settling within 1 mV after a mode change in the log range, which takes about
+120 to 130 us against the linear range's 100 us when log test high (100 nA)
+returns to log normal at 20 nA. The list also records that ota_dc keeps a
+10 GOhm shunt on every node, that the leakage bench has no run at tenfold
+tighter tolerances, that the cells other than tia_core are not drawn, and
+that the bias cell keeps an unused VREF port. All five planted faults were
+caught, the log element's well wired to VDD by the log supply row at
+typical.
+
+The log benches take their DC figures from transients at the corner's own
+supply: a start-up with 100 nA of light, then a staircase of light down to
+20 pA in which each level is held in proportion to 1 / I and read at its
+end (`benches/log_stair.inc`). They run without the sign-off shunt, at
+abstol 1e-15 and reltol 1e-6, and `make tolerance-check` reruns each at
+tenfold tighter tolerances into `doc/tolerance_check.md`.
 
 Every channel bench simulates tia_core as extracted from its drawn layout
 (capacitance only, with the isolated-well junctions attached at its ports).
@@ -106,6 +114,7 @@ that of the drawn core. `signoff run signoff/tia_core.toml` passed in the
 same run: no DRC error, an LVS match with MLG and Clog drawn, and the
 extracted core alone inside 44 to 56 kOhm.
 
+<!-- results table: tools/results_table.py from the CI run's spec/table.md -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transimpedance, 20 nA to 20 uA endpoints, typical | at least 49.5, at most 50.5 | 50.007 | kOhm | typical | 50.007 | 50.007 | met on the schematic |
@@ -201,6 +210,7 @@ These targets run what CI leaves out or prints on its own:
 | `make crossings` | runs the shortest benches at five corner crossings and writes `doc/crossings.md` |
 | `make logic-bench`, `make logic-flow` | run the decoder's bench and its OpenROAD flow alone |
 | `make mlg-sweep` | sweeps the log element alone at the three corners (the table in the design notes, "Log element") |
+| `make tolerance-check` | runs each log bench at the typical corner (leakage at fast_hot) at its own and at tenfold tighter abstol and reltol, and writes `doc/tolerance_check.md` |
 
 ## Sign-off
 
@@ -230,7 +240,7 @@ the planted faults in `tests/cases/faults/`.
 | `logic/` | the mode table, the decoder's Icarus testbench, and its OpenROAD flow configuration and constraints |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `layout/tia_core.tcl` | the Magic script that draws tia_core |
-| `tools/` | GDS finishing, the layout picture, the datasheet plots and the log element's sweep |
+| `tools/` | GDS finishing, the layout picture, the datasheet plots, the log element's sweep, the tolerance-check table, and the results tables of this file and the datasheet from a CI run's spec/table.md |
 | `crossings/` | configuration of the corner crossings, outside CI |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, the crossings table and the model records |
