@@ -118,6 +118,8 @@ crossings: netlists venv layout
 
 # Log benches at their own and at tenfold tighter abstol and reltol, outside
 # CI (each bench's tight parameter). A run that fails shows as "no value".
+# The leakage bench runs into two folders, since its tight run stops and
+# signoff writes no values for a row with a run that gave none.
 TOLERANCE := build/tolerance
 tolerance-check: netlists venv layout
 	rm -rf $(TOLERANCE)
@@ -128,11 +130,13 @@ tolerance-check: netlists venv layout
 	-signoff sim $(CONFIG) range_settle --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/range_settle
 	-signoff sim $(CONFIG) loop --corner typical --samples 0 --at logarithmic=1 --at iph=20p,1n,100n \
 	  --at tm1=0 --at tm0=0 --at tight=0,1 --out $(TOLERANCE)/loop
-	-signoff sim $(CONFIG) leakage --corner fast_hot --samples 0 --at logarithmic=1 --at tm1=0 --at tm0=0 \
-	  --at tight=0,1 --out $(TOLERANCE)/leakage
+	for tight in 0 1; do \
+	  signoff sim $(CONFIG) leakage --corner fast_hot --samples 0 --at logarithmic=1 --at tm1=0 \
+	    --at tm0=0 --at tight=$$tight --out $(TOLERANCE)/leakage.tight$$tight; done; true
 	$(PYTHON) tools/tolerance_table.py $(TOLERANCE)/log_supply $(TOLERANCE)/log_settle \
 	  $(TOLERANCE)/log_calibration $(TOLERANCE)/startup_log $(TOLERANCE)/range_settle \
-	  $(TOLERANCE)/loop $(TOLERANCE)/leakage --out doc/tolerance_check.md
+	  $(TOLERANCE)/loop $(TOLERANCE)/leakage.tight0 $(TOLERANCE)/leakage.tight1 \
+	  --out doc/tolerance_check.md
 
 # Sweep of the log element alone at the three corners, outside CI
 mlg-sweep: venv

@@ -6,10 +6,11 @@
 
 .param logarithmic=1
 
-* The normal readings step the light by a quarter decade, 16 levels from
+* The normal readings step the light by half a decade, 9 levels from
 * 100 nA to 20 pA, which the log fit's error needs; the transfer bench
-* takes tenths.
-.param stair_step=0.25
+* takes tenths. Quarter decades read the same 2.949 % at typical and cost
+* 40 % more steps, over 60 mismatch runs.
+.param stair_step=0.5
 
 * No sign-off shunt, as in the log transfer bench
 .option rshunt=1e30 abstol=1e-15 reltol=1e-6
@@ -33,7 +34,7 @@ alter iphoto dc = 0
 * Mode 1 is log test low (TM0 high) and 2 log test high (TM1 high). The
 * charge that Clog couples onto inn at start-up leaves through the injector,
 * within 1 ms at 10 nA; OUT must then move less than 20 uV over the last
-* 1 ms of 4 ms. The photodiode stays lit and parked, as in the field.
+* 1 ms of 3 ms. The photodiode stays lit and parked, as in the field.
 foreach mode 1 2
   let tm1 = floor($mode / 2)
   let tm0 = $mode - 2 * tm1
@@ -46,13 +47,13 @@ foreach mode 1 2
     option abstol=1e-16 reltol=1e-7
   end
   alter iphoto dc = 0
-  tran 10u 4m 0 20u
+  tran 10u 3m 0 50u
   let last = length(time) - 1
-  let tail = (time gt 3m)
+  let tail = (time gt 2m)
   let tail_moves = vecmax(v(OUT) * tail - 1e9 * (1 - tail)) - vecmin(v(OUT) * tail + 1e9 * (1 - tail))
   echo "log_calibration: test $mode moves $&tail_moves V over its last 1 ms"
   set settled = 0
-  if time[last] > 3.999m
+  if time[last] > 2.999m
     if tail_moves < 20u
       set settled = 1
     end

@@ -3,7 +3,13 @@
 .include benches/fixture.inc
 
 * transition 1: LOG 0 to 1 at 20 nA, 2: LOG 1 to 0 at 20 nA, 3: LOG 1 to 0 at 20 uA
-.param transition=1 iph=20n change_at=400u edge=1u
+.param transition=1 iph=20n edge=1u
+* The change comes after 400 us and the run goes on 1.6 ms, except at 20 uA
+* (transition 3), where the log range's start is not held to have settled
+* and the linear range settles within tens of us: there the change comes
+* after 100 us and the run goes on 0.5 ms, a third of the steps.
+.param change_at={transition == 3 ? 100u : 400u}
+.param run_stop={change_at + (transition == 3 ? 0.5m : 1.6m)}
 .param log_before={transition == 1 ? 0 : 1}
 .param log_after={1 - log_before}
 
@@ -35,6 +41,8 @@ rtm0 TM0 0 1k
 bthermal thermal 0 v=8.617333e-5 * (temper + 273.15)
 .csparam log_after = {log_after}
 .csparam start_check = {transition < 3 ? 1 : 0}
+.csparam change_at = {change_at}
+.csparam run_stop = {run_stop}
 
 .control
 save v(OUT) v(thermal)
@@ -43,8 +51,8 @@ if tight > 0.5
   option abstol=1e-16 reltol=1e-7
 end
 
-* start in the first range, change range, run on for 1.6 ms
-tran 0.1u 2m 0 0.1u
+* start in the first range, change range, run on
+tran 0.1u $&run_stop 0 0.1u
 let last = length(time) - 1
 let final = v(OUT)[last]
 let thermal_voltage = v(thermal)[0]
@@ -54,9 +62,9 @@ let band = 1m
 if log_after > 0.5
   let band = thermal_voltage * ln(1.01)
 end
-let start = 400u
-let before = (time gt 300u) and (time lt start)
-let tail = (time gt 1.8m)
+let start = change_at
+let before = (time gt start - 100u) and (time lt start)
+let tail = (time gt run_stop - 0.2m)
 let before_moves = vecmax(v(OUT) * before - 1e9 * (1 - before)) - vecmin(v(OUT) * before + 1e9 * (1 - before))
 let tail_moves = vecmax(v(OUT) * tail - 1e9 * (1 - tail)) - vecmin(v(OUT) * tail + 1e9 * (1 - tail))
 let outside = (abs(v(OUT) - final) gt band) and (time gt start)
@@ -76,7 +84,7 @@ end
 if start_check < 0.5
   set start_settled = 1
 end
-if time[last] > 1.999m
+if time[last] > run_stop - 1u
   if $start_settled = 1
     if tail_moves < band / 5
       set figure = 1

@@ -42,17 +42,12 @@ xs_g1 VREF VG linb VSS nswitch
 xs_g2 VG VDD VSS linb VDD VSS tgate
 
 * photodiode T: PD to inn in normal mode, midpoint at VREF otherwise
-* PD and pd_mid join inn in normal mode, so every switch on them is an NMOS
-* alone: with tgates here the PMOS drain junctions in wells at VDD put about
-* 6 pA into inn in log normal at fast_hot (design notes, "Leakage in the log
-* range"). PD, pd_mid and VREF sit near 1.2 V, 2 V below the gate's high.
-xs_pd1 PD pd_mid nrm VSS nswitch
+xs_pd1 PD pd_mid nrm nrmb VDD VSS tgate
 xs_pd2 pd_mid inn nrm VSS nswitch
-xs_mid pd_mid VREF nrmb VSS nswitch
+xs_mid pd_mid VREF nrmb nrm VDD VSS tgate
 
 * park T: PD to VSS in the test modes, midpoint at VREF in normal mode
-* Its switch on PD is an NMOS alone, as above; it only ever passes VSS.
-xs_pk1 PD park_mid nrmb VSS nswitch
+xs_pk1 PD park_mid nrmb nrm VDD VSS tgate
 xs_pk2 park_mid VSS nrmb nrm VDD VSS tgate
 xs_km park_mid VREF nrm nrmb VDD VSS tgate
 

@@ -676,6 +676,8 @@ one calibration is not yet held by any row. These items stay open in
   high returns to log normal at 20 nA, so wait at least 200 us after a
   mode change in the log range (the 10 uV figures of the same runs are 161
   to 181 us);
+- the net leakage into inn in log normal at fast_hot is 10.45 pA against
+  10 pA, 3 % of a 20 pA reading beside the 320 pA of dark current;
 - the leakage bench has no run at tenfold tighter tolerances
   (``doc/tolerance_check.md``), and the OTA's DC bench keeps a 10 GOhm shunt
   on every node.

@@ -491,7 +491,9 @@ The figures in the sections below, from "Log element" on, come from
 ``signoff sim`` runs of one bench at one corner on the working tree while
 the log range was built (between commits a9cc034 and 78fad2d, and on the
 working tree after 8cad854, on this machine), unless they name a CI run.
-Those single runs are not kept.
+Those single runs are not kept. Most runs after 8cad854 had the switches on
+PD and pd_mid as NMOS switches alone, which were then taken out again
+("Leakage in the log range").
 
 Log element
 -----------
@@ -638,8 +640,12 @@ hold. Single runs at typical, on the working tree before this commit:
   1e-6 runs, and so does the tenfold tighter check at 1e-16 and 1e-7.
 
 The log calibration bench reads log test low and high each from its own
-start-up of 4 ms (OUT moves less than 20 uV over the last 1 ms), and its
-normal readings from a staircase of quarter decades, 16 levels. The log
+start-up of 3 ms (OUT moves less than 20 uV over the last 1 ms), and its
+normal readings from a staircase of half decades, 9 levels; quarter
+decades read the same 2.949 % at typical with 40 % more steps. Seven of
+its first 60 mismatch runs stopped at the staircase's start, where the
+step had grown towards the 1 ms limit; breakpoints at the start and at
+the end of the first level let all seven run. The log
 supply bench starts at each supply with 100 nA and steps down to 1 nA at
 1 ms; a start-up at 1 nA itself had not settled after 10 ms at slow_cold,
 where OUT still moved 2.6 to 3.1 mV over the next 1 ms.
@@ -738,17 +744,28 @@ against the 10 pA row with four drain stripes of MLG on inn, and 10.45 pA
 with three, so MLG's drain junction is not the larger part of it. In
 normal modes PD and pd_mid join inn, and the photodiode T's two tgates (PD
 to pd_mid, pd_mid to VREF) and the park T's tgate on PD put PMOS drain
-junctions in wells at VDD on those nodes. With those three made NMOS
-switches alone, the third attempt, the leakage bench reads 4.20 pA there
-(single run at fast_hot on the working tree). PD and pd_mid sit near VREF,
-1.2 V, about 2 V below the switch gates' high level, and the park switch
-only ever passes VSS. Log test low reads 5.1 pA. The leakage bench's first
-try with abstol at 1e-16 stopped its transient at 5 ns in the supply
-branch, so it runs with abstol 1e-15 and reltol 1e-6. The feedback current
-is read from two copies of the core, one with MLG as in the channel and one
-with MLG off, so that MLG's source junction cancels. A log-range leakage
-run takes 3.5 to 4.5 minutes, most of it in the lengthened start-up
-transient at reltol 1e-6.
+junctions in wells at VDD on those nodes. The third attempt made switches
+of NMOS alone of them (single runs on the working tree after 8cad854):
+
+- All three as NMOS switches: 4.20 pA at fast_hot, but the CI run of
+  72907ef lost the linear transfer bench at slow_cold, whose .dc supply ramp
+  stopped near 0.36 V ("timestep too small" at VREF), so the locked
+  transimpedance and nonlinearity rows had no figure there.
+- On that deck, with the midpoint switch or the park switch alone as an
+  NMOS switch the ramp stopped too; with only the switch from PD to pd_mid
+  as an NMOS switch it ran at slow_cold. That channel read 9.58 pA, but its
+  ramp then stopped at typical.
+
+The switches are back to tgates and the row stays open at 10.45 pA
+(signoff/pending). The fix needs a start-up that does not depend on the
+order in which floating nodes wake up as VDD rises, which the linear
+benches' supply ramps do not have. Log test low reads 5.1 pA. The leakage
+bench's first try with abstol at 1e-16 stopped its transient at 5 ns in
+the supply branch, so it runs with abstol 1e-15 and reltol 1e-6. The
+feedback current is read from two copies of the core, one with MLG as in
+the channel and one with MLG off, so that MLG's source junction cancels. A
+log-range leakage run takes 3.5 to 4.5 minutes, most of it in the
+lengthened start-up transient at reltol 1e-6.
 
 More bench failures of the log range
 ------------------------------------

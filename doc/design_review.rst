@@ -251,8 +251,8 @@ Review of the plan for three-point calibration and the log range
        range.
      - serious
      - The gate takes VREF and the well a reference-derived VW, and the
-       inner switch of every T on inn is an NMOS, as is every switch on PD
-       and pd_mid (R25). Log benches switch the sign-off shunt off.
+       inner switch of every T on inn is an NMOS. Log benches switch the
+       sign-off shunt off.
      - log_supply_sensitivity with the planted fault mlg_well_on_vdd;
        leakage_inn_log at fast_hot
    * - R20
@@ -302,9 +302,12 @@ range's stability and temperature work, which follows this one.
      - Log normal at fast_hot: 10.45 pA of net leakage against 10 pA, from
        PMOS drain junctions of the tgates on PD and pd_mid.
      - serious
-     - The photodiode T's two switches and the park T's switch on PD are
-       NMOS alone.
-     - leakage_inn_log (4.20 pA in a single run at fast_hot)
+     - Not in: with the photodiode T's two switches and the park T's
+       switch on PD as NMOS switches alone the net leakage read 4.20 pA,
+       but the linear transfer bench's supply ramp then stopped at
+       slow_cold (design notes, "Leakage in the log range"). The switches
+       stay tgates.
+     - leakage_inn_log, open at 10.45 pA (signoff/pending)
 
 Review of the drawn core and the model
 --------------------------------------

@@ -39,11 +39,21 @@ def test_pairs_and_differences(tmp_path):
 
 def test_missing_value_is_listed_and_fails(tmp_path):
     print("tolerance table: a case without its tight run is written as no value and fails")
-    folder = run_folder(tmp_path, "leakage", ["leakage_inn_log,fast_hot logarithmic=1 tight=0,4.2,pA,schematic"])
+    first = run_folder(tmp_path, "leakage.tight0", ["leakage_inn_log,fast_hot logarithmic=1 tight=0,4.2,pA,schematic"])
+    second = run_folder(tmp_path, "leakage.tight1", [])
     out = tmp_path / "table.md"
-    result = run([folder], out)
+    result = run([first, second], out)
     assert result.returncode == 1
     assert "| leakage | leakage_inn_log | fast_hot logarithmic=1 | 4.2 | no value | none | pA |" in out.read_text()
+
+
+def test_split_folders_pair_up(tmp_path):
+    print("tolerance table: the two tight values of a bench run into two folders make one line")
+    first = run_folder(tmp_path, "leakage.tight0", ["leakage_inn_log,fast_hot tight=0,4.2,pA,schematic"])
+    second = run_folder(tmp_path, "leakage.tight1", ["leakage_inn_log,fast_hot tight=1,4.5,pA,schematic"])
+    out = tmp_path / "table.md"
+    assert run([first, second], out).returncode == 0
+    assert "| leakage | leakage_inn_log | fast_hot | 4.2 | 4.5 | 0.3 | pA |" in out.read_text()
 
 
 @pytest.mark.parametrize(

@@ -34,32 +34,49 @@ def split_tight(where):
     return case, int(float(tight[0].split("=")[1]))
 
 
+def bench_label(folder):
+    """Bench name of a run folder: its name, less a .tight0 or .tight1 suffix."""
+    name = Path(folder).name
+    for suffix in (".tight0", ".tight1"):
+        if name.endswith(suffix):
+            return name[: -len(suffix)]
+    return name
+
+
 def table(folders):
-    """Markdown lines and whether every case has both values."""
+    """Markdown lines and whether every case has both values.
+
+    A folder may hold both tight values of its cases, or one of them when
+    its name ends in .tight0 or .tight1: signoff writes no values for a row
+    with a run that gave none, so a bench whose tight run fails is run into
+    two folders.
+    """
+    values = {}
+    units = {}
+    for folder in folders:
+        label = bench_label(folder)
+        for row, where, value, unit in read_values(Path(folder) / "spec" / "values.csv"):
+            case, tight = split_tight(where)
+            values.setdefault((label, row, case), {})[tight] = float(value)
+            units[(label, row, case)] = unit
+    if not values:
+        raise ValueError("no values in any folder")
     lines = [
         "| Bench | Row | Case | Own tolerances | Tenfold tighter | Difference | Unit |",
         "|---|---|---|---|---|---|---|",
     ]
     complete = True
-    for folder in folders:
-        values = {}
-        units = {}
-        for row, where, value, unit in read_values(Path(folder) / "spec" / "values.csv"):
-            case, tight = split_tight(where)
-            values.setdefault((row, case), {})[tight] = float(value)
-            units[(row, case)] = unit
-        if not values:
-            raise ValueError(f"{folder}: no values")
-        for (row, case), pair in sorted(values.items()):
-            cells = [f"{pair[tight]:.6g}" if tight in pair else "no value" for tight in (0, 1)]
-            if len(pair) == 2:
-                difference = f"{pair[1] - pair[0]:.3g}"
-            else:
-                difference = "none"
-                complete = False
-            lines.append(
-                f"| {Path(folder).name} | {row} | {case} | {cells[0]} | {cells[1]} | {difference} | {units[(row, case)]} |"
-            )
+    order = {bench_label(folder): index for index, folder in reversed(list(enumerate(folders)))}
+    for key in sorted(values, key=lambda item: (order[item[0]], item[1], item[2])):
+        label, row, case = key
+        pair = values[key]
+        cells = [f"{pair[tight]:.6g}" if tight in pair else "no value" for tight in (0, 1)]
+        if len(pair) == 2:
+            difference = f"{pair[1] - pair[0]:.3g}"
+        else:
+            difference = "none"
+            complete = False
+        lines.append(f"| {label} | {row} | {case} | {cells[0]} | {cells[1]} | {difference} | {units[key]} |")
     return lines, complete
 
 

@@ -84,12 +84,13 @@ changes documents only.
 Every locked row of the specification is met at every corner with the log
 range's parts in place. The log range's DC rows (OUT at 20 pA and 100 nA,
 conformance, supply sensitivity and the log calibration over 20 seeds) are
-met at every corner, and its net leakage in log normal at fast_hot is inside
-10 pA. Its loop, settling and start-up rows stand at the typical corner so
-far. One row misses and stands in `signoff/pending` with its figure: OUT
-settling within 1 mV after a mode change in the log range, which takes about
-120 to 130 us against the linear range's 100 us when log test high (100 nA)
-returns to log normal at 20 nA. The list also records that ota_dc keeps a
+met at every corner. Its loop, settling and start-up rows stand at the
+typical corner so far. Two rows miss and stand in `signoff/pending` with
+their figures: the net leakage into inn in log normal at fast_hot (10.45 pA
+against 10 pA), and OUT settling within 1 mV after a mode change in the log
+range, which takes about 120 to 130 us against the linear range's 100 us
+when log test high (100 nA) returns to log normal at 20 nA. The list also
+records that ota_dc keeps a
 10 GOhm shunt on every node, that the leakage bench has no run at tenfold
 tighter tolerances, that the cells other than tia_core are not drawn, and
 that the bias cell keeps an unused VREF port. All five planted faults were
