@@ -6,11 +6,13 @@
 
 .param logarithmic=1
 
-* The normal readings step the light by half a decade, 9 levels from
+* The normal readings step the light by a quarter decade, 16 levels from
 * 100 nA to 20 pA, which the log fit's error needs; the transfer bench
-* takes tenths. Quarter decades read the same 2.949 % at typical and cost
-* 40 % more steps, over 60 mismatch runs.
-.param stair_step=0.5
+* takes tenths. Half decades with the same holds left one of 60 mismatch
+* runs still moving 28 uV over the last fifth of the 10 nA level, and with
+* holds 2.5 times as long seven of 60 stopped early in the staircase
+* ("timestep too small" at VREF).
+.param stair_step=0.25
 
 * No sign-off shunt, as in the log transfer bench
 .option rshunt=1e30 abstol=1e-15 reltol=1e-6

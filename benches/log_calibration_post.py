@@ -18,8 +18,8 @@ from waimon.measure import (  # noqa: E402
     read_text,
 )
 
-# Levels of the normal staircase, half decades from 100 nA to 20 pA
-NORMAL_LEVELS = 9
+# Levels of the normal staircase, quarter decades from 100 nA to 20 pA
+NORMAL_LEVELS = 16
 
 
 def main():

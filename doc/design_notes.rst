@@ -334,6 +334,19 @@ four planted faults, the model bench took 23 to 24 s a run, stage1 4 to
 the times of each run's files. The faults took 32 s and the whole of
 .ci/run 8 min 34 s.
 
+.ci/run on a clean clone of 72907ef, the first with the log calibration
+over 20 seeds at every corner, took 28 min 39 s against 20 min 17 s for
+78fad2d, with 1522 s in the spec check. A single log calibration run took
+about 35 s on an idle machine, whichever start-up step it was given, so
+the cost is in its transient steps at reltol 1e-6: the test-mode start-ups
+now run 3 ms with steps of at most 50 us (163 and 141 points against 284
+and 268, the same readings to 1 nV). Each of its three transients spends
+most of its time in the sign-off's start-up transient of 300 us in steps
+of 200 ns (9 to 14 s of analysis each on an idle machine). The 20 uA case of range_settle, at reltol 1e-6 and steps of at most
+0.1 us over 2 ms, took 10 minutes of one core late in the run; it now
+changes range after 100 us and stops 0.5 ms later (3 min 38 s for the
+whole signoff sim of that case on this machine).
+
 Injectors from one unit
 -----------------------
 
@@ -641,11 +654,15 @@ hold. Single runs at typical, on the working tree before this commit:
 
 The log calibration bench reads log test low and high each from its own
 start-up of 3 ms (OUT moves less than 20 uV over the last 1 ms), and its
-normal readings from a staircase of half decades, 9 levels; quarter
-decades read the same 2.949 % at typical with 40 % more steps. Seven of
+normal readings from a staircase of quarter decades, 16 levels. Seven of
 its first 60 mismatch runs stopped at the staircase's start, where the
 step had grown towards the 1 ms limit; breakpoints at the start and at
-the end of the first level let all seven run. The log
+the end of the first level let all seven run. Half decades read the same
+2.949 % at typical with 40 % fewer steps, but in the CI run of 2910cff one
+of 60 mismatch runs still moved 28 uV over the last fifth of the 10 nA
+level, and with holds 2.5 times as long seven of 60 stopped early in the
+staircase ("timestep too small" at VREF), so the bench keeps quarter
+decades. The log
 supply bench starts at each supply with 100 nA and steps down to 1 nA at
 1 ms; a start-up at 1 nA itself had not settled after 10 ms at slow_cold,
 where OUT still moved 2.6 to 3.1 mV over the next 1 ms.

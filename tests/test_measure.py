@@ -501,8 +501,8 @@ def test_log_calibration_known_answer(tmp_path):
     v_high = 1.2 + slope * 8
     text = f"logcal: test 1\nreading = {v_low:.12e}\nlogcal: test 2\nreading = {v_high:.12e}\n"
     assert parse_log_calibration(text) == pytest.approx((v_low, v_high))
-    whole, vout = read_log_stair(log_sweep(tmp_path, "normal.txt", step=0.5), 5e-12, min_levels=9)
-    assert len(whole) == 9
+    whole, vout = read_log_stair(log_sweep(tmp_path, "normal.txt", step=0.25), 5e-12, min_levels=16)
+    assert len(whole) == 16
     assert log_calibration_error_pct(whole, vout, v_low, v_high) == pytest.approx(0.0, abs=1e-6)
 
     # Test high read 1 mV high: the slope error grows towards 20 pA
