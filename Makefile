@@ -15,7 +15,7 @@ CORNER   ?= typical
 CONFIG   := signoff/waimon.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots records crossings tolerance-check logic-bench logic-flow mlg-sweep $(BENCHES) clean
+.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots records crossings tolerance-check log-calibration-seeds logic-bench logic-flow mlg-sweep $(BENCHES) clean
 
 all: netlists venv
 
@@ -137,6 +137,15 @@ tolerance-check: netlists venv layout
 	  $(TOLERANCE)/log_calibration $(TOLERANCE)/startup_log $(TOLERANCE)/range_settle \
 	  $(TOLERANCE)/loop $(TOLERANCE)/leakage.tight0 $(TOLERANCE)/leakage.tight1 \
 	  --out doc/tolerance_check.md
+
+# The log calibration over 20 mismatch seeds at every corner, outside CI
+# (the CI run holds typical); a run that fails is listed in the record
+log-calibration-seeds: netlists venv layout
+	rm -rf build/log_calibration_seeds
+	-signoff sim $(CONFIG) log_calibration --corner typical,slow_cold,fast_hot --samples 20 \
+	  -j $(JOBS) --out build/log_calibration_seeds
+	{ echo '<!-- written by make log-calibration-seeds from build/log_calibration_seeds/spec/table.md -->'; \
+	  cat build/log_calibration_seeds/spec/table.md; } > doc/log_calibration_seeds.md
 
 # Sweep of the log element alone at the three corners, outside CI
 mlg-sweep: venv

@@ -347,6 +347,15 @@ of 200 ns (9 to 14 s of analysis each on an idle machine). The 20 uA case of ran
 changes range after 100 us and stops 0.5 ms later (3 min 38 s for the
 whole signoff sim of that case on this machine).
 
+.ci/run on a clean clone of a03b7ac then ran green but took 30 min 50 s,
+with 1640 s in the spec check and 210 CPU-minutes in the benches, against
+181 in the run of 72907ef: ota_dc alone took 68.5 CPU-minutes against 49.4
+for the same 60 runs, so the machine's speed varies by a fifth between
+runs. The log calibration's 61 runs took 41.9 CPU-minutes. Its row now runs
+the 20 seeds at the typical corner in CI, a nominal row holds every corner,
+and ``make log-calibration-seeds`` runs the 20 seeds at all three corners
+into ``doc/log_calibration_seeds.md``.
+
 Injectors from one unit
 -----------------------
 

@@ -233,8 +233,9 @@ Review of the plan for three-point calibration and the log range
        units. The 10 nA and 100 nA injectors were sized for at most 0.5 %
        sigma (0.37 % and 0.31 % over 100 seeds at typical, in the cell's
        own check deck).
-     - log_calibration_error (20 seeds, every corner);
-       log_calibration_error_typical (nominal, typical)
+     - log_calibration_error (20 seeds, typical);
+       log_calibration_error_nominal (every corner); ``make
+       log-calibration-seeds`` (20 seeds, every corner, recorded)
    * - R18
      - A PMOS log element with its well on its source follows n, which
        moves over the range, and a high inversion coefficient bends the
@@ -297,7 +298,7 @@ range's stability and temperature work, which follows this one.
        its end (design notes, "A DC method for the log range"). ota_dc
        keeps its 10 GOhm shunt; that part of the fix is open.
      - log_out_low, log_out_high, log_conformance, log_supply_sensitivity
-       and log_calibration_error at every corner
+       and log_calibration_error_nominal at every corner
    * - R25
      - Log normal at fast_hot: 10.45 pA of net leakage against 10 pA, from
        PMOS drain junctions of the tgates on PD and pd_mid.
