@@ -139,10 +139,11 @@ tolerance-check: netlists venv layout
 	  --out doc/tolerance_check.md
 
 # The log calibration over 20 mismatch seeds at every corner, outside CI
-# (the CI run holds typical); a run that fails is listed in the record
+# (seeds/waimon.toml; the CI run holds the nominal row at every corner); a
+# run that fails is listed in the record
 log-calibration-seeds: netlists venv layout
 	rm -rf build/log_calibration_seeds
-	-signoff sim $(CONFIG) log_calibration --corner typical,slow_cold,fast_hot --samples 20 \
+	-signoff sim seeds/waimon.toml log_calibration --corner typical,slow_cold,fast_hot --samples 20 \
 	  -j $(JOBS) --out build/log_calibration_seeds
 	{ echo '<!-- written by make log-calibration-seeds from build/log_calibration_seeds/spec/table.md -->'; \
 	  cat build/log_calibration_seeds/spec/table.md; } > doc/log_calibration_seeds.md

@@ -351,10 +351,16 @@ whole signoff sim of that case on this machine).
 with 1640 s in the spec check and 210 CPU-minutes in the benches, against
 181 in the run of 72907ef: ota_dc alone took 68.5 CPU-minutes against 49.4
 for the same 60 runs, so the machine's speed varies by a fifth between
-runs. The log calibration's 61 runs took 41.9 CPU-minutes. Its row now runs
-the 20 seeds at the typical corner in CI, a nominal row holds every corner,
-and ``make log-calibration-seeds`` runs the 20 seeds at all three corners
-into ``doc/log_calibration_seeds.md``.
+runs. The log calibration's 61 runs took 41.9 CPU-minutes. With its seeds
+at the typical corner alone, .ci/run of b2b6b8b still took 30 min 4 s (198
+CPU-minutes, ota_dc 76.8 of them), and the leakage bench's 339 s run in log
+normal started 19 minutes in, since signoff starts runs in the order of the
+configuration's benches. The seeds row now lives in ``seeds/waimon.toml``,
+which ``make log-calibration-seeds`` runs at all three corners into
+``doc/log_calibration_seeds.md`` (60 runs, worst 7.31 % at slow_cold, on
+the sources of b2b6b8b); a nominal row holds every corner in CI. The
+benches with the longest single runs (leakage, range_settle, startup, loop
+and settle) now come first in the configuration.
 
 Injectors from one unit
 -----------------------

@@ -233,9 +233,9 @@ Review of the plan for three-point calibration and the log range
        units. The 10 nA and 100 nA injectors were sized for at most 0.5 %
        sigma (0.37 % and 0.31 % over 100 seeds at typical, in the cell's
        own check deck).
-     - log_calibration_error (20 seeds, typical);
-       log_calibration_error_nominal (every corner); ``make
-       log-calibration-seeds`` (20 seeds, every corner, recorded)
+     - log_calibration_error_nominal (every corner); ``make
+       log-calibration-seeds`` (20 seeds, every corner, recorded in
+       doc/log_calibration_seeds.md)
    * - R18
      - A PMOS log element with its well on its source follows n, which
        moves over the range, and a high inversion coefficient bends the

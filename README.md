@@ -84,9 +84,9 @@ changes documents only.
 Every locked row of the specification is met at every corner with the log
 range's parts in place. The log range's DC rows (OUT at 20 pA and 100 nA,
 conformance, supply sensitivity and the log calibration error) are met at
-every corner, and the log calibration over 20 seeds is met at the typical
-corner; its 20 seeds at the other corners are recorded outside CI by `make
-log-calibration-seeds`, since with them `.ci/run` took over 30 minutes. Its
+every corner; the log calibration over 20 seeds is recorded outside CI by
+`make log-calibration-seeds` (worst 7.31 % at slow_cold), since with it
+`.ci/run` took 30 minutes or more. Its
 loop, settling and start-up rows stand at the typical corner so far. Two
 rows miss and stand in `signoff/pending` with their figures: the net leakage
 into inn in log normal at fast_hot (10.45 pA against 10 pA), and OUT
@@ -213,7 +213,7 @@ These targets run what CI leaves out or prints on its own:
 | `make crossings` | runs the shortest benches at five corner crossings and writes `doc/crossings.md` |
 | `make logic-bench`, `make logic-flow` | run the decoder's bench and its OpenROAD flow alone |
 | `make mlg-sweep` | sweeps the log element alone at the three corners (the table in the design notes, "Log element") |
-| `make log-calibration-seeds` | runs the log calibration over 20 mismatch seeds at all three corners and writes `doc/log_calibration_seeds.md` |
+| `make log-calibration-seeds` | runs the log calibration over 20 mismatch seeds at all three corners (`seeds/waimon.toml`) and writes `doc/log_calibration_seeds.md` |
 | `make tolerance-check` | runs each log bench at the typical corner (leakage at fast_hot) at its own and at tenfold tighter abstol and reltol, and writes `doc/tolerance_check.md` |
 
 ## Sign-off
