@@ -198,6 +198,12 @@ outside 41.6 to 78.2 mV per decade, which is UT ln 10 over -40 to 85 C with
 level. Log test zero has no settled reading and is not used. The log range
 reads the photodiode's whole current, light and dark, and its dark current
 (320 pA at 85 C) cannot be calibrated out.
+After the log fit the error from 20 pA to 100 nA is at most 4.49 % on
+nominal devices at the three corners of the CI run below, and at most
+7.31 % over 20 mismatch seeds at each corner in ``make
+log-calibration-seeds``. Calibrate at the temperature of use: the log
+intercept drifts with temperature, and the correction does not yet take a
+die temperature.
 
 Two errors stay after calibration and grow towards low currents. The
 photodiode's own leakage (5 pA at 25 C, 320 pA at 85 C) flows only in normal
@@ -217,7 +223,7 @@ Electrical characteristics
 
 The figures below are the spec/table.md of ``signoff run
 signoff/waimon.toml`` as ``.ci/run`` ran it in a clean clone of commit
-78fad2d, at the typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C,
+a758a74, at the typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C,
 passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs) corners, with 20
 mismatch seeds where a row names mismatch. Every channel bench simulates
 tia_core as extracted from its drawn layout (capacitance only, with the
@@ -228,9 +234,7 @@ schematic of ota_stage1 alone, the 4kTR row from a lone rppd, and the model
 row compares the model with the channel. The decoder's rows come from its
 bench (RTL and transistors) and its hardened layout. "Worst" is the figure
 nearest its limit over the corners and seeds. Rows headed "Log range" are
-with LOG high, against the photodiode's whole current, light and dark. A
-log row without a figure has a corner without one, and its figure at
-typical is in the limitations below.
+with LOG high, against the photodiode's whole current, light and dark.
 
 .. results table: tools/results_table.py from the CI run's spec/table.md
 .. list-table::
@@ -335,7 +339,7 @@ typical is in the limitations below.
    * - Decoder RTL bench and reset test failures
      - at most 0
      - 0
-     -  
+     -
      - typical
      - met on the schematic
    * - Worst slack of the hardened decoder at the slow corner, 5 % derate
@@ -353,7 +357,7 @@ typical is in the limitations below.
    * - Routing and DRC violations of the hardened decoder
      - at most 0
      - 0
-     -  
+     -
      - typical
      - met on the schematic
    * - Area of the drawn core, reported
@@ -383,20 +387,32 @@ typical is in the limitations below.
    * - A lone 50 kOhm rppd in .noise gives 4kTR
      - at least 0.9, at most 1.1
      - 1
-     -  
+     -
      - typical
      - met on the schematic
    * - OUT within 1 mV of its new level after each mode change, normal to test low, high, zero and back
      - at most 100
-     - 65.39
+     - 65.391
      - us
      - slow_cold iph=20u
      - met on the schematic
    * - Movement of the reference line nbias over every mode change
      - at most 10
-     - 0.5823
+     - 0.5819
      - mV
      - fast_hot iph=20u
+     - met on the schematic
+   * - Log range: OUT within 1 mV of its new level after each mode change, log normal to log test low, log test high and back
+     - at most 100
+     - 129.84
+     - us
+     - fast_hot iph=20n logarithmic=1
+     - missed on the schematic
+   * - Log range: movement of the reference line nbias over every mode change
+     - at most 10
+     - 0.4458
+     - mV
+     - fast_hot iph=20n logarithmic=1
      - met on the schematic
    * - Current into inn from everything but the photodiode, dark, every mode
      - at most 50
@@ -412,37 +428,37 @@ typical is in the limitations below.
      - met on the schematic
    * - Log range: OUT at 20 pA of light
      - at least 1.32
-     -  
+     - 1.4574
      - V
-     -  
-     - not measured
+     - fast_hot
+     - met on the schematic
    * - Log range: OUT at 100 nA of light
      - at most 2.15
-     -  
+     - 2.062
      - V
-     -  
-     - not measured
+     - slow_cold
+     - met on the schematic
    * - Log range: current read through the line of OUT at 10 nA and 100 nA, worst error from 20 pA to 100 nA, nominal
      - at most 5
-     -  
+     - 4.4047
      - %
-     -  
-     - not measured
+     - slow_cold
+     - met on the schematic
    * - Log range: OUT at 1 nA across VDD 3.0, 3.3 and 3.6 V, typical process and temperature
      - at most 1
-     - 0.11849
+     - 0.11848
      - mV
      - typical
      - met on the schematic
    * - Log range: OUT at 1 nA across VDD 3.0, 3.3 and 3.6 V
      - at most 1
-     -  
+     - 0.212
      - mV
-     -  
-     - not measured
+     - slow_cold
+     - met on the schematic
    * - Log range: OUT within 1 % of the final current after light steps from 1 nA to 100 pA
      - at most 20
-     - 9.9388
+     - 9.9375
      - ms
      - typical
      - met on the schematic
@@ -466,37 +482,37 @@ typical is in the limitations below.
      - met on the schematic
    * - OUT within 1 mV (linear) or 1 % of current (log) of its final level after LOG goes 0 to 1 and 1 to 0 at 20 nA, and 1 to 0 at 20 uA
      - at most 1000
-     - 321.86
+     - 321.91
      - us
      - typical iph=20n transition=1
      - met on the schematic
    * - OUT within 1 mV of its final level after LOG goes 1 to 0 at 20 uA, no latch on the way back
      - at most 1000
-     - 12.448
+     - 8.9649
      - us
      - typical iph=20u transition=3
      - met on the schematic
    * - Log range: loop phase margin with the photodiode and 10 pF
      - at least 55
-     - 56.265
+     - 56.267
      - deg
      - typical iph=100n logarithmic=1
      - met on the schematic
    * - Log range: loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop
      - at least 60
-     - 70.507
+     - 69.212
      - dB
      - typical iph=20p logarithmic=1
      - met on the schematic
    * - Log range: loop phase margin in log test low, photodiode parked
      - at least 55
-     - 74.788
+     - 74.783
      - deg
      - typical logarithmic=1 tm0=1 tm1=0
      - met on the schematic
    * - Log range: loop phase margin in log test high, photodiode parked
      - at least 55
-     - 57.591
+     - 57.59
      - deg
      - typical logarithmic=1 tm0=0 tm1=1
      - met on the schematic
@@ -518,21 +534,27 @@ typical is in the limitations below.
      - %
      - fast_hot sample 6
      - met on the schematic
+   * - Log range: current error after the log fit through the 10 nA and 100 nA test readings, 20 pA to 100 nA, nominal, every corner
+     - at most 10
+     - 4.4874
+     - %
+     - slow_cold
+     - met on the schematic
    * - Log range: current error after the log fit through the 10 nA and 100 nA test readings, 20 pA to 100 nA, nominal
      - at most 10
-     - 3.1427
+     - 2.9064
      - %
      - typical
      - met on the schematic
    * - Start-up with LOG high and 100 nA of light, OUT within 1 % of current after VDD ramps from 0
      - at most 1000
-     - 130.75
+     - 130.56
      - us
      - typical
      - met on the schematic
    * - OUT within 10 uV (0.2 nA at 50 kOhm) of its new level after each mode change, reported for the calibration wait
      - no limit
-     - 47.234
+     - 47.242
      - us
      - typical iph=20n
      - measured on the schematic (stretch)
@@ -674,13 +696,16 @@ one calibration is not yet held by any row. These items stay open in
 - after a mode change in the log range OUT takes about 120 to 130 us to
   settle within 1 mV, against 100 us in the linear range, when log test
   high returns to log normal at 20 nA, so wait at least 200 us after a
-  mode change in the log range (the 10 uV figures of the same runs are 161
+  mode change in the log range (the 10 uV figures of single runs were 161
   to 181 us);
 - the net leakage into inn in log normal at fast_hot is 10.45 pA against
   10 pA, 3 % of a 20 pA reading beside the 320 pA of dark current;
-- the leakage bench has no run at tenfold tighter tolerances
-  (``doc/tolerance_check.md``), and the OTA's DC bench keeps a 10 GOhm shunt
-  on every node.
+- the leakage bench has no run at tenfold tighter tolerances, and the
+  OTA's DC bench keeps a 10 GOhm shunt on every node;
+- the log calibration over 20 mismatch seeds runs outside CI (``make
+  log-calibration-seeds``, worst 7.31 % at slow_cold, in
+  ``doc/log_calibration_seeds.md``); in CI it is held on nominal devices
+  at every corner.
 
 What the CI run does not cover:
 

@@ -362,6 +362,10 @@ the sources of b2b6b8b); a nominal row holds every corner in CI. The
 benches with the longest single runs (leakage, range_settle, startup, loop
 and settle) now come first in the configuration.
 
+.ci/run of a758a74 then took 26 min 24 s, with 1404 s in the spec check.
+The leakage and range_settle runs still ended last, so signoff does not
+start runs strictly in the configuration's order.
+
 Injectors from one unit
 -----------------------
 
@@ -698,10 +702,27 @@ bench runs its three cases with the shunt off at the same tolerances (322,
 34 and 12 us at typical).
 
 Each log bench has a parameter tight that makes abstol and reltol tenfold
-tighter, and ``make tolerance-check`` runs each at both into
-``doc/tolerance_check.md``. A ``reset`` in ngspice drops options set in
-the control section, so the benches that reset between runs set them again
-after each reset.
+tighter, and ``make tolerance-check`` runs each at both and writes
+``doc/tolerance_check.md``. That target has not yet run on the final
+sources of this work, so the file is not in the tree. Its runs on the
+working tree with the NMOS photodiode switches (see "Leakage in the log
+range"), at typical, each at its own and then at tenfold tighter
+tolerances:
+
+- log supply sensitivity 0.119267 and 0.119267 mV;
+- log settling 9.9362 and 9.9384 ms;
+- log calibration error, nominal, 2.94903 and 2.94903 %;
+- log start-up 136.43 and 136.50 us;
+- log phase margin 78.8908, 78.6481 and 56.2696 degrees at 20 pA, 1 nA
+  and 100 nA, the same at both;
+- range settling 321.91 and 321.94 us, 33.64 and 33.66 us, and at 20 uA
+  (with the earlier 2 ms run) 13.114 and 13.123 us;
+- the leakage bench at fast_hot: 4.197 pA, and at abstol 1e-16 its
+  start-up transient stopped ("timestep too small"), so it has no
+  tenfold check.
+
+A ``reset`` in ngspice drops options set in the control section, so the
+benches that reset between runs set them again after each reset.
 
 Supply ramps that stopped
 -------------------------
@@ -745,7 +766,8 @@ into inn, so OUT has no level there). The first run at slow_cold gave no
 figure: the start-up at 20 nA had not settled by the first change at
 400 us, and OUT still moved 218 uV over the last 50 us of a hold. The first
 hold is now 1 ms longer in the log range. Single runs at the three corners
-then read 118.8 to 129.5 us against the 100 us of the linear row, set by
+then read 118.8 to 129.5 us against the 100 us of the linear row (118.9 to
+129.8 us in the CI run of b2b6b8b), set by
 the change from log test high (100 nA) back to 20 nA: OUT falls 42 mV, and
 MLG's current, which falls with it, discharges Clog and the input node, a
 time constant of about 34 us at 20 nA. The changes into log test low and

@@ -326,8 +326,9 @@ Review of the drawn core and the model
        bench runs again at tenfold tighter tolerances and gives no figure
        if OUT moves by more than 20 uV; every other log bench takes a tight
        parameter for ``make tolerance-check``.
-     - log_transfer's tolerance_shift_uv; ``make tolerance-check``,
-       recorded in doc/tolerance_check.md
+     - log_transfer's tolerance_shift_uv; ``make tolerance-check``, whose
+       earlier runs are in the design notes ("A DC method for the log
+       range"); the leakage bench's tight run stops (signoff/pending)
    * - calibrate() refused a good part calibrated with IREF 2 % high.
      - The transimpedance window is widened by the 2 % IREF tolerance of
        the datasheet, to 43.12 to 57.12 kOhm.

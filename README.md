@@ -74,12 +74,13 @@ at VW) carries the photocurrent, with Clog alone across it.
 ## Results
 
 The table is the spec/table.md of `signoff run signoff/waimon.toml` as
-`.ci/run` ran it in a clean clone of commit 78fad2d with an empty HOME, at
+`.ci/run` ran it in a clean clone of commit a758a74 with an empty HOME, at
 the typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs)
 and fast_hot (ff, 3.6 V, 85 C, passives bcs) corners, with 20 mismatch
 seeds for the gain, hysteresis and calibration rows. That whole run of
-`.ci/run` took 20 min 17 s on the 8 cores of this machine. The commit after it
-changes documents only.
+`.ci/run` took 26 min 24 s on the 8 cores of this machine, inside the 30
+minutes but over the 15 aimed at (design notes, "Bench cost"). The commit
+after it changes documents and the wording of `signoff/pending` only.
 
 Every locked row of the specification is met at every corner with the log
 range's parts in place. The log range's DC rows (OUT at 20 pA and 100 nA,
@@ -103,8 +104,9 @@ The log benches take their DC figures from transients at the corner's own
 supply: a start-up with 100 nA of light, then a staircase of light down to
 20 pA in which each level is held in proportion to 1 / I and read at its
 end (`benches/log_stair.inc`). They run without the sign-off shunt, at
-abstol 1e-15 and reltol 1e-6, and `make tolerance-check` reruns each at
-tenfold tighter tolerances into `doc/tolerance_check.md`.
+abstol 1e-15 and reltol 1e-6. `make tolerance-check` reruns each at tenfold
+tighter tolerances and writes `doc/tolerance_check.md`; it has not run on
+these sources yet, and its earlier runs are in the design notes.
 
 Every channel bench simulates tia_core as extracted from its drawn layout
 (capacitance only, with the isolated-well junctions attached at its ports).
@@ -144,31 +146,34 @@ extracted core alone inside 44 to 56 kOhm.
 | Loop phase margin in every mode, photodiode parked in the test modes | at least 55 | 70.836 | deg | fast_hot tm0=0 tm1=0 | 70.836 | 79.3 | met on the schematic |
 | Start-up with light present, fast and 20 ms VDD ramps | at most 200 | 102.43 | us | fast_hot iph=20n tramp=10u | 0 | 102.43 | met on the schematic |
 | A lone 50 kOhm rppd in .noise gives 4kTR | at least 0.9, at most 1.1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| OUT within 1 mV of its new level after each mode change, normal to test low, high, zero and back | at most 100 | 65.39 | us | slow_cold iph=20u | 25.849 | 65.39 | met on the schematic |
-| Movement of the reference line nbias over every mode change | at most 10 | 0.5823 | mV | fast_hot iph=20u | 0.47 | 0.5823 | met on the schematic |
+| OUT within 1 mV of its new level after each mode change, normal to test low, high, zero and back | at most 100 | 65.391 | us | slow_cold iph=20u | 25.849 | 65.391 | met on the schematic |
+| Movement of the reference line nbias over every mode change | at most 10 | 0.5819 | mV | fast_hot iph=20u | 0.471 | 0.5819 | met on the schematic |
+| Log range: OUT within 1 mV of its new level after each mode change, log normal to log test low, log test high and back | at most 100 | 129.84 | us | fast_hot iph=20n logarithmic=1 | 118.91 | 129.84 | missed on the schematic |
+| Log range: movement of the reference line nbias over every mode change | at most 10 | 0.4458 | mV | fast_hot iph=20n logarithmic=1 | 0.4 | 0.4458 | met on the schematic |
 | Current into inn from everything but the photodiode, dark, every mode | at most 50 | 19.791 | pA | fast_hot tm0=0 tm1=0 | 13.082 | 19.791 | met on the schematic |
 | Stage 1 closed form against the DC sweep of ota_stage1 over +-60 mV, worst output-current difference as a share of full scale | at most 15 | 5.9044 | % | fast_hot | 5.1868 | 5.9044 | met on the schematic |
-| Log range: OUT at 20 pA of light | at least 1.32 |  | V |  |  |  | not measured |
-| Log range: OUT at 100 nA of light | at most 2.15 |  | V |  |  |  | not measured |
-| Log range: current read through the line of OUT at 10 nA and 100 nA, worst error from 20 pA to 100 nA, nominal | at most 5 |  | % |  |  |  | not measured |
-| Log range: OUT at 1 nA across VDD 3.0, 3.3 and 3.6 V, typical process and temperature | at most 1 | 0.11849 | mV | typical | 0.11849 | 0.11849 | met on the schematic |
-| Log range: OUT at 1 nA across VDD 3.0, 3.3 and 3.6 V | at most 1 |  | mV |  |  |  | not measured |
-| Log range: OUT within 1 % of the final current after light steps from 1 nA to 100 pA | at most 20 | 9.9388 | ms | typical | 9.9388 | 9.9388 | met on the schematic |
+| Log range: OUT at 20 pA of light | at least 1.32 | 1.4574 | V | fast_hot | 1.4574 | 1.891 | met on the schematic |
+| Log range: OUT at 100 nA of light | at most 2.15 | 2.062 | V | slow_cold | 1.6335 | 2.062 | met on the schematic |
+| Log range: current read through the line of OUT at 10 nA and 100 nA, worst error from 20 pA to 100 nA, nominal | at most 5 | 4.4047 | % | slow_cold | 1.4493 | 4.4047 | met on the schematic |
+| Log range: OUT at 1 nA across VDD 3.0, 3.3 and 3.6 V, typical process and temperature | at most 1 | 0.11848 | mV | typical | 0.11848 | 0.11848 | met on the schematic |
+| Log range: OUT at 1 nA across VDD 3.0, 3.3 and 3.6 V | at most 1 | 0.212 | mV | slow_cold | 0.023791 | 0.212 | met on the schematic |
+| Log range: OUT within 1 % of the final current after light steps from 1 nA to 100 pA | at most 20 | 9.9375 | ms | typical | 9.9375 | 9.9375 | met on the schematic |
 | Log range: magnitude of the net leakage into inn, MLG's drain junction included, log normal, dark | at most 10 | 10.454 | pA | fast_hot logarithmic=1 tm0=0 tm1=0 | 10.454 | 10.454 | missed on the schematic |
 | Log range: current into inn from everything but the photodiode, log test low | at most 50 | 5.0996 | pA | fast_hot logarithmic=1 tm0=1 tm1=0 | 5.0996 | 5.0996 | met on the schematic |
 | Log range: current into inn from everything but the photodiode, log test high | at most 50 | 7.7504 | pA | fast_hot logarithmic=1 tm0=0 tm1=1 | 7.7504 | 7.7504 | met on the schematic |
-| OUT within 1 mV (linear) or 1 % of current (log) of its final level after LOG goes 0 to 1 and 1 to 0 at 20 nA, and 1 to 0 at 20 uA | at most 1000 | 321.86 | us | typical iph=20n transition=1 | 33.664 | 321.86 | met on the schematic |
-| OUT within 1 mV of its final level after LOG goes 1 to 0 at 20 uA, no latch on the way back | at most 1000 | 12.448 | us | typical iph=20u transition=3 | 12.448 | 12.448 | met on the schematic |
-| Log range: loop phase margin with the photodiode and 10 pF | at least 55 | 56.265 | deg | typical iph=100n logarithmic=1 | 56.265 | 78.898 | met on the schematic |
-| Log range: loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop | at least 60 | 70.507 | dB | typical iph=20p logarithmic=1 | 70.507 | 131.91 | met on the schematic |
-| Log range: loop phase margin in log test low, photodiode parked | at least 55 | 74.788 | deg | typical logarithmic=1 tm0=1 tm1=0 | 74.788 | 74.788 | met on the schematic |
-| Log range: loop phase margin in log test high, photodiode parked | at least 55 | 57.591 | deg | typical logarithmic=1 tm0=0 tm1=1 | 57.591 | 57.591 | met on the schematic |
+| OUT within 1 mV (linear) or 1 % of current (log) of its final level after LOG goes 0 to 1 and 1 to 0 at 20 nA, and 1 to 0 at 20 uA | at most 1000 | 321.91 | us | typical iph=20n transition=1 | 33.641 | 321.91 | met on the schematic |
+| OUT within 1 mV of its final level after LOG goes 1 to 0 at 20 uA, no latch on the way back | at most 1000 | 8.9649 | us | typical iph=20u transition=3 | 8.9649 | 8.9649 | met on the schematic |
+| Log range: loop phase margin with the photodiode and 10 pF | at least 55 | 56.267 | deg | typical iph=100n logarithmic=1 | 56.267 | 78.894 | met on the schematic |
+| Log range: loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop | at least 60 | 69.212 | dB | typical iph=20p logarithmic=1 | 69.212 | 131.91 | met on the schematic |
+| Log range: loop phase margin in log test low, photodiode parked | at least 55 | 74.783 | deg | typical logarithmic=1 tm0=1 tm1=0 | 74.783 | 74.783 | met on the schematic |
+| Log range: loop phase margin in log test high, photodiode parked | at least 55 | 57.59 | deg | typical logarithmic=1 tm0=0 tm1=1 | 57.59 | 57.59 | met on the schematic |
 | Log range: supply current in log normal mode at 100 nA, photocurrent excluded | at most 100 | 44.526 | uA | typical iph=100n logarithmic=1 | 44.526 | 44.526 | met on the schematic |
 | Photocurrent error after three-point correction, 200 nA to 20 uA, DC, mismatch | at most 3 | 0.4847 | % | fast_hot sample 6 | 0.037167 | 0.4847 | met on the schematic |
 | Photocurrent error after three-point correction at 5 nA, DC, mismatch | at most 10 | 6.6853 | % | fast_hot sample 6 | 0.019412 | 6.6853 | met on the schematic |
-| Log range: current error after the log fit through the 10 nA and 100 nA test readings, 20 pA to 100 nA, nominal | at most 10 | 3.1427 | % | typical | 3.1427 | 3.1427 | met on the schematic |
-| Start-up with LOG high and 100 nA of light, OUT within 1 % of current after VDD ramps from 0 | at most 1000 | 130.75 | us | typical | 130.75 | 130.75 | met on the schematic |
-| OUT within 10 uV (0.2 nA at 50 kOhm) of its new level after each mode change, reported for the calibration wait | no limit | 47.234 | us | typical iph=20n | 44.716 | 69.778 | measured on the schematic (stretch) |
+| Log range: current error after the log fit through the 10 nA and 100 nA test readings, 20 pA to 100 nA, nominal, every corner | at most 10 | 4.4874 | % | slow_cold | 1.5942 | 4.4874 | met on the schematic |
+| Log range: current error after the log fit through the 10 nA and 100 nA test readings, 20 pA to 100 nA, nominal | at most 10 | 2.9064 | % | typical | 2.9064 | 2.9064 | met on the schematic |
+| Start-up with LOG high and 100 nA of light, OUT within 1 % of current after VDD ramps from 0 | at most 1000 | 130.56 | us | typical | 130.56 | 130.56 | met on the schematic |
+| OUT within 10 uV (0.2 nA at 50 kOhm) of its new level after each mode change, reported for the calibration wait | no limit | 47.242 | us | typical iph=20n | 44.718 | 69.746 | measured on the schematic (stretch) |
 
 The records that are too long for CI come from the model: the 1,000-point
 transfer and the corrected error over 5,000 draws at each corner, in
