@@ -182,7 +182,9 @@ without IREF sits at 2.6 to 3.4 V and would otherwise read 30 to 40 uA.
 In the log range, set LOG high, read OUT in log test low (10 nA) and log
 test high (100 nA), waiting at least 200 us after each change (at 20 nA of
 light OUT is within 10 uV of its new level at most 181 us after a change,
-in single runs of the settle bench at the three corners), and fit
+in single runs of the settle bench at the three corners on the working tree
+before a758a74, with the photodiode switches as NMOS switches alone), and
+fit
 OUT = a + b log10(I) through the two:
 
 .. code-block:: python
@@ -696,8 +698,11 @@ one calibration is not yet held by any row. These items stay open in
 - after a mode change in the log range OUT takes about 120 to 130 us to
   settle within 1 mV, against 100 us in the linear range, when log test
   high returns to log normal at 20 nA, so wait at least 200 us after a
-  mode change in the log range (the 10 uV figures of single runs were 161
-  to 181 us);
+  mode change in the log range (the 10 uV figures of the single runs named
+  under "Calibration" were 161 to 181 us);
+- the log loop's margin is shown at 20 pA, 1 nA and 100 nA at the typical
+  corner only, and not above 100 nA, where it falls (design review,
+  "Review of the first cut of the log range", R22);
 - the net leakage into inn in log normal at fast_hot is 10.45 pA against
   10 pA, 3 % of a 20 pA reading beside the 320 pA of dark current;
 - the leakage bench has no run at tenfold tighter tolerances, and the

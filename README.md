@@ -80,24 +80,26 @@ and fast_hot (ff, 3.6 V, 85 C, passives bcs) corners, with 20 mismatch
 seeds for the gain, hysteresis and calibration rows. That whole run of
 `.ci/run` took 26 min 24 s on the 8 cores of this machine, inside the 30
 minutes but over the 15 aimed at (design notes, "Bench cost"). The commit
-after it changes documents and the wording of `signoff/pending` only.
+after it changes documents and `signoff/pending` only.
 
 Every locked row of the specification is met at every corner with the log
 range's parts in place. The log range's DC rows (OUT at 20 pA and 100 nA,
 conformance, supply sensitivity and the log calibration error) are met at
 every corner; the log calibration over 20 seeds is recorded outside CI by
 `make log-calibration-seeds` (worst 7.31 % at slow_cold), since with it
-`.ci/run` took 30 minutes or more. Its
-loop, settling and start-up rows stand at the typical corner so far. Two
-rows miss and stand in `signoff/pending` with their figures: the net leakage
-into inn in log normal at fast_hot (10.45 pA against 10 pA), and OUT
-settling within 1 mV after a mode change in the log range, which takes about
-120 to 130 us against the linear range's 100 us when log test high (100 nA)
-returns to log normal at 20 nA. The list also records that ota_dc keeps a 10
-GOhm shunt on every node, that the leakage bench has no run at tenfold
-tighter tolerances, that the cells other than tia_core are not drawn, and
-that the bias cell keeps an unused VREF port. All five planted faults were
-caught, the log element's well wired to VDD by the log supply row at
+`.ci/run` took 30 minutes or more. Its loop, settling and start-up rows
+stand at the typical corner so far. Two rows miss and stand in
+`signoff/pending` with their figures: the net leakage into inn in log normal
+at fast_hot (10.45 pA against 10 pA), and OUT settling within 1 mV after a
+mode change in the log range, which takes about 120 to 130 us against the
+linear range's 100 us when log test high (100 nA) returns to log normal at
+20 nA. The list also records that ota_dc keeps a 10 GOhm shunt on every
+node, that the leakage bench has no run at tenfold tighter tolerances, that
+the cells other than tia_core are not drawn, and that the bias cell keeps an
+unused VREF port. It also records that the log loop's margin is not shown
+above 100 nA, where the design review found it falling, and that this CI
+run's time leaves little margin under 30 minutes. All five planted faults
+were caught, the log element's well wired to VDD by the log supply row at
 typical.
 
 The log benches take their DC figures from transients at the corner's own
