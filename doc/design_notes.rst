@@ -724,6 +724,13 @@ tolerances:
 A ``reset`` in ngspice drops options set in the control section, so the
 benches that reset between runs set them again after each reset.
 
+Two bench slips on the way: the loop bench's light first took
+min(1, 100 nA / iph) as the base of its fall, which is 1 below 100 nA, so
+the light sat at iph from the start and the 20 pA point again did not
+settle (max is right); and signoff writes no values for a row of which one
+run gave none, so the leakage bench's tolerance check runs its two cases
+into two folders.
+
 Supply ramps that stopped
 -------------------------
 
