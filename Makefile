@@ -8,14 +8,15 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := tia_core ota_stage1 bias testgen tgate nswitch modedec fbswitch
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 BENCHES  := transfer ota_dc loop closed noise calibration supply startup settle leakage \
-            log_transfer log_supply log_settle range_settle startup_log log_calibration
+            log_transfer log_supply log_settle range_settle startup_log log_calibration \
+            log_overload log_iref
 BENCH    ?= transfer
 JOBS     ?= 8
 CORNER   ?= typical
 CONFIG   := signoff/waimon.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots records crossings tolerance-check log-calibration-seeds logic-bench logic-flow mlg-sweep $(BENCHES) clean
+.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots records crossings tolerance-check log-calibration-seeds log-falling-step logic-bench logic-flow mlg-sweep $(BENCHES) clean
 
 all: netlists venv
 
@@ -128,6 +129,8 @@ tolerance-check: netlists venv layout
 	-signoff sim $(CONFIG) log_calibration --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/log_calibration
 	-signoff sim $(CONFIG) startup_log --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/startup_log
 	-signoff sim $(CONFIG) range_settle --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/range_settle
+	-signoff sim $(CONFIG) log_overload --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/log_overload
+	-signoff sim $(CONFIG) log_iref --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/log_iref
 	-signoff sim $(CONFIG) loop --corner typical --samples 0 --at logarithmic=1 --at iph=20p,1n,100n \
 	  --at tm1=0 --at tm0=0 --at tight=0,1 --out $(TOLERANCE)/loop
 	for tight in 0 1; do \
@@ -135,6 +138,7 @@ tolerance-check: netlists venv layout
 	    --at tm0=0 --at tight=$$tight --out $(TOLERANCE)/leakage.tight$$tight; done; true
 	$(PYTHON) tools/tolerance_table.py $(TOLERANCE)/log_supply $(TOLERANCE)/log_settle \
 	  $(TOLERANCE)/log_calibration $(TOLERANCE)/startup_log $(TOLERANCE)/range_settle \
+	  $(TOLERANCE)/log_overload $(TOLERANCE)/log_iref \
 	  $(TOLERANCE)/loop $(TOLERANCE)/leakage.tight0 $(TOLERANCE)/leakage.tight1 \
 	  --out doc/tolerance_check.md
 
@@ -147,6 +151,18 @@ log-calibration-seeds: netlists venv layout
 	  -j $(JOBS) --out build/log_calibration_seeds
 	{ echo '<!-- written by make log-calibration-seeds from build/log_calibration_seeds/spec/table.md -->'; \
 	  cat build/log_calibration_seeds/spec/table.md; } > doc/log_calibration_seeds.md
+
+# The log range's falling step from 100 nA to 20 pA at every corner, outside
+# CI (falling_step/waimon.toml); a run that fails is listed in the record
+log-falling-step: netlists venv layout
+	rm -rf build/log_falling_step
+	-signoff sim falling_step/waimon.toml log_falling_step --corner typical,slow_cold,fast_hot --samples 0 \
+	  -j $(JOBS) --out build/log_falling_step
+	{ echo '<!-- written by make log-falling-step from build/log_falling_step/spec/table.md and values.csv -->'; \
+	  cat build/log_falling_step/spec/table.md; echo; \
+	  echo '| Corner | OUT within 1 % of the whole current (ms) |'; echo '|---|---|'; \
+	  awk -F, 'NR > 1 { printf "| %s | %s |\n", $$2, $$3 }' build/log_falling_step/spec/values.csv; \
+	} > doc/log_falling_step.md
 
 # Sweep of the log element alone at the three corners, outside CI
 mlg-sweep: venv

@@ -33,7 +33,8 @@ rvref vref_src VREF 1k
 * tester reference current into IREF, 1 GOhm output resistance
 * The source's compliance stops at VDD, as the pad's ESD diode would, so that
 * IREF does not charge to kilovolts before the supply is up.
-biref 0 IREF i=1u * min(1, max(0, (v(VDD) - v(IREF)) / 0.1))
+.param iref=1u
+biref 0 IREF i={iref} * min(1, max(0, (v(VDD) - v(IREF)) / 0.1))
 riref IREF 0 1G
 
 * photodiode: 2 pF, photocurrent and leakage drawn from PD

@@ -221,6 +221,7 @@ These targets run what CI leaves out or prints on its own:
 | `make logic-bench`, `make logic-flow` | run the decoder's bench and its OpenROAD flow alone |
 | `make mlg-sweep` | sweeps the log element alone at the three corners (the table in the design notes, "Log element") |
 | `make log-calibration-seeds` | runs the log calibration over 20 mismatch seeds at all three corners (`seeds/waimon.toml`) and writes `doc/log_calibration_seeds.md` |
+| `make log-falling-step` | runs the log range's falling step from 100 nA to 20 pA at all three corners (`falling_step/waimon.toml`) and writes `doc/log_falling_step.md` |
 | `make tolerance-check` | runs each log bench at the typical corner (leakage at fast_hot) at its own and at tenfold tighter abstol and reltol, and writes `doc/tolerance_check.md` |
 
 ## Sign-off
