@@ -189,23 +189,44 @@ OUT = a + b log10(I) through the two:
 
 .. code-block:: python
 
-   from waimon.correction import calibrate_log, correct_log
+   from waimon.correction import calibrate, calibrate_log, correct_log, source_resistance
 
-   calibration = calibrate_log(v_low, v_high)
-   iph = correct_log(calibration, v_out)
+   linear = calibrate(v_zero, v_low_linear, v_high_linear)
+   calibration = calibrate_log(v_low, v_high, temp_c, v_ref, source_resistance(linear))
+   iph = correct_log(calibration, v_out, temp_c=die_temp_c)
+   iph = correct_log(calibration, v_out, field=(v_low_field, v_high_field))
 
-``calibrate_log`` refuses readings that fall instead of rising and a slope
-outside 41.6 to 78.2 mV per decade, which is UT ln 10 over -40 to 85 C with
-10 % of margin. ``correct_log`` refuses a reading above 115 % of the 100 nA
-level. Log test zero has no settled reading and is not used. The log range
-reads the photodiode's whole current, light and dark, and its dark current
-(320 pA at 85 C) cannot be calibrated out.
+``calibrate_log`` takes the temperature at calibration, the VREF applied
+and the log element's source resistance Rs. ``source_resistance`` takes Rs
+from the linear transimpedance less the closed Rf T (0.285 kOhm at
+typical) by the ratio of their segments. The present channel has no source
+resistor, so Rs is 0. The fit removes I Rs from both readings and keeps
+the intercept's fixed part, C = a - VREF + b log10(10 nA), as one voltage.
+It refuses readings that fall instead of rising, a slope outside 41.6 to
+78.2 mV per decade, which is UT ln 10 over -40 to 85 C with 10 % of margin,
+and a calibration temperature outside -40 to 85 C.
+
+``correct_log`` takes either the die temperature or a field pair of log
+test low and high readings taken later, never both. It solves
+OUT = VREF + C + b(T) log10(I / Iref(T)) + I Rs(T), with b scaled by the
+absolute temperature and Iref and Rs by the rppd coefficients of the
+kit's model (170 ppm/K and 0.4 ppm/K2). A field pair gives b(T), and so
+the temperature, from its difference once I Rs is removed. Each kelvin of
+error in the die temperature costs about 2 % of reading at 20 pA, so the
+die temperature must be known to 1 K, or a field pair used instead.
+``correct_log`` refuses a reading above 115 % of the 100 nA level at that
+temperature, and a temperature or field pair that puts the slope outside
+the window above. Log test zero has no settled reading and is not used.
+The log range reads the photodiode's whole current, light and dark, and its
+dark current (320 pA at 85 C) cannot be calibrated out.
 After the log fit the error from 20 pA to 100 nA is at most 4.49 % on
 nominal devices at the three corners of the CI run below, and at most
 7.31 % over 20 mismatch seeds at each corner in ``make
-log-calibration-seeds``. Calibrate at the temperature of use: the log
-intercept drifts with temperature, and the correction does not yet take a
-die temperature.
+log-calibration-seeds``. Calibrate at the temperature of use: the present
+log element's intercept drifts by about -1.9 mV/K, which the correction
+over temperature does not remove, since that drift is not proportional to
+absolute temperature. A part calibrated at 27 C reads 10 nA as 5.7 uA at
+-40 C and as 0.16 nA at 85 C (drift bench, typical).
 
 Two errors stay after calibration and grow towards low currents. The
 photodiode's own leakage (5 pA at 25 C, 320 pA at 85 C) flows only in normal

@@ -1,9 +1,13 @@
 """Correction tests"""
 
 import math
+import os
+import re
+from pathlib import Path
 
 import pytest
 
+from waimon.constants import RF_SWITCH_OHM, RPPD_TC1, RPPD_TC2, RPPD_TNOM_C, RS_SEGMENTS, rppd_ratio
 from waimon.correction import (
     IREF_TOLERANCE,
     LOG_SLOPE_MAX_V,
@@ -19,6 +23,9 @@ from waimon.correction import (
     calibrate_three_point,
     correct,
     correct_log,
+    log_current,
+    log_state,
+    source_resistance,
 )
 
 VREF = 1.2
@@ -39,6 +46,32 @@ def readings(rt=RT, offset=OFFSET, i_low=100e-9, i_high=10e-6):
 
 def log_level(current, slope=LOG_SLOPE):
     return LOG_AT_10N + slope * math.log10(current / 10e-9)
+
+
+def log_fit(v_low, v_high, temp_c=27.0, vref=VREF, rs_ohm=0.0):
+    return calibrate_log(v_low, v_high, temp_c, vref, rs_ohm)
+
+
+# Log range over temperature: 0.4 V of fixed intercept, 59.5 mV per decade
+# at 27 C and a 250 kOhm source resistor
+FIXED = 0.4
+RS = 250e3
+
+
+def law(current, temp_c, fixed=FIXED, rs_ohm=RS, slope=LOG_SLOPE, cal_c=27.0):
+    ratio = rppd_ratio(temp_c, cal_c)
+    slope_t = slope * (temp_c + 273.15) / (cal_c + 273.15)
+    return VREF + fixed + slope_t * math.log10(current * ratio / 10e-9) + current * rs_ohm * ratio
+
+
+def law_fit(fixed=FIXED, rs_ohm=RS, cal_c=27.0):
+    return calibrate_log(
+        law(10e-9, cal_c, fixed, rs_ohm, cal_c=cal_c), law(100e-9, cal_c, fixed, rs_ohm, cal_c=cal_c), cal_c, VREF, rs_ohm
+    )
+
+
+def field_pair(temp_c, fixed=FIXED, rs_ohm=RS):
+    return law(10e-9, temp_c, fixed, rs_ohm), law(100e-9, temp_c, fixed, rs_ohm)
 
 
 # Two-point fit
@@ -251,47 +284,375 @@ def test_log_window_known_values():
 
 def test_log_fit_known_line():
     print("correction: 59.5 mV per decade through 1.60 V at 10 nA")
-    calibration = calibrate_log(LOG_AT_10N, LOG_AT_10N + LOG_SLOPE)
+    calibration = log_fit(LOG_AT_10N, LOG_AT_10N + LOG_SLOPE)
     assert calibration.slope_v == pytest.approx(0.0595, rel=1e-9)
     assert calibration.intercept_v == pytest.approx(2.076, abs=1e-9)
+    assert calibration.fixed_v == pytest.approx(0.4, abs=1e-9)
 
 
 @pytest.mark.parametrize("current", [20e-12, 500e-12, 1e-9, 10e-9, 37e-9, 100e-9])
 def test_log_correction_returns_the_photocurrent(current):
     print(f"correction: {current:g} A read back through the log fit")
-    calibration = calibrate_log(log_level(10e-9), log_level(100e-9))
-    assert correct_log(calibration, log_level(current)) == pytest.approx(current, rel=1e-9)
+    calibration = log_fit(log_level(10e-9), log_level(100e-9))
+    assert correct_log(calibration, log_level(current), temp_c=27.0) == pytest.approx(current, rel=1e-9)
 
 
 def test_log_correction_known_reading():
     print("correction: 1.522589 V reads 500 pA on the typical line")
-    calibration = calibrate_log(1.60, 1.6595)
-    assert correct_log(calibration, 1.5225887) == pytest.approx(500e-12, rel=1e-5)
+    calibration = log_fit(1.60, 1.6595)
+    assert correct_log(calibration, 1.5225887, temp_c=27.0) == pytest.approx(500e-12, rel=1e-5)
 
 
 @pytest.mark.parametrize("slope", [0.0463, 0.0595, 0.0715, 0.0417, 0.0781])
 def test_log_slope_inside_the_window_is_accepted(slope):
     print(f"correction: log slope {slope * 1e3:.1f} mV per decade accepted")
-    assert calibrate_log(1.60, 1.60 + slope).slope_v == pytest.approx(slope, rel=1e-9)
+    assert log_fit(1.60, 1.60 + slope).slope_v == pytest.approx(slope, rel=1e-9)
 
 
 @pytest.mark.parametrize("slope", [0.0045, 0.0415, 0.0783, 0.12])
 def test_log_slope_outside_the_window_is_refused(slope):
     print(f"correction: log slope {slope * 1e3:.1f} mV per decade refused")
     with pytest.raises(CalibrationError, match="41.6 to 78.2 mV"):
-        calibrate_log(1.60, 1.60 + slope)
+        log_fit(1.60, 1.60 + slope)
 
 
 def test_log_readings_swapped_are_refused():
     print("correction: log readings that fall are refused")
     with pytest.raises(CalibrationError, match="fall instead of rising"):
-        calibrate_log(1.6595, 1.60)
+        log_fit(1.6595, 1.60)
 
 
 def test_log_readings_equal_are_refused():
     print("correction: equal log readings, as with no reference current, are refused")
     with pytest.raises(CalibrationError, match="fall instead of rising"):
-        calibrate_log(2.9, 2.9)
+        log_fit(2.9, 2.9)
+
+
+# Log range over temperature
+def test_rppd_coefficients_are_the_kit_values():
+    print("correction: rppd at 170 ppm/K and 0.4 ppm/K2, 1.0112056 at 85 C and 0.9904056 at -40 C")
+    assert RPPD_TC1 == pytest.approx(170e-6, rel=1e-12)
+    assert RPPD_TC2 == pytest.approx(0.4e-6, rel=1e-12)
+    assert rppd_ratio(85.0, 27.0) == pytest.approx(1.0112056, rel=1e-12)
+    assert rppd_ratio(-40.0, 27.0) == pytest.approx(0.9904056, rel=1e-12)
+    assert rppd_ratio(85.0, -40.0) == pytest.approx(1.0112056 / 0.9904056, rel=1e-12)
+
+
+def test_log_fit_removes_i_rs():
+    print("correction: 1.6025 V and 1.6845 V with 250 kOhm give 59.5 mV per decade and 0.4 V fixed")
+    calibration = calibrate_log(1.6025, 1.6845, 27.0, VREF, RS)
+    assert calibration.slope_v == pytest.approx(0.0595, rel=1e-9)
+    assert calibration.fixed_v == pytest.approx(0.4, abs=1e-12)
+    assert calibration.intercept_v == pytest.approx(2.076, abs=1e-12)
+    assert calibration.rs_ohm == RS
+    assert calibration.temp_c == 27.0
+    assert calibration.vref_v == VREF
+
+
+def test_log_fit_without_rs_reads_i_rs_as_slope():
+    print("correction: the same readings without Rs read 82 mV per decade, outside the window")
+    with pytest.raises(CalibrationError, match="82.00 mV per decade"):
+        calibrate_log(1.6025, 1.6845, 27.0, VREF, 0.0)
+
+
+def test_fixed_part_follows_vref():
+    print("correction: the fixed part is taken against the VREF applied")
+    assert calibrate_log(1.6025, 1.6845, 27.0, 1.19, RS).fixed_v == pytest.approx(0.41, abs=1e-12)
+
+
+@pytest.mark.parametrize("temp_c", [-40.0, 0.0, 27.0, 60.0, 85.0])
+@pytest.mark.parametrize("current", [20e-12, 100e-12, 1e-9, 10e-9, 100e-9])
+def test_law_read_back_with_the_die_temperature(temp_c, current):
+    print(f"correction: {current:g} A at {temp_c:g} C read back with the die temperature")
+    calibration = law_fit()
+    assert correct_log(calibration, law(current, temp_c), temp_c=temp_c) == pytest.approx(current, rel=1e-9)
+
+
+@pytest.mark.parametrize("temp_c", [-40.0, 0.0, 27.0, 60.0, 85.0])
+@pytest.mark.parametrize("current", [20e-12, 100e-12, 1e-9, 10e-9, 100e-9])
+def test_law_read_back_with_a_field_pair(temp_c, current):
+    print(f"correction: {current:g} A at {temp_c:g} C read back with a field pair")
+    calibration = law_fit()
+    assert correct_log(calibration, law(current, temp_c), field=field_pair(temp_c)) == pytest.approx(current, rel=1e-9)
+
+
+@pytest.mark.parametrize("temp_c, v_out, expected", [
+    (85.0, 1.55, 1.92336927358e-9),
+    (-40.0, 1.55, 8.27808294446e-10),
+    (-40.0, 1.70, 1.73379847432e-7),
+])
+def test_known_readings_over_temperature(temp_c, v_out, expected):
+    print(f"correction: {v_out} V at {temp_c:g} C reads {expected:.6g} A")
+    assert log_current(law_fit(), v_out, temp_c=temp_c) == pytest.approx(expected, rel=1e-9)
+
+
+def test_intercept_current_follows_r1():
+    print("correction: OUT at VREF + C reads Iref(T), 9.889186 nA at 85 C and 10.096873 nA at -40 C")
+    calibration = law_fit(rs_ohm=0.0)
+    assert correct_log(calibration, 1.6, temp_c=85.0) == pytest.approx(9.88918574027e-9, rel=1e-10)
+    assert correct_log(calibration, 1.6, temp_c=-40.0) == pytest.approx(10.0968734426e-9, rel=1e-10)
+
+
+def test_slope_scales_in_kelvin():
+    print("correction: at -40 C one decade below Iref is 46.218 mV below VREF + C")
+    calibration = law_fit(rs_ohm=0.0)
+    state = log_state(calibration, temp_c=-40.0)
+    assert state.slope_v == pytest.approx(0.0462183075129, rel=1e-11)
+    assert correct_log(calibration, 1.6 - 0.0462183075129, temp_c=-40.0) == pytest.approx(1.00968734426e-9, rel=1e-9)
+
+
+def test_rs_follows_its_coefficient():
+    print("correction: Rs at 85 C is 252.8014 kOhm")
+    state = log_state(law_fit(), temp_c=85.0)
+    assert state.rs_ohm == pytest.approx(252801.4, rel=1e-9)
+    assert state.iref_a == pytest.approx(9.88918574027e-9, rel=1e-10)
+
+
+@pytest.mark.parametrize("offset", [-0.01, 0.01])
+def test_fixed_offset_is_not_scaled(offset):
+    print(f"correction: {offset * 1e3:+.0f} mV of fixed offset stays fixed at -40 C and 85 C")
+    calibration = law_fit(fixed=FIXED + offset)
+    for temp_c in (-40.0, 85.0):
+        v_out = law(20e-12, temp_c, fixed=FIXED + offset)
+        assert correct_log(calibration, v_out, temp_c=temp_c) == pytest.approx(20e-12, rel=1e-9)
+
+
+def test_wrong_die_temperature_costs_the_expected_error():
+    print("correction: 1 K too warm at 27 C reads 20 pA 2.07 % high")
+    calibration = law_fit(rs_ohm=0.0)
+    read = correct_log(calibration, law(20e-12, 27.0, rs_ohm=0.0), temp_c=28.0)
+    slope_ratio = 300.15 / 301.15
+    expected = 10e-9 / rppd_ratio(28.0, 27.0) * (20e-12 / 10e-9) ** slope_ratio
+    assert read == pytest.approx(expected, rel=1e-10)
+    assert read / 20e-12 - 1 == pytest.approx(0.020677, abs=1e-6)
+
+
+@pytest.mark.parametrize("temp_c", [-40.0, 27.0, 85.0])
+def test_field_pair_gives_the_temperature(temp_c):
+    print(f"correction: a field pair at {temp_c:g} C gives that temperature, Rs removed")
+    state = log_state(law_fit(), field=field_pair(temp_c))
+    assert state.temp_c == pytest.approx(temp_c, abs=1e-7)
+    assert state.rs_ohm == pytest.approx(RS * rppd_ratio(temp_c, 27.0), rel=1e-9)
+
+
+def test_field_pair_known_slope():
+    print("correction: a field pair 46.2183 mV apart without Rs reads -40 C")
+    calibration = law_fit(rs_ohm=0.0)
+    state = log_state(calibration, field=(1.6, 1.6 + 0.0462183075129))
+    assert state.temp_c == pytest.approx(-40.0, abs=1e-8)
+
+
+# Limits of the log range over temperature
+def test_die_temperature_window_known_values():
+    print("correction: 59.5 mV at 27 C allows die temperatures from -63.117 to 121.187 C")
+    calibration = law_fit()
+    for temp_c in (-63.11, 121.18):
+        log_state(calibration, temp_c=temp_c)
+    for temp_c in (-63.13, 121.20):
+        with pytest.raises(CalibrationError, match="scales the calibrated slope"):
+            log_state(calibration, temp_c=temp_c)
+
+
+@pytest.mark.parametrize("temp_c", [-273.15, -273.16, -300.0])
+def test_temperature_below_absolute_zero_is_refused(temp_c):
+    print(f"correction: a die temperature of {temp_c} C is refused")
+    with pytest.raises(CalibrationError, match="absolute zero"):
+        correct_log(law_fit(), 1.5, temp_c=temp_c)
+    with pytest.raises(CalibrationError, match="absolute zero"):
+        calibrate_log(1.6025, 1.6845, temp_c, VREF, RS)
+
+
+def test_temperature_just_above_absolute_zero_is_out_of_the_window():
+    print("correction: a die temperature of -273 C is above absolute zero but far outside the window")
+    with pytest.raises(CalibrationError, match="scales the calibrated slope"):
+        correct_log(law_fit(), 1.5, temp_c=-273.0)
+
+
+@pytest.mark.parametrize("temp_c", [-40.0, 85.0])
+def test_calibration_temperature_at_the_window_edge_is_accepted(temp_c):
+    print(f"correction: calibration at {temp_c:g} C accepted")
+    calibration = law_fit(cal_c=temp_c)
+    assert calibration.temp_c == temp_c
+    assert calibration.fixed_v == pytest.approx(FIXED, abs=1e-12)
+
+
+@pytest.mark.parametrize("temp_c", [-40.1, 85.1])
+def test_calibration_temperature_outside_the_window_is_refused(temp_c):
+    print(f"correction: calibration at {temp_c:g} C refused")
+    with pytest.raises(CalibrationError, match="calibration temperature"):
+        calibrate_log(1.6025, 1.6845, temp_c, VREF, RS)
+
+
+def test_reading_at_85_c_below_the_115_na_level_is_corrected():
+    print("correction: 110 nA is read at 85 C")
+    assert correct_log(law_fit(), law(110e-9, 85.0), temp_c=85.0) == pytest.approx(110e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("current", [120e-9, 1e-6])
+def test_reading_at_85_c_above_the_115_na_level_is_refused(current):
+    print(f"correction: {current:g} A at 85 C refused at 1.7047 V")
+    with pytest.raises(OutOfRangeError, match="1.7047 V, the level of 115 nA at 85.0 C"):
+        correct_log(law_fit(), law(current, 85.0), temp_c=85.0)
+    with pytest.raises(OutOfRangeError, match="at 85.0 C"):
+        correct_log(law_fit(), law(current, 85.0), field=field_pair(85.0))
+
+
+def test_log_current_keeps_a_reading_above_the_range():
+    print("correction: log_current reads 1 uA at -40 C where correct_log refuses it")
+    assert log_current(law_fit(), law(1e-6, -40.0), temp_c=-40.0) == pytest.approx(1e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("v_out", [0.95, 2.55])
+def test_reading_near_a_rail_is_refused_over_temperature(v_out):
+    print(f"correction: OUT at {v_out} V refused at -40 C and by a field pair")
+    with pytest.raises(OutOfRangeError, match="near a rail"):
+        correct_log(law_fit(), v_out, temp_c=-40.0)
+    with pytest.raises(OutOfRangeError, match="near a rail"):
+        correct_log(law_fit(), v_out, field=field_pair(-40.0))
+
+
+# Field pair limits
+def test_field_pair_that_falls_is_refused():
+    print("correction: a field pair that falls is refused")
+    low, high = field_pair(85.0)
+    with pytest.raises(CalibrationError, match="field pair falls"):
+        correct_log(law_fit(), 1.5, field=(high, low))
+
+
+def test_field_pair_that_is_flat_is_refused():
+    print("correction: a flat field pair, as with no reference current, is refused")
+    with pytest.raises(CalibrationError, match="field pair falls"):
+        correct_log(law_fit(), 1.5, field=(2.9, 2.9))
+
+
+@pytest.mark.parametrize("slope", [0.0415, 0.0783])
+def test_field_pair_slope_outside_the_window_is_refused(slope):
+    print(f"correction: a field pair {slope * 1e3:.1f} mV apart after Rs is refused")
+    calibration = law_fit(rs_ohm=0.0)
+    with pytest.raises(CalibrationError, match="field pair slope"):
+        correct_log(calibration, 1.5, field=(1.6, 1.6 + slope))
+
+
+@pytest.mark.parametrize("slope", [0.0417, 0.0781])
+def test_field_pair_slope_inside_the_window_is_accepted(slope):
+    print(f"correction: a field pair {slope * 1e3:.1f} mV apart is accepted")
+    calibration = law_fit(rs_ohm=0.0)
+    state = log_state(calibration, field=(1.6, 1.6 + slope))
+    assert state.slope_v == pytest.approx(slope, rel=1e-9)
+    assert state.temp_c == pytest.approx(300.15 * slope / 0.0595 - 273.15, abs=1e-6)
+
+
+def test_field_pair_with_rs_uncounted_is_refused():
+    print("correction: a field pair with 22.5 mV of I Rs left in reads outside the window")
+    calibration = law_fit(rs_ohm=0.0)
+    with pytest.raises(CalibrationError, match="field pair slope"):
+        correct_log(calibration, 1.6, field=field_pair(85.0))
+
+
+# Temperature and field pair given together, neither, or garbled
+def test_both_temperature_and_field_pair_are_refused():
+    print("correction: die temperature and field pair together are refused")
+    with pytest.raises(CalibrationError, match="exactly one"):
+        correct_log(law_fit(), 1.6, temp_c=27.0, field=field_pair(27.0))
+
+
+def test_neither_temperature_nor_field_pair_is_refused():
+    print("correction: a log reading with neither die temperature nor field pair is refused")
+    with pytest.raises(CalibrationError, match="exactly one"):
+        correct_log(law_fit(), 1.6)
+    with pytest.raises(CalibrationError, match="exactly one"):
+        log_current(law_fit(), 1.6)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), "27", True, [27.0]])
+def test_bad_die_temperature_is_refused(bad):
+    print(f"correction: die temperature {bad!r} refused")
+    with pytest.raises(CalibrationError, match="die temperature"):
+        correct_log(law_fit(), 1.6, temp_c=bad)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "27", True])
+def test_bad_calibration_temperature_is_refused(bad):
+    print(f"correction: calibration temperature {bad!r} refused")
+    with pytest.raises(CalibrationError, match="calibration temperature"):
+        calibrate_log(1.6025, 1.6845, bad, VREF, RS)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "1.2"])
+def test_bad_log_vref_is_refused(bad):
+    with pytest.raises(CalibrationError, match="VREF"):
+        calibrate_log(1.6025, 1.6845, 27.0, bad, RS)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), float("inf"), -1.0, "250k", True])
+def test_bad_rs_is_refused(bad):
+    print(f"correction: Rs {bad!r} refused")
+    with pytest.raises(CalibrationError, match="Rs"):
+        calibrate_log(1.6025, 1.6845, 27.0, VREF, bad)
+
+
+@pytest.mark.parametrize("bad", ["1.6", 1.6, (1.6,), (1.6, 1.7, 1.8), None])
+def test_garbled_field_pair_is_refused(bad):
+    print(f"correction: field pair {bad!r} refused")
+    with pytest.raises(CalibrationError, match="field pair"):
+        correct_log(law_fit(), 1.6, field=bad)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "1.6"])
+@pytest.mark.parametrize("position", [0, 1])
+def test_bad_field_reading_is_refused(bad, position):
+    values = list(field_pair(27.0))
+    values[position] = bad
+    with pytest.raises(CalibrationError, match="field log test"):
+        correct_log(law_fit(), 1.6, field=tuple(values))
+
+
+def test_linear_calibration_is_not_a_log_calibration():
+    with pytest.raises(CalibrationError, match="log calibration"):
+        correct_log(calibrate(*readings()), 1.6, temp_c=27.0)
+
+
+# Rs from the linear calibration
+def test_source_resistance_from_the_linear_fit():
+    print("correction: 50 kOhm less the 285 ohm T, times 40 / 8, is 248.575 kOhm")
+    calibration = calibrate(*readings())
+    assert source_resistance(calibration, 285.0, 40) == pytest.approx(248575.0, rel=1e-12)
+    assert source_resistance(calibration, 0.0, 40) == pytest.approx(250000.0, rel=1e-12)
+
+
+def test_source_resistance_defaults():
+    print("correction: the default Rs takes the nominal T and the channel's Rs segment count")
+    calibration = calibrate(*readings())
+    assert RF_SWITCH_OHM == pytest.approx(285.0)
+    assert source_resistance(calibration) == pytest.approx((50e3 - RF_SWITCH_OHM) * RS_SEGMENTS / 8, abs=1e-9)
+
+
+@pytest.mark.parametrize("switch_ohm", [-1.0, float("nan"), "285", None])
+def test_bad_switch_resistance_is_refused(switch_ohm):
+    with pytest.raises(CalibrationError, match="Rf T"):
+        source_resistance(calibrate(*readings()), switch_ohm, 40)
+
+
+@pytest.mark.parametrize("below, accepted", [(1.0, True), (0.0, False), (-10e3, False)])
+def test_switch_larger_than_the_transimpedance_is_refused(below, accepted):
+    calibration = calibrate(*readings())
+    switch_ohm = calibration.rt_ohm - below
+    if accepted:
+        assert source_resistance(calibration, switch_ohm, 40) == pytest.approx(5.0, rel=1e-6)
+    else:
+        with pytest.raises(CalibrationError, match="leaves nothing"):
+            source_resistance(calibration, switch_ohm, 40)
+
+
+@pytest.mark.parametrize("segments", [-1, 2.5, "40", True])
+def test_bad_segment_count_is_refused(segments):
+    with pytest.raises(CalibrationError, match="segment count"):
+        source_resistance(calibrate(*readings()), 285.0, segments)
+
+
+def test_source_resistance_needs_a_linear_calibration():
+    with pytest.raises(CalibrationError, match="linear calibration"):
+        source_resistance(law_fit(), 285.0, 40)
 
 
 # Range of later readings
@@ -332,24 +693,24 @@ def test_linear_reading_at_the_floor_is_corrected():
 
 def test_log_reading_below_the_115_na_level_is_corrected():
     print("correction: 110 nA is read in the log range")
-    calibration = calibrate_log(log_level(10e-9), log_level(100e-9))
-    assert correct_log(calibration, log_level(110e-9)) == pytest.approx(110e-9, rel=1e-9)
+    calibration = log_fit(log_level(10e-9), log_level(100e-9))
+    assert correct_log(calibration, log_level(110e-9), temp_c=27.0) == pytest.approx(110e-9, rel=1e-9)
 
 
 @pytest.mark.parametrize("current", [120e-9, 1e-6])
 def test_log_reading_above_the_115_na_level_is_refused(current):
     print(f"correction: {current:g} A is refused as beyond the log range")
-    calibration = calibrate_log(log_level(10e-9), log_level(100e-9))
+    calibration = log_fit(log_level(10e-9), log_level(100e-9))
     with pytest.raises(OutOfRangeError, match="1.6631 V"):
-        correct_log(calibration, log_level(current))
+        correct_log(calibration, log_level(current), temp_c=27.0)
 
 
 @pytest.mark.parametrize("v_out", [0.95, 2.55, 3.3])
 def test_log_reading_near_a_rail_is_refused(v_out):
     print(f"correction: log OUT at {v_out} V refused as near a rail")
-    calibration = calibrate_log(1.90, 1.90 + 0.0780)
+    calibration = log_fit(1.90, 1.90 + 0.0780)
     with pytest.raises(OutOfRangeError, match="near a rail"):
-        correct_log(calibration, v_out)
+        correct_log(calibration, v_out, temp_c=27.0)
 
 
 def test_out_of_range_is_a_calibration_error():
@@ -381,7 +742,7 @@ def test_bad_log_reading_is_refused(bad, position):
     values = [1.60, 1.6595]
     values[position] = bad
     with pytest.raises(CalibrationError, match="log test"):
-        calibrate_log(*values)
+        log_fit(*values)
 
 
 @pytest.mark.parametrize("bad", [None, float("nan"), float("inf"), "1.3"])
@@ -390,7 +751,7 @@ def test_bad_later_reading_is_refused(bad):
     with pytest.raises(CalibrationError, match="output reading"):
         correct(calibrate(*readings()), bad)
     with pytest.raises(CalibrationError, match="output reading"):
-        correct_log(calibrate_log(1.60, 1.6595), bad)
+        correct_log(log_fit(1.60, 1.6595), bad, temp_c=27.0)
 
 
 def test_missing_readings_are_refused():
@@ -399,7 +760,41 @@ def test_missing_readings_are_refused():
         calibrate_three_point(1.203, 1.208)
     with pytest.raises(TypeError):
         calibrate_log(1.60)
+    with pytest.raises(TypeError):
+        calibrate_log(1.60, 1.6595)
 
 
 def test_refusal_is_a_value_error():
     assert issubclass(CalibrationError, ValueError)
+
+
+# rppd coefficients against the kit
+def kit_file(*parts):
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", *parts)
+
+
+def model_card(text, name):
+    match = re.search(rf"^\.model\s+{name}\s+\S+\s*\n((?:\+.*\n)+)", text, re.MULTILINE)
+    assert match, f"no model card {name}"
+    card = {}
+    for line in match.group(1).splitlines():
+        key, _, value = line.lstrip("+").split(";")[0].partition("=")
+        card[key.strip().lower()] = value.strip()
+    return card
+
+
+def test_rppd_coefficients_match_the_kit_model():
+    path = kit_file("ngspice", "models", "resistors_mod.lib")
+    print(f"correction: rppd tc1 and tc2 against res_rppd in {path}")
+    card = model_card(path.read_text(), "res_rppd")
+    assert float(card["tc1"]) == pytest.approx(RPPD_TC1, rel=1e-12)
+    assert float(card["tc2"]) == pytest.approx(RPPD_TC2, rel=1e-12)
+    assert "tnom" not in card
+
+
+def test_rppd_reference_temperature_is_the_r3_cmc_default():
+    path = kit_file("verilog-a", "r3_cmc", "r3_cmc.va")
+    print(f"correction: r3_cmc's default tnom in {path}")
+    match = re.search(r"`MPRcc\(\s*tnom\s*,\s*([-+0-9.eE]+)\s*,", path.read_text())
+    assert match, "no tnom parameter in r3_cmc"
+    assert float(match.group(1)) == pytest.approx(RPPD_TNOM_C)

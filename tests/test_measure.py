@@ -503,10 +503,10 @@ def test_log_calibration_known_answer(tmp_path):
     assert parse_log_calibration(text) == pytest.approx((v_low, v_high))
     whole, vout = read_log_stair(log_sweep(tmp_path, "normal.txt", step=0.25), 5e-12, min_levels=16)
     assert len(whole) == 16
-    assert log_calibration_error_pct(whole, vout, v_low, v_high) == pytest.approx(0.0, abs=1e-6)
+    assert log_calibration_error_pct(whole, vout, v_low, v_high, 27.0, 1.2, 0.0) == pytest.approx(0.0, abs=1e-6)
 
     # Test high read 1 mV high: the slope error grows towards 20 pA
-    error = log_calibration_error_pct(whole, vout, v_low, v_high + 1e-3)
+    error = log_calibration_error_pct(whole, vout, v_low, v_high + 1e-3, 27.0, 1.2, 0.0)
     low = math.log10(whole[0] / 1e-8)
     expected = abs(10 ** (low * (slope / (slope + 1e-3)) - low) - 1) * 100
     assert error == pytest.approx(expected, rel=1e-3)

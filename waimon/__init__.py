@@ -10,6 +10,9 @@ from waimon.correction import (
     calibrate_three_point,
     correct,
     correct_log,
+    log_current,
+    log_state,
+    source_resistance,
 )
 
 __all__ = [
@@ -22,4 +25,7 @@ __all__ = [
     "calibrate_three_point",
     "correct",
     "correct_log",
+    "log_current",
+    "log_state",
+    "source_resistance",
 ]

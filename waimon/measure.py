@@ -305,14 +305,15 @@ LOG_LEVEL_SAMPLES = 3
 LOG_TOLERANCE_SHIFT_V = 20e-6
 
 
-def read_log_stair(path, dark, min_levels=LOG_MIN_LEVELS):
+def read_log_stair(path, dark, min_levels=LOG_MIN_LEVELS, until=None):
     """Whole photodiode current and OUT at the end of each level of a log staircase.
 
     The wrdata columns are time, decade, time, OUT, where decade is log10 of
     the light over LOG_LIGHT_HIGH_A. A level is a run of samples with one
     decade; the light falls from LOG_LIGHT_HIGH_A to LOG_LIGHT_LOW_A, and the
     dark current adds to it. A level still moving over the last fifth of its
-    hold is refused. The result rises with the current.
+    hold is refused. The result rises with the current. Samples after the
+    time until, where given, are left out.
     """
     rows = []
     for number, line in enumerate(read_text(path).splitlines(), start=1):
@@ -323,6 +324,8 @@ def read_log_stair(path, dark, min_levels=LOG_MIN_LEVELS):
             raise MeasurementError(f"{path}:{number}: {len(fields)} columns, 4 expected")
         where = f"{path}:{number}"
         rows.append((_number(fields[0], where), _number(fields[1], where), _number(fields[3], where)))
+    if until is not None:
+        rows = [row for row in rows if row[0] <= until * (1 + 1e-12)]
     if not rows:
         raise MeasurementError(f"{path}: no samples")
     time, decade, out = (np.array(column) for column in zip(*rows))
@@ -450,10 +453,10 @@ def parse_log_calibration(text):
     return readings["1"], readings["2"]
 
 
-def log_calibration_error_pct(whole, vout, v_low, v_high):
-    """Worst error of the log fit's reading against the whole photodiode current."""
-    calibration = calibrate_log(v_low, v_high)
-    errors = [abs(correct_log(calibration, out) / current - 1) * 100 for current, out in zip(whole, vout)]
+def log_calibration_error_pct(whole, vout, v_low, v_high, temp_c, vref, rs_ohm):
+    """Worst error of the log fit's reading against the whole photodiode current, read at the calibration temperature."""
+    calibration = calibrate_log(v_low, v_high, temp_c, vref, rs_ohm)
+    errors = [abs(correct_log(calibration, out, temp_c=temp_c) / current - 1) * 100 for current, out in zip(whole, vout)]
     if not errors:
         raise MeasurementError("log calibration: no normal reading")
     return max(errors)
