@@ -8,7 +8,7 @@ from dataclasses import asdict
 
 import numpy as np
 
-from waimon import blocks, stage1
+from waimon import blocks, drift, stage1
 from waimon.model import Channel
 from waimon.spice import SimulationError
 
@@ -116,13 +116,15 @@ def agreement(corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="waimon model benches")
-    parser.add_argument("bench", choices=["stage1", "agreement"])
+    parser.add_argument("bench", choices=["stage1", "agreement", "drift"])
     arguments = parser.parse_args(argv)
     try:
         corner = blocks.corner_from_environment()
         print(f"model: {arguments.bench} at {corner.name}", flush=True)
         if arguments.bench == "stage1":
             stage1_check(corner)
+        elif arguments.bench == "drift":
+            drift.run_drift(corner, figure)
         else:
             agreement(corner)
     except (SimulationError, ValueError, OSError) as error:

@@ -16,6 +16,15 @@ FATAL = re.compile(
     re.IGNORECASE | re.MULTILINE,
 )
 
+# The same for decks whose operating points come from optran: the gmin and
+# source stepping tried first fail there with singular-matrix warnings before
+# the transient operating point takes over, and a failure of that is an error
+OPTRAN_FATAL = re.compile(
+    r"^\s*error|error:|timestep too small|simulation\(s\) aborted|no such vector"
+    r"|is not a vector|doAnalyses|could not find|unknown subckt",
+    re.IGNORECASE | re.MULTILINE,
+)
+
 # Value lines written by print value_NAME
 VALUE = re.compile(r"^value_(\w+) = (\S+)\s*$", re.MULTILINE)
 
@@ -31,6 +40,14 @@ def kit_spiceinit():
     if not source.is_file():
         raise SimulationError(f"no ngspice start-up file at {source}")
     return source.read_text() + "\nset num_threads=1\nset numdgt=12\n"
+
+
+def _check_log(name, log, log_path, returncode, fatal_lines=FATAL):
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {returncode}, see {log_path}")
+    fatal = fatal_lines.search(log)
+    if fatal:
+        raise SimulationError(f"{name}: ngspice reported '{fatal.group(0).strip()}', see {log_path}")
 
 
 def run(deck, folder, name, timeout=600):
@@ -63,12 +80,57 @@ def run(deck, folder, name, timeout=600):
     log_path.write_text(log)
 
     # Refuse a run that failed
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
-    fatal = FATAL.search(log)
-    if fatal:
-        raise SimulationError(f"{name}: ngspice reported '{fatal.group(0).strip()}', see {log_path}")
+    _check_log(name, log, log_path, result.returncode)
     return log
+
+
+def run_together(decks, folder, fatal_lines=FATAL, init=()):
+    """Run decks (name to text) in folder as concurrent ngspice processes of one thread each.
+
+    init holds more lines for the start-up file. Returns each deck's log
+    and CPU seconds by name, once every run has ended, and refuses the lot
+    if any run failed or printed one of fatal_lines.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit_spiceinit() + "".join(f"{line}\n" for line in init))
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+
+    # Read the start-up file in folder, also under signoff, whose own one
+    # SPICE_USERINIT_DIR would otherwise name
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment.pop("SPICE_USERINIT_DIR", None)
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+
+    # Start every run
+    running = {}
+    for name, deck in decks.items():
+        deck_path = folder / f"{name}.sp"
+        deck_path.write_text(deck)
+        log_path = folder / f"{name}.log"
+        print(f"model: ngspice {deck_path}", flush=True)
+        with open(log_path, "w") as log_file:
+            process = subprocess.Popen(
+                ["ngspice", "-b", deck_path.name], cwd=folder, env=environment, stdout=log_file, stderr=subprocess.STDOUT
+            )
+        running[name] = (process, log_path)
+
+    # Wait for each run and take its own CPU time
+    results = {}
+    failures = []
+    for name, (process, log_path) in running.items():
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log = log_path.read_text()
+        try:
+            _check_log(name, log, log_path, process.returncode, fatal_lines)
+        except SimulationError as error:
+            failures.append(str(error))
+        results[name] = (log, usage.ru_utime + usage.ru_stime)
+    if failures:
+        raise SimulationError("; ".join(failures))
+    return results
 
 
 def values(log, names, source="run"):
