@@ -7,14 +7,15 @@
 * The two wells of M1 are 72.61 um2 and 37.16 um each, as are M2's, and
 * the one of M3 and M4 is 279.92 um2 and 72.92 um. Shifter n-well to the
 * substrate (ddnwpsub): 0.0701 fF/um2 and 0.4713 fF/um over 93.11 um2 and
-* 40.08 um, and MLG's n-well on VW over 84.04 um2 and 37.12 um.
+* 40.08 um, and the six n-wells of MLG and MLGR on VW over 277.86 um2 and
+* 180.48 um in all.
 .subckt core_junctions s1 s2 tail inp_s inn_s VW VDD VSS
 xs1 s1 VDD cparasitic C=172.9f
 xs2 s2 VDD cparasitic C=172.9f
 xtail tail VDD cparasitic C=302.5f
 xinp_s inp_s VSS cparasitic C=25.4f
 xinn_s inn_s VSS cparasitic C=25.4f
-xvw VW VSS cparasitic C=23.4f
+xvw VW VSS cparasitic C=104.5f
 .ends core_junctions
 
 * channel with the OTA output and the feedback top apart
@@ -26,7 +27,11 @@ xtestgen nbias ncas ilo ihi itn VDD VSS testgen
 xmodedec LOG TM1 TM0 nrm nrmb lo lob hi hib tn tnb lin linb VDD VSS modedec
 
 * OTA and feedback network
-xcore VREF inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s rb VG VW tia_core
+xcore VREF inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s rb VG VW VX VGR tia_core
+* STANDIN until the bias cell makes VX and Iref
+bstandin_vx VX VSS v=v(VREF)*4/3
+bstandin_iref VGR VSS i=10n*min(1,max(0,v(VGR)/0.1))
+xstandin_c VGR VSS cap_cmim w=36.51u l=36.51u m=1
 xwells s1 s2 tail inp_s inn_s VW VDD VSS core_junctions
 
 * Rf T: rb to inn in the linear range, midpoint at VREF in the log range
@@ -38,7 +43,7 @@ xfb rb inn VREF lin linb VDD VSS fbswitch
 * VREF passes through an NMOS alone and VDD through the tgate's PMOS alone,
 * with its NMOS held off. With a tgate each the gate line had no DC path
 * while a .dc sweep ramped VDD from zero, and the sweep stopped near 0.4 V.
-xs_g1 VREF VG linb VSS nswitch
+xs_g1 VGR VG linb VSS nswitch
 xs_g2 VG VDD VSS linb VDD VSS tgate
 
 * photodiode T: PD to inn in normal mode, midpoint at VREF otherwise
