@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -70 80 -70 {}
-L 4 80 -70 80 130 {}
-L 4 80 130 -80 130 {}
-L 4 -80 130 -80 -70 {}
+L 4 80 -70 80 170 {}
+L 4 80 170 -80 170 {}
+L 4 -80 170 -80 -70 {}
 L 4 100 -50 80 -50 {}
 B 5 97.5 -52.5 102.5 -47.5 {name=IREF dir=inout}
 T {IREF} 75 -56 0 1 0.2 0.2 {}
@@ -30,10 +30,16 @@ L 4 100 70 80 70 {}
 B 5 97.5 67.5 102.5 72.5 {name=VW dir=out}
 T {VW} 75 64 0 1 0.2 0.2 {}
 L 4 100 90 80 90 {}
-B 5 97.5 87.5 102.5 92.5 {name=VDD dir=inout}
-T {VDD} 75 84 0 1 0.2 0.2 {}
+B 5 97.5 87.5 102.5 92.5 {name=VX dir=out}
+T {VX} 75 84 0 1 0.2 0.2 {}
 L 4 100 110 80 110 {}
-B 5 97.5 107.5 102.5 112.5 {name=VSS dir=inout}
-T {VSS} 75 104 0 1 0.2 0.2 {}
+B 5 97.5 107.5 102.5 112.5 {name=VGR dir=inout}
+T {VGR} 75 104 0 1 0.2 0.2 {}
+L 4 100 130 80 130 {}
+B 5 97.5 127.5 102.5 132.5 {name=VDD dir=inout}
+T {VDD} 75 124 0 1 0.2 0.2 {}
+L 4 100 150 80 150 {}
+B 5 97.5 147.5 102.5 152.5 {name=VSS dir=inout}
+T {VSS} 75 144 0 1 0.2 0.2 {}
 T {@symname} -80 -90 0 0 0.25 0.25 {}
-T {@name} -80 135 0 0 0.2 0.2 {}
+T {@name} -80 175 0 0 0.2 0.2 {}

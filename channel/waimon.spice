@@ -21,7 +21,7 @@ xvw VW VSS cparasitic C=23.4f
 .subckt waimon_open VDD VSS IREF VREF PD vo fb LOG TM1 TM0
 
 * bias and test injectors
-xbias IREF nbias ncas pbias VREF VW VDD VSS bias
+xbias IREF nbias ncas pbias VREF VW VX VGR VDD VSS bias
 xtestgen nbias ncas ilo ihi itn VDD VSS testgen
 xmodedec LOG TM1 TM0 nrm nrmb lo lob hi hib tn tnb lin linb VDD VSS modedec
 
@@ -84,6 +84,9 @@ xw_inn inn VSS cparasitic C=60f
 xw_rb rb VSS cparasitic C=20f
 * gate line from the two gate switches to the core
 xw_vg VG VSS cparasitic C=20f
+* replica lines VX and VGR from the bias to the core
+xw_vx VX VSS cparasitic C=20f
+xw_vgr VGR VSS cparasitic C=20f
 * short stub between the two photodiode switches
 xw_pd pd_mid VSS cparasitic C=10f
 * reference line across the channel to testgen and the core
