@@ -9,7 +9,7 @@ CELLS    := tia_core ota_stage1 bias testgen tgate nswitch modedec fbswitch
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 BENCHES  := transfer ota_dc loop closed noise calibration supply startup settle leakage \
             log_transfer log_supply log_settle range_settle startup_log log_calibration \
-            log_overload log_iref
+            log_overload log_iref vtoi drift
 BENCH    ?= transfer
 JOBS     ?= 8
 CORNER   ?= typical

@@ -22,16 +22,12 @@ xvw VW VSS cparasitic C=104.5f
 .subckt waimon_open VDD VSS IREF VREF PD vo fb LOG TM1 TM0
 
 * bias and test injectors
-xbias IREF nbias ncas pbias VREF VW VDD VSS bias
+xbias IREF nbias ncas pbias VREF VW VX VGR VDD VSS bias
 xtestgen nbias ncas ilo ihi itn VDD VSS testgen
 xmodedec LOG TM1 TM0 nrm nrmb lo lob hi hib tn tnb lin linb VDD VSS modedec
 
 * OTA and feedback network
 xcore VREF inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s rb VG VW VX VGR tia_core
-* STANDIN until the bias cell makes VX and Iref
-bstandin_vx VX VSS v=v(VREF)*4/3
-bstandin_iref VGR VSS i=10n*min(1,max(0,v(VGR)/0.1))
-xstandin_c VGR VSS cap_cmim w=36.51u l=36.51u m=1
 xwells s1 s2 tail inp_s inn_s VW VDD VSS core_junctions
 
 * Rf T: rb to inn in the linear range, midpoint at VREF in the log range
@@ -89,6 +85,9 @@ xw_inn inn VSS cparasitic C=60f
 xw_rb rb VSS cparasitic C=20f
 * gate line from the two gate switches to the core
 xw_vg VG VSS cparasitic C=20f
+* replica lines VX and VGR from the bias to the core
+xw_vx VX VSS cparasitic C=20f
+xw_vgr VGR VSS cparasitic C=20f
 * short stub between the two photodiode switches
 xw_pd pd_mid VSS cparasitic C=10f
 * reference line across the channel to testgen and the core
