@@ -24,8 +24,8 @@ ipb pbias 0 1u
 rpb pbias 0 1G
 
 * core with fb on vo, the ADC's 10 pF and the well junctions
-* rb on inn as the closed T joins them, the log element off with its gate and well at VDD
-xcore inp inn vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s inn VDD VDD tia_core
+* rb on inn as the closed T joins them, the log element and its replica off with gate, well and source at VDD
+xcore inp inn vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s inn VDD VDD VDD VDD tia_core
 xwells s1 s2 tail inp_s inn_s VDD VDD 0 core_junctions
 cload vo 0 10p
 

@@ -24,7 +24,7 @@ cload OUT 0 10p
 * The copy's rb follows the channel's, so vfb carries the current of Rf, and
 * its MLG sees the channel's gate and well. Its inn hangs on einn, so what its
 * unpowered MSU draws there (about 0.7 pA) stays out of the reading.
-xcopy 0 copy_inn 0 copy_fb 0 0 0 0 0 0 0 0 0 copy_rb copy_vg copy_vw tia_core
+xcopy 0 copy_inn 0 copy_fb 0 0 0 0 0 0 0 0 0 copy_rb copy_vg copy_vw copy_vw copy_vw tia_core
 efb fb_src 0 OUT 0 1
 vfb fb_src copy_fb 0
 einn copy_inn 0 xdut.xopen.inn 0 1
@@ -35,7 +35,7 @@ evw copy_vw 0 xdut.xopen.VW 0 1
 * a second copy with its MLG off, gate at VW, and Rf shorted
 * vfb_off carries only MLG's source junction, which vfb also carries, so
 * their difference is the current of Rf and of MLG's channel.
-xoff 0 off_inn 0 off_fb 0 0 0 0 0 0 0 0 0 off_fb copy_vw copy_vw tia_core
+xoff 0 off_inn 0 off_fb 0 0 0 0 0 0 0 0 0 off_fb copy_vw copy_vw copy_vw copy_vw tia_core
 efb_off fb_off_src 0 OUT 0 1
 vfb_off fb_off_src off_fb 0
 einn_off off_inn 0 xdut.xopen.inn 0 1

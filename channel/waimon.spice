@@ -26,7 +26,11 @@ xtestgen nbias ncas ilo ihi itn VDD VSS testgen
 xmodedec LOG TM1 TM0 nrm nrmb lo lob hi hib tn tnb lin linb VDD VSS modedec
 
 * OTA and feedback network
-xcore VREF inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s rb VG VW tia_core
+xcore VREF inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s rb VG VW VX VGR tia_core
+* STANDIN until the bias cell makes VX and Iref
+bstandin_vx VX VSS v=v(VREF)*4/3
+bstandin_iref VGR VSS i=10n*min(1,max(0,v(VGR)/0.1))
+xstandin_c VGR VSS cap_cmim w=36.51u l=36.51u m=1
 xwells s1 s2 tail inp_s inn_s VW VDD VSS core_junctions
 
 * Rf T: rb to inn in the linear range, midpoint at VREF in the log range
@@ -38,7 +42,7 @@ xfb rb inn VREF lin linb VDD VSS fbswitch
 * VREF passes through an NMOS alone and VDD through the tgate's PMOS alone,
 * with its NMOS held off. With a tgate each the gate line had no DC path
 * while a .dc sweep ramped VDD from zero, and the sweep stopped near 0.4 V.
-xs_g1 VREF VG linb VSS nswitch
+xs_g1 VGR VG linb VSS nswitch
 xs_g2 VG VDD VSS linb VDD VSS tgate
 
 * photodiode T: PD to inn in normal mode, midpoint at VREF otherwise

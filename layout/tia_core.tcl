@@ -210,6 +210,24 @@ for {set i 1} {$i <= 8} {incr i} {
 lappend rf_row {gap {} 3} {res RZ {19} {vo nz}} {gap {} 3} {cap CLOG2 {54.77} {fb inn}}
 set rf_row [linsert $rf_row 0 {gap {} 1}]
 
+# Source resistor: 40 Rf segments in series from fb to MLG's source
+set rs_nets [list fb]
+for {set i 1} {$i < 40} {incr i} {lappend rs_nets rs$i}
+lappend rs_nets ls
+set rs_row {{gap {} 1}}
+for {set i 1} {$i <= 40} {incr i} {
+    set a [lindex $rs_nets [expr {$i - 1}]]
+    set b [lindex $rs_nets $i]
+    set nets [expr {$i % 2 ? [list $a $b] : [list $b $a]}]
+    lappend rs_row [list res RS$i [list $segment_length] $nets]
+}
+
+# MLG and its replica MLGR, interdigitated two-finger units on VW
+# Each MLG unit has its one shared diffusion on inn, three in all as before.
+set mlg {pmos MLG {8 0.5 2} {ls inn VG VW}}
+set mlgr {pmos MLGR {8 0.5 2} {VX VGR VGR VW}}
+lappend rs_row {gap {} 3} $mlg $mlgr $mlgr $mlg $mlg $mlgr
+
 set quad_lower {
     {iso begin} {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {nmos M1 {10 1 2} {d1 s1 inp_s s1}}
     {nmos DM1 {10 1 1} {s1 s1 s1 s1}} {iso end}
@@ -234,7 +252,6 @@ set shifters {
     {pmos MCA {4 12 1} {inp_s VDD pbias VDD}} {pmos MCB {4 12 1} {inn_s VDD pbias VDD}}
     {gap {} 3} {pmos MSA {10 2 2} {VSS inp_s inp inp_s}}
     {gap {} 3} {pmos MSB {10 2 2} {VSS inn_s inn inn_s}}
-    {gap {} 3} {pmos MLG {8 0.5 6} {fb inn VG VW}}
 }
 
 set rows [list \
@@ -251,10 +268,11 @@ set rows [list \
              {gap {} 4}} $shifters] \
     [concat $quad_lower {{gap {} 4}} $loads] \
     [concat $quad_upper {{gap {} 4}} $rf_row] \
-    [list {cap CF1 {63.25} {fb rb}} {gap {} 3} {cap CLOG1 {54.77} {fb inn}} {gap {} 3} \
+    [list {cap CF1 {63.25} {fb inn}} {gap {} 3} {cap CLOG1 {54.77} {fb inn}} {gap {} 3} \
           {cap CC1 {60.53} {nz x}} {gap {} 3} {cap CC2 {60.53} {nz x}}] \
+    $rs_row \
 ]
-set ports {inp inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s rb VG VW}
+set ports {inp inn vo fb nbias pbias VDD VSS s1 s2 tail inp_s inn_s rb VG VW VX VGR}
 
 # Lay out every row at the given centre lines
 proc draw_rows {centres} {

@@ -276,6 +276,22 @@ def test_rf_string_broken_or_unequal_refused(name):
         blocks.rf_segments((CASES / name).read_text())
 
 
+def test_rf_and_source_strings_apart():
+    print("blocks: Rf and the source resistor both start at fb, each walked to its own end")
+    text = (CASES / "core_rf_rs.spice").read_text()
+    chain = blocks.rf_segments(text)
+    assert [segment[:2] for segment in chain] == [("fb", "net_a"), ("net_b", "net_a"), ("net_b", "net_c"), ("rb", "net_c")]
+    source = blocks.rs_segments(text)
+    assert [segment[:2] for segment in source] == [("net_d", "fb"), ("net_d", "net_e"), ("ls", "net_e")]
+    roles = blocks.core_roles(text)
+    assert [roles[name] for name in ("x0", "x3", "x13", "x15", "x4")] == ["Rf", "Rf", "Rs", "Rs", "Rz"]
+
+
+def test_no_source_resistor_is_empty():
+    print("blocks: a core without a source resistor has an empty Rs string")
+    assert blocks.rs_segments((CASES / "core_rf.spice").read_text()) == []
+
+
 def test_core_roles_from_nets():
     print("blocks: core devices grouped by the nets they touch")
     roles = blocks.core_roles((CASES / "core_rf.spice").read_text())

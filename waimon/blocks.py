@@ -88,7 +88,7 @@ def core_levels(corner):
         + _includes(corner)
         + _bias_lines()
         + f"vref inp_src 0 {VREF}\nrvref inp_src inp 1k\n"
-        "xcore inp inn vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s inn VDD VDD tia_core\n"
+        "xcore inp inn vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s inn VDD VDD VDD VDD tia_core\n"
         "cload vo 0 10p\n"
         ".control\n"
         "op\n"
@@ -276,33 +276,64 @@ SUPPLY = "bsupply vdd_src 0 v={vdd} * v(soft)\nrsupply vdd_src VDD 1\n"
 
 # Rf string
 
-def rf_segments(netlist_text):
-    """The rppd segments between fb and rb of the drawn core, in order."""
+def _rppd_segments(netlist_text):
+    """Every rppd segment of the drawn core as (end, end, w, l)."""
     segments = []
     for line in spice.subcircuit(netlist_text, "tia_core")[1:-1]:
         words = line.split()
         if len(words) > 4 and words[4] == "rppd":
             parameters = dict(word.split("=", 1) for word in words[5:] if "=" in word)
             segments.append((words[1], words[2], parameters.get("w"), parameters.get("l")))
+    return segments
 
-    # Walk from fb to rb through two-terminal neighbours
-    chain = []
-    node = "fb"
-    remaining = list(segments)
-    while node != "rb":
-        step = [segment for segment in remaining if node in segment[:2]]
+
+def _walk(first, node, segments):
+    """The chain of segments from node through first, on to the chain's far end."""
+    chain = [first]
+    node = first[1] if first[0] == node else first[0]
+    while True:
+        step = [segment for segment in segments if node in segment[:2] and segment not in chain]
         if len(step) != 1:
-            raise spice.SimulationError(f"Rf string: {len(step)} rppd segments at net {node}")
-        segment = step[0]
-        remaining.remove(segment)
-        chain.append(segment)
-        node = segment[1] if segment[0] == node else segment[0]
-        if len(chain) > 100:
-            raise spice.SimulationError("Rf string: no end at rb")
+            return chain, node
+        chain.append(step[0])
+        node = step[0][1] if step[0][0] == node else step[0][0]
+        if len(chain) > 200:
+            raise spice.SimulationError(f"rppd string from {first[0]}: no end")
+
+
+def _one_size(chain, name):
     sizes = {(w, l) for _, _, w, l in chain}
     if len(sizes) != 1 or None in next(iter(sizes)):
-        raise spice.SimulationError(f"Rf string: segments of sizes {sorted(sizes)}, one size expected")
+        raise spice.SimulationError(f"{name} string: segments of sizes {sorted(sizes)}, one size expected")
     return chain
+
+
+def _strings(netlist_text):
+    """The Rf string (fb to rb) and the source resistor string (fb to MLG's source)."""
+    segments = _rppd_segments(netlist_text)
+    starts = [segment for segment in segments if "fb" in segment[:2]]
+    rf, rs = [], []
+    for first in starts:
+        chain, end = _walk(first, "fb", segments)
+        if end == "rb":
+            rf.append(chain)
+        else:
+            rs.append(chain)
+    if len(rf) != 1:
+        raise spice.SimulationError(f"Rf string: {len(rf)} rppd strings from fb to rb")
+    if len(rs) > 1:
+        raise spice.SimulationError(f"source resistor: {len(rs)} rppd strings from fb")
+    return _one_size(rf[0], "Rf"), _one_size(rs[0], "Rs") if rs else []
+
+
+def rf_segments(netlist_text):
+    """The rppd segments between fb and rb of the drawn core, in order."""
+    return _strings(netlist_text)[0]
+
+
+def rs_segments(netlist_text):
+    """The rppd segments of the source resistor from fb to MLG's source, in order."""
+    return _strings(netlist_text)[1]
 
 
 RF_LEVELS = [1.2, 1.7, 2.2]
@@ -414,7 +445,7 @@ def core_block(corner):
         f".include {Path('benches/fixture.inc').resolve()}",
         SUPPLY.strip(),
         "xbias IREF nbias ncas pbias VREF VW VDD 0 bias",
-        "xcore VREF PD vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s PD VDD VW tia_core",
+        "xcore VREF PD vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s PD VDD VW VW VW tia_core",
         "xwells s1 s2 tail inp_s inn_s VW VDD 0 core_junctions",
         "cload vo 0 10p",
         ".control",
@@ -495,6 +526,7 @@ NOISE_BAND = (10.0, 100e3)
 def core_roles(netlist_text):
     """A group name for each device of the drawn core, from the nets it touches."""
     rf = {segment[:2] for segment in rf_segments(netlist_text)}
+    rs = {segment[:2] for segment in rs_segments(netlist_text)}
     roles = {}
     for line in spice.subcircuit(netlist_text, "tia_core")[1:-1]:
         words = line.split()
@@ -504,7 +536,12 @@ def core_roles(netlist_text):
         plain = [word for word in words[1:] if "=" not in word]
         model, nets = plain[-1], plain[:-1]
         if model == "rppd":
-            roles[name] = "Rf" if tuple(nets[:2]) in rf else "Rz"
+            if tuple(nets[:2]) in rf:
+                roles[name] = "Rf"
+            elif tuple(nets[:2]) in rs:
+                roles[name] = "Rs"
+            else:
+                roles[name] = "Rz"
             continue
         if len(nets) != 4:
             continue
