@@ -32,7 +32,12 @@ xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
 cload OUT 0 10p
 
 * mode pins through 1 kOhm, LOG changing with a 1 us edge
-blog log_src 0 v=v(vdd_src) * ({log_before} + ({log_after} - {log_before}) * min(1, max(0, (time - {change_at}) / {edge})))
+* The edge comes from a PWL source, whose corners are breakpoints, so that
+* no step passes over the change and the run can take steps of up to 1 us
+* elsewhere. With 0.1 us steps throughout it read the same figures within
+* 0.8 us at the three corners and took three times as long.
+vlog_ctl log_ctl 0 pwl(0 {log_before} {change_at} {log_before} {change_at + edge} {log_after})
+blog log_src 0 v=v(vdd_src) * v(log_ctl)
 rlog log_src LOG 1k
 rtm1 TM1 0 1k
 rtm0 TM0 0 1k
@@ -52,7 +57,7 @@ if tight > 0.5
 end
 
 * start in the first range, change range, run on
-tran 0.1u $&run_stop 0 0.1u
+tran 1u $&run_stop
 let last = length(time) - 1
 let final = v(OUT)[last]
 let thermal_voltage = v(thermal)[0]
