@@ -118,12 +118,15 @@ crossings: netlists venv layout
 	  cat build/crossings/spec/table.md; } > doc/crossings.md
 
 # Log benches at their own and at tenfold tighter abstol and reltol, outside
-# CI (each bench's tight parameter). A run that fails shows as "no value".
+# CI (each bench's tight parameter). The log transfer runs its tighter
+# staircase only here, since in CI that one took 173 s of CPU at typical and
+# more than 11 minutes at fast_hot. A run that fails shows as "no value".
 # The leakage bench runs into two folders, since its tight run stops and
 # signoff writes no values for a row with a run that gave none.
 TOLERANCE := build/tolerance
 tolerance-check: netlists venv layout
 	rm -rf $(TOLERANCE)
+	-signoff sim $(CONFIG) log_transfer --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/log_transfer
 	-signoff sim $(CONFIG) log_supply --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/log_supply
 	-signoff sim $(CONFIG) log_settle --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/log_settle
 	-signoff sim $(CONFIG) log_calibration --corner typical --samples 0 --at tight=0,1 --out $(TOLERANCE)/log_calibration
@@ -136,7 +139,7 @@ tolerance-check: netlists venv layout
 	for tight in 0 1; do \
 	  signoff sim $(CONFIG) leakage --corner fast_hot --samples 0 --at logarithmic=1 --at tm1=0 \
 	    --at tm0=0 --at tight=$$tight --out $(TOLERANCE)/leakage.tight$$tight; done; true
-	$(PYTHON) tools/tolerance_table.py $(TOLERANCE)/log_supply $(TOLERANCE)/log_settle \
+	$(PYTHON) tools/tolerance_table.py $(TOLERANCE)/log_transfer $(TOLERANCE)/log_supply $(TOLERANCE)/log_settle \
 	  $(TOLERANCE)/log_calibration $(TOLERANCE)/startup_log $(TOLERANCE)/range_settle \
 	  $(TOLERANCE)/log_overload $(TOLERANCE)/log_iref \
 	  $(TOLERANCE)/loop $(TOLERANCE)/leakage.tight0 $(TOLERANCE)/leakage.tight1 \

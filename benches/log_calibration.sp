@@ -28,9 +28,54 @@ xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
 cload OUT 0 10p
 
 .control
-save v(OUT) v(decade)
+save v(OUT) v(decade) v(xdut.xopen.xcore.x)
 set numdgt = 10
 alter iphoto dc = 0
+
+* linear test zero and test high, each from its own start-up
+* Their difference gives the transimpedance, and Rs follows from it by the
+* segment ratio. Mode 3 is test zero (TM1 and TM0 high) and 2 test high. OUT
+* and x must move less than 50 uV over the 50 us after the start-up, as in
+* the calibration bench.
+* These two run at the calibration bench's tolerances, abstol 1e-12 and
+* reltol 1e-4, which gave the same readings to ten digits at typical in
+* 7 s of analysis against 17 s at the log range's.
+alterparam logarithmic = 0
+foreach mode 3 2
+  let tm1 = floor($mode / 2)
+  let tm0 = $mode - 2 * tm1
+  alterparam tm1 = $&tm1
+  alterparam tm0 = $&tm0
+  reset
+  if tight > 0.5
+    option abstol=1e-13 reltol=1e-5
+  else
+    option abstol=1e-12 reltol=1e-4
+  end
+  alter iphoto dc = 0
+  tran 1u 50u 0 1u
+  let last = length(time) - 1
+  let out_moves = vecmax(v(OUT)) - vecmin(v(OUT))
+  let x_moves = vecmax(v(xdut.xopen.xcore.x)) - vecmin(v(xdut.xopen.xcore.x))
+  echo "log_calibration: linear test $mode, OUT moves $&out_moves V, x moves $&x_moves V in 50 us"
+  set settled = 0
+  if time[last] > 49.9u
+    if out_moves < 50u
+      if x_moves < 50u
+        set settled = 1
+      end
+    end
+  end
+  if $settled = 1
+    let reading = v(OUT)[last]
+    echo "lincal: test $mode"
+    print reading
+  else
+    echo "lincal: the start-up in test $mode stopped or had not settled"
+  end
+  destroy all
+end
+alterparam logarithmic = 1
 
 * log test low and high, each from its own start-up at the corner's supply
 * Mode 1 is log test low (TM0 high) and 2 log test high (TM1 high). The
@@ -81,7 +126,10 @@ if tight > 0.5
 end
 alter iphoto dc = 0
 tran 10u $&stair_stop 0 1m
+let last = length(time) - 1
+let end_time = time[last]
 let dark = @bleak[i]
+echo "log_transfer: run ended at $&end_time s of $&stair_stop s"
 echo "log_transfer: dark current $&dark A"
 wrdata log_normal.txt v(decade) v(OUT)
 .endc

@@ -21,6 +21,7 @@ from waimon.correction import (
     calibrate,
     calibrate_log,
     calibrate_three_point,
+    calibrate_zero_high,
     correct,
     correct_log,
     log_current,
@@ -618,6 +619,29 @@ def test_source_resistance_from_the_linear_fit():
     calibration = calibrate(*readings())
     assert source_resistance(calibration, 285.0, 40) == pytest.approx(248575.0, rel=1e-12)
     assert source_resistance(calibration, 0.0, 40) == pytest.approx(250000.0, rel=1e-12)
+
+
+def test_zero_high_fit_matches_the_three_point_fit():
+    print("correction: test zero and test high alone give the three-point transimpedance and intercept")
+    zero, low, high = readings(rt=47e3)
+    calibration = calibrate_zero_high(zero, high, vref=VREF)
+    assert calibration == calibrate_three_point(zero, low, high, vref=VREF)
+    assert source_resistance(calibration, 285.0, 40) == pytest.approx((47e3 - 285.0) * 5, rel=1e-12)
+
+
+def test_zero_high_fit_refuses_falling_or_missing_readings():
+    zero, _, high = readings()
+    with pytest.raises(CalibrationError, match="do not rise"):
+        calibrate_zero_high(high, zero)
+    with pytest.raises(CalibrationError, match="test high"):
+        calibrate_zero_high(zero, None)
+
+
+@pytest.mark.parametrize("rt", [40e3, 60e3])
+def test_zero_high_fit_refuses_a_transimpedance_outside_the_window(rt):
+    zero, _, high = readings(rt=rt)
+    with pytest.raises(CalibrationError, match="outside"):
+        calibrate_zero_high(zero, high)
 
 
 def test_source_resistance_defaults():

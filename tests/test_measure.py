@@ -383,11 +383,15 @@ def test_startup_post_fails(tmp_path, files, reason):
 
 
 # Log range
-def log_sweep(tmp_path, name, dark=5e-12, slope=0.0595, bend=0.0, step=0.1, garble=None, drift=0.0, drop=None):
-    """A wrdata file of a log staircase with a known law, OUT = 1.2 + slope log10(I / 1 fA) plus a bend.
+def log_sweep(
+    tmp_path, name, dark=5e-12, slope=0.0595, bend=0.0, step=0.1, garble=None, drift=0.0, drop=None, rs=None,
+    source_drift=0.0,
+):
+    """A wrdata file of a log staircase with a known law, VS = 1.2 + slope log10(I / 1 fA) plus a bend.
 
-    Each level holds five samples, with a ramp sample between levels, and
-    OUT moves by drift over each level's last half.
+    OUT is VS, or VS + I rs with a third pair of columns for VS where rs is
+    given. Each level holds five samples, with a ramp sample between levels,
+    and OUT moves by drift (VS by source_drift) over each level's last half.
     """
     from waimon.measure import LOG_LIGHT_HIGH_A, LOG_LIGHT_LOW_A
 
@@ -400,14 +404,20 @@ def log_sweep(tmp_path, name, dark=5e-12, slope=0.0595, bend=0.0, step=0.1, garb
         if level == drop:
             continue
         whole = LOG_LIGHT_HIGH_A * 10**decade + dark
-        out = 1.2 + slope * np.log10(whole / 1e-15) + bend * np.log10(whole / 1e-8) ** 2
+        source = 1.2 + slope * np.log10(whole / 1e-15) + bend * np.log10(whole / 1e-8) ** 2
+        out = source + whole * (rs or 0.0)
+
+        def row(time, decade, out, source):
+            columns = f"{time:.9e} {decade:.12e} {time:.9e} {out:.12e}"
+            return columns if rs is None else f"{columns} {time:.9e} {source:.12e}"
+
         if level:
             time += 1e-6
-            lines.append(f"{time:.9e} {decade + step / 2:.12e} {time:.9e} {out:.12e}")
+            lines.append(row(time, decade + step / 2, out, source))
         for sample in range(5):
             time += 1e-4
-            moved = drift * max(0.0, sample - 2) / 2
-            lines.append(f"{time:.9e} {decade:.12e} {time:.9e} {out + moved:.12e}")
+            share = max(0.0, sample - 2) / 2
+            lines.append(row(time, decade, out + drift * share, source + source_drift * share))
     if garble is not None:
         lines[garble] = lines[garble].replace("e", "x", 1)
     path = tmp_path / name
@@ -451,7 +461,7 @@ def test_log_stair_refuses_unsettled_levels(tmp_path):
 
 
 def test_log_transfer_refuses_garbled_short_or_falling_sweeps(tmp_path):
-    from waimon.measure import log_line, log_transfer_figures, read_log_stair
+    from waimon.measure import log_line, read_log_stair
 
     with pytest.raises(MeasurementError):
         read_log_stair(log_sweep(tmp_path, "garbled.txt", garble=50), 5e-12)
@@ -470,15 +480,63 @@ def test_log_transfer_refuses_garbled_short_or_falling_sweeps(tmp_path):
     with pytest.raises(MeasurementError):
         log_line(whole, vout)
 
-    # The tighter sweep must agree within 20 uV, in either order of the two
-    first = read_log_stair(log_sweep(tmp_path, "a.txt"), 5e-12)
-    moved = (first[0], first[1] + 30e-6)
-    for pair in ((first, moved), (moved, first)):
-        with pytest.raises(MeasurementError, match="tightened"):
-            log_transfer_figures(*pair)
-    figures = log_transfer_figures(first, (first[0], first[1] + 5e-6))
-    assert figures["tolerance_shift_uv"] == pytest.approx(5.0, rel=1e-3)
-    assert figures["out_low_v"] == pytest.approx(first[1][0])
+
+def test_log_transfer_figures_on_the_source_voltage(tmp_path):
+    from waimon.measure import log_conformance_pct, log_transfer_figures, read_log_stair_source
+
+    print("measure: VS = OUT - I Rs conforms to an exact law that OUT, carrying 25 mV at 100 nA, does not")
+    whole, vout, vsource = read_log_stair_source(log_sweep(tmp_path, "rs.txt", rs=250e3), 5e-12)
+    assert len(whole) == 38
+    assert vout[-1] - vsource[-1] == pytest.approx((100e-9 + 5e-12) * 250e3, rel=1e-6)
+    figures = log_transfer_figures(whole, vout, vsource)
+    assert figures["conformance_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["slope_mv"] == pytest.approx(59.5, rel=1e-6)
+    assert figures["source_drop_mv"] == pytest.approx(25.00125, rel=1e-6)
+    assert figures["out_low_v"] == pytest.approx(vout[0])
+    assert figures["out_high_v"] == pytest.approx(vout[-1])
+    assert log_conformance_pct(whole, vout) > 5
+
+    # No drop across Rs without it
+    whole, vout, vsource = read_log_stair_source(log_sweep(tmp_path, "no_rs.txt", rs=0.0), 5e-12)
+    assert log_transfer_figures(whole, vout, vsource)["source_drop_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_log_transfer_refuses_unsettled_or_misread_source(tmp_path):
+    from waimon.measure import log_transfer_figures, read_log_stair, read_log_stair_source
+
+    with pytest.raises(MeasurementError, match="VS moves"):
+        read_log_stair_source(log_sweep(tmp_path, "moving.txt", rs=250e3, source_drift=60e-6), 5e-12)
+    with pytest.raises(MeasurementError, match="columns"):
+        read_log_stair_source(log_sweep(tmp_path, "four.txt"), 5e-12)
+    with pytest.raises(MeasurementError, match="columns"):
+        read_log_stair(log_sweep(tmp_path, "six.txt", rs=250e3), 5e-12)
+
+    # A time column that differs from the first
+    path = log_sweep(tmp_path, "times.txt", rs=250e3)
+    lines = path.read_text().splitlines()
+    fields = lines[7].split()
+    fields[4] = "9.0e-3"
+    lines[7] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="time columns"):
+        read_log_stair_source(path, 5e-12)
+
+    # VS above OUT, or columns of unequal length
+    whole, vout, vsource = read_log_stair_source(log_sweep(tmp_path, "rs.txt", rs=250e3), 5e-12)
+    with pytest.raises(MeasurementError, match="VS above OUT"):
+        log_transfer_figures(whole, vsource, vout)
+    with pytest.raises(MeasurementError, match="length"):
+        log_transfer_figures(whole, vout, vsource[1:])
+
+
+def test_log_run_end_lines():
+    from waimon.measure import log_run_end
+
+    line = "log_transfer: run ended at 0.757286 s of 0.757286 s\n"
+    assert log_run_end(line) == pytest.approx((0.757286, 0.757286))
+    for bad in ("", line * 2, "log_transfer: run ended at 0.75 s of x s\n", "log_transfer: run ended at 0.75 s\n"):
+        with pytest.raises(MeasurementError):
+            log_run_end(bad)
 
 
 def test_log_dark_current_lines():
@@ -510,6 +568,24 @@ def test_log_calibration_known_answer(tmp_path):
     low = math.log10(whole[0] / 1e-8)
     expected = abs(10 ** (low * (slope / (slope + 1e-3)) - low) - 1) * 100
     assert error == pytest.approx(expected, rel=1e-3)
+
+
+def test_linear_test_readings_of_the_log_calibration():
+    from waimon.measure import parse_linear_tests, parse_log_calibration
+
+    text = (
+        "lincal: test 3\nreading = 1.203\nlincal: test 2\nreading = 1.703\n"
+        "logcal: test 1\nreading = 1.6\nlogcal: test 2\nreading = 1.66\n"
+    )
+    assert parse_linear_tests(text) == pytest.approx((1.203, 1.703))
+    assert parse_log_calibration(text) == pytest.approx((1.6, 1.66))
+    for bad in (
+        "lincal: test 3\nreading = 1.203\n",
+        "lincal: test 3\nreading = 1.203\nlincal: test 1\nreading = 1.3\nlincal: test 2\nreading = 1.7\n",
+        "lincal: test 3\nreading = 1.203\nlincal: test 2\n",
+    ):
+        with pytest.raises(MeasurementError):
+            parse_linear_tests(bad)
 
 
 @pytest.mark.parametrize(

@@ -32,10 +32,8 @@ RPPD_TC2 = 0.4e-6
 RPPD_TNOM_C = 27.0
 
 # Segments of Rf and of the log element's source resistor Rs, all of one size
-# Set RS_SEGMENTS to 40 once the source resistor is in the channel, so that
-# Rs / Rf = 40 / 8. Until then the correction takes Rs as zero.
 RF_SEGMENTS = 8
-RS_SEGMENTS = 0
+RS_SEGMENTS = 40
 
 # Closed Rf T at typical, from the model's switch block run (waimon
 # datasheet, Model figures), which the linear transimpedance holds besides Rf

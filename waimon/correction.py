@@ -131,14 +131,17 @@ def _linear_readings(v_zero, v_low, v_high, vref):
     return v_zero, v_low, v_high, vref
 
 
-def _linear_checks(v_zero, v_low, v_high, rt):
-    # Check the transimpedance
+def _check_transimpedance(rt):
     if not RT_WINDOW_MIN_OHM <= rt <= RT_WINDOW_MAX_OHM:
         raise CalibrationError(
             f"transimpedance {rt / 1e3:.2f} kOhm is outside "
             f"{RT_WINDOW_MIN_OHM / 1e3:.2f} to {RT_WINDOW_MAX_OHM / 1e3:.2f} kOhm "
             f"(the function row widened by the {IREF_TOLERANCE:.0%} IREF tolerance)"
         )
+
+
+def _linear_checks(v_zero, v_low, v_high, rt):
+    _check_transimpedance(rt)
 
     # Check the ratio
     ratio = (v_low - v_zero) / (v_high - v_zero)
@@ -170,6 +173,31 @@ def calibrate_three_point(v_zero, v_low, v_high, vref=None):
     rt = (v_high - v_zero) / I_HIGH_A
 
     _linear_checks(v_zero, v_low, v_high, rt)
+    offset = None if vref is None else v_zero - vref
+    return Calibration(zero_v=v_zero, intercept_v=v_zero, rt_ohm=rt, offset_v=offset)
+
+
+def calibrate_zero_high(v_zero, v_high, vref=None):
+    """Intercept from test zero and transimpedance from test high, without the test low reading.
+
+    This is the three-point fit less its ratio check, for a part whose
+    linear readings serve only to find Rs beside a log calibration.
+    """
+    v_zero = _reading("test zero", v_zero)
+    v_high = _reading("test high", v_high)
+    if vref is not None:
+        vref = _reading("VREF", vref)
+
+    # Check the order
+    if not v_zero < v_high:
+        raise CalibrationError(
+            f"readings do not rise from test zero to high ({v_zero:.6f} V, {v_high:.6f} V), "
+            f"so the mode pins or the reference current are wrong"
+        )
+
+    # Fit the zero and high points
+    rt = (v_high - v_zero) / I_HIGH_A
+    _check_transimpedance(rt)
     offset = None if vref is None else v_zero - vref
     return Calibration(zero_v=v_zero, intercept_v=v_zero, rt_ohm=rt, offset_v=offset)
 

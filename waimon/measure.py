@@ -300,11 +300,6 @@ LOG_TAIL_SHARE = 0.2
 # Samples that a level needs to be read
 LOG_LEVEL_SAMPLES = 3
 
-# The figure must not move when abstol and reltol are tightened tenfold:
-# 20 uV is 0.08 % of current at 27 C.
-LOG_TOLERANCE_SHIFT_V = 20e-6
-
-
 def read_log_stair(path, dark, min_levels=LOG_MIN_LEVELS, until=None):
     """Whole photodiode current and OUT at the end of each level of a log staircase.
 
@@ -315,20 +310,40 @@ def read_log_stair(path, dark, min_levels=LOG_MIN_LEVELS, until=None):
     hold is refused. The result rises with the current. Samples after the
     time until, where given, are left out.
     """
+    whole, (vout,) = _read_stair(path, dark, min_levels, until, 1)
+    return whole, vout
+
+
+def read_log_stair_source(path, dark, min_levels=LOG_MIN_LEVELS, until=None):
+    """Whole current, OUT and MLG's source voltage VS at the end of each level.
+
+    The wrdata columns are time, decade, time, OUT, time, VS, and each level
+    must be settled in both.
+    """
+    whole, (vout, vsource) = _read_stair(path, dark, min_levels, until, 2)
+    return whole, vout, vsource
+
+
+def _read_stair(path, dark, min_levels, until, count):
+    """Whole current and each of count value columns at the end of each level."""
+    width = 2 + 2 * count
     rows = []
     for number, line in enumerate(read_text(path).splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 4:
-            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, 4 expected")
+        if len(fields) != width:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, {width} expected")
         where = f"{path}:{number}"
-        rows.append((_number(fields[0], where), _number(fields[1], where), _number(fields[3], where)))
+        values = [_number(field, where) for field in fields]
+        if any(values[column] != values[0] for column in range(2, width, 2)):
+            raise MeasurementError(f"{where}: the time columns differ")
+        rows.append([values[0]] + values[1::2])
     if until is not None:
         rows = [row for row in rows if row[0] <= until * (1 + 1e-12)]
     if not rows:
         raise MeasurementError(f"{path}: no samples")
-    time, decade, out = (np.array(column) for column in zip(*rows))
+    time, decade, *outputs = (np.array(column) for column in zip(*rows))
     if np.any(np.diff(time) <= 0):
         raise MeasurementError(f"{path}: time does not rise")
 
@@ -344,22 +359,25 @@ def read_log_stair(path, dark, min_levels=LOG_MIN_LEVELS, until=None):
     if len(levels) < min_levels:
         raise MeasurementError(f"{path}: {len(levels)} levels, at least {min_levels} expected")
 
+    # Read each level at its end, once settled
     whole = []
-    vout = []
+    readings = [[] for _ in outputs]
+    names = ("OUT", "VS")
     for first, last in levels:
         hold = time[last] - time[first]
-        before = float(np.interp(time[last] - LOG_TAIL_SHARE * hold, time, out))
-        moved = abs(out[last] - before)
         light = LOG_LIGHT_HIGH_A * 10 ** decade[first]
-        if not moved <= LOG_SETTLED_V:
-            raise MeasurementError(
-                f"{path}: OUT moves {moved * 1e6:.1f} uV over the last fifth of the level at "
-                f"{light:.4g} A, more than {LOG_SETTLED_V * 1e6:.0f} uV"
-            )
+        for name, value, reading in zip(names, outputs, readings):
+            before = float(np.interp(time[last] - LOG_TAIL_SHARE * hold, time, value))
+            moved = abs(value[last] - before)
+            if not moved <= LOG_SETTLED_V:
+                raise MeasurementError(
+                    f"{path}: {name} moves {moved * 1e6:.1f} uV over the last fifth of the level at "
+                    f"{light:.4g} A, more than {LOG_SETTLED_V * 1e6:.0f} uV"
+                )
+            reading.append(value[last])
         whole.append(light + dark)
-        vout.append(out[last])
     whole = np.array(whole[::-1])
-    vout = np.array(vout[::-1])
+    readings = [np.array(reading[::-1]) for reading in readings]
     if np.any(np.diff(whole) <= 0):
         raise MeasurementError(f"{path}: the light does not fall from level to level")
     ends = (LOG_LIGHT_LOW_A + dark, LOG_LIGHT_HIGH_A + dark)
@@ -368,7 +386,7 @@ def read_log_stair(path, dark, min_levels=LOG_MIN_LEVELS, until=None):
             f"{path}: the levels run from {whole[0]:.4g} A to {whole[-1]:.4g} A, "
             f"not {ends[0]:.4g} A to {ends[1]:.4g} A"
         )
-    return whole, vout
+    return whole, readings
 
 
 def log_dark_current(text, sweeps=2):
@@ -389,7 +407,7 @@ def log_line(whole, vout, low=LOG_FIT_LOW_A, high=LOG_FIT_HIGH_A):
     if np.any(np.diff(vout) <= 0):
         raise MeasurementError("log transfer: OUT does not rise with the current")
     decades = np.log10(whole)
-    if not decades[0] <= math.log10(low) and math.log10(high) <= decades[-1]:
+    if not (decades[0] <= math.log10(low) and math.log10(high) <= decades[-1]):
         raise MeasurementError(
             f"log transfer: the sweep from {whole[0]:.3g} A to {whole[-1]:.3g} A "
             f"does not hold {low:.3g} A and {high:.3g} A"
@@ -407,50 +425,69 @@ def log_conformance_pct(whole, vout, low=LOG_FIT_LOW_A, high=LOG_FIT_HIGH_A):
     return float(np.max(np.abs(read / np.asarray(whole) - 1)) * 100)
 
 
-def log_transfer_figures(first, second):
-    """Figures of the log transfer, refused unless the tighter sweep agrees."""
-    whole, vout = first
-    whole_tight, vout_tight = second
-    if len(whole) != len(whole_tight) or np.max(np.abs(whole / whole_tight - 1)) > CURRENT_MATCH:
-        raise MeasurementError("log transfer: the two sweeps do not share their currents")
-    shift = float(np.max(np.abs(vout - vout_tight)))
-    if not shift <= LOG_TOLERANCE_SHIFT_V:
-        raise MeasurementError(
-            f"log transfer: OUT moves by {shift * 1e6:.1f} uV when abstol and reltol are tightened, "
-            f"more than {LOG_TOLERANCE_SHIFT_V * 1e6:.0f} uV"
-        )
-    _, slope = log_line(whole, vout)
+def log_run_end(text):
+    """End time and stop time of the staircase run, from 'log_transfer: run ended at END s of STOP s'."""
+    found = [fields for _, fields in _tagged_lines(text, "log_transfer:") if fields[:3] == ["run", "ended", "at"]]
+    if len(found) != 1:
+        raise MeasurementError(f"log transfer: {len(found)} 'run ended' lines, one expected")
+    fields = found[0]
+    if len(fields) != 8 or fields[4:6] != ["s", "of"] or fields[7] != "s":
+        raise MeasurementError(f"log transfer: garbled line {' '.join(fields)!r}")
+    return _number(fields[3], "log transfer end time"), _number(fields[6], "log transfer stop time")
+
+
+def log_transfer_figures(whole, vout, vsource):
+    """Figures of the log transfer: OUT at both ends, and the slope and conformance of VS = OUT - I Rs."""
+    whole = np.asarray(whole, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    vsource = np.asarray(vsource, dtype=float)
+    if not len(whole) == len(vout) == len(vsource):
+        raise MeasurementError("log transfer: the currents, OUT and VS differ in length")
+    drop = vout - vsource
+    if np.any(drop < 0):
+        raise MeasurementError("log transfer: VS above OUT, so Rs would carry current out of MLG's source")
+    _, slope = log_line(whole, vsource)
     return {
         "out_low_v": float(vout[0]),
         "out_high_v": float(vout[-1]),
         "slope_mv": slope * 1e3,
-        "conformance_pct": log_conformance_pct(whole, vout),
-        "tolerance_shift_uv": shift * 1e6,
+        "source_drop_mv": float(drop[-1]) * 1e3,
+        "conformance_pct": log_conformance_pct(whole, vsource),
     }
 
 
 # Log range calibration
 
-def parse_log_calibration(text):
-    """Log test low and high readings, printed as 'logcal: test 1' or '2' and then 'reading = V'."""
+def _test_readings(text, tag, codes, what):
+    """Readings by mode code, each printed as 'TAG test CODE' and then 'reading = V'."""
     readings = {}
     lines = text.splitlines()
     for index, line in enumerate(lines):
         fields = line.split()
-        if fields[:2] != ["logcal:", "test"]:
+        if fields[:2] != [tag, "test"]:
             continue
-        if len(fields) != 3 or fields[2] not in ("1", "2"):
-            raise MeasurementError(f"log calibration: garbled line {line!r}")
+        if len(fields) != 3 or fields[2] not in codes:
+            raise MeasurementError(f"{what}: garbled line {line!r}")
         following = lines[index + 1].split() if index + 1 < len(lines) else []
         if len(following) != 3 or following[:2] != ["reading", "="]:
-            raise MeasurementError(f"log calibration: no reading after {line!r}")
+            raise MeasurementError(f"{what}: no reading after {line!r}")
         if fields[2] in readings:
-            raise MeasurementError(f"log calibration: test {fields[2]} read twice")
-        readings[fields[2]] = _number(following[2], "log calibration reading")
-    missing = [name for code, name in (("1", "log test low"), ("2", "log test high")) if code not in readings]
+            raise MeasurementError(f"{what}: test {fields[2]} read twice")
+        readings[fields[2]] = _number(following[2], f"{what} reading")
+    missing = [name for code, name in codes.items() if code not in readings]
     if missing:
-        raise MeasurementError(f"log calibration: no {' or '.join(missing)} reading")
-    return readings["1"], readings["2"]
+        raise MeasurementError(f"{what}: no {' or '.join(missing)} reading")
+    return tuple(readings[code] for code in codes)
+
+
+def parse_log_calibration(text):
+    """Log test low and high readings, printed as 'logcal: test 1' or '2' and then 'reading = V'."""
+    return _test_readings(text, "logcal:", {"1": "log test low", "2": "log test high"}, "log calibration")
+
+
+def parse_linear_tests(text):
+    """Linear test zero and high readings, printed as 'lincal: test 3' or '2' and then 'reading = V'."""
+    return _test_readings(text, "lincal:", {"3": "test zero", "2": "test high"}, "log calibration")
 
 
 def log_calibration_error_pct(whole, vout, v_low, v_high, temp_c, vref, rs_ohm):

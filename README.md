@@ -104,11 +104,18 @@ typical.
 
 The log benches take their DC figures from transients at the corner's own
 supply: a start-up with 100 nA of light, then a staircase of light down to
-20 pA in which each level is held in proportion to 1 / I and read at its
-end (`benches/log_stair.inc`). They run without the sign-off shunt, at
-abstol 1e-15 and reltol 1e-6. `make tolerance-check` reruns each at tenfold
-tighter tolerances and writes `doc/tolerance_check.md`; it has not run on
-these sources yet, and its earlier runs are in the design notes.
+20 pA in which each level is held in proportion to the loop's time
+constant, (Clog + Cf) (UT / I + Rs), and read at its end
+(`benches/log_stair.inc`). They run without the sign-off shunt, at abstol
+1e-15 and reltol 1e-6. The log conformance row reads the law on MLG's
+source voltage VS = OUT - I Rs, with I Rs taken across Rs in the extracted
+core, and the log calibration bench takes Rs from the linear test zero and
+test high readings, each after its own start-up. `make tolerance-check`
+reruns each log bench at tenfold tighter tolerances and writes
+`doc/tolerance_check.md`. The log transfer's tighter staircase runs only
+there, since in CI it took 173 s of CPU at typical and more than 11
+minutes at fast_hot. The target has not run on these sources yet, and its
+earlier runs are in the design notes.
 
 Every channel bench simulates tia_core as extracted from its drawn layout
 (capacitance only, with the isolated-well junctions attached at its ports).
