@@ -24,7 +24,8 @@ xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
 cload OUT 0 10p
 
 .control
-* OUT, and MLG's source ls, below Rs, which is the source voltage VS
+* OUT (fb) and MLG's source ls, so that the post script reads I Rs across Rs
+* The extracted core keeps the schematic's net name ls.
 save v(OUT) v(decade) v(xdut.xopen.xcore.ls)
 set numdgt = 10
 alter iphoto dc = 0
