@@ -42,6 +42,7 @@ let tstop = v(ramp_end)[0] + 400u
 set tstop = "$&tstop"
 echo "vtoi: VX moves $&vx_moves V and Iref $&iref_moves A in 50 us"
 set settled = 0
+set vx_dc = 0
 if time[last] > 49.9u
   if vx_moves < 10u and iref_moves < 10p
     set settled = 1
@@ -54,6 +55,7 @@ if $settled = 1
   let v0_v = vx_v - v(VREF)[last]
   let iref_na = i(vreplica)[last] * 1e9
   let vref_pin_na = i(vpin)[last] * 1e9
+  set vx_dc = "$&vx_v"
   echo "vx_v = $&vx_v"
   echo "v0_v = $&v0_v"
   echo "iref_na = $&iref_na"
@@ -117,7 +119,9 @@ end
 destroy all
 
 * start up from a VDD ramp to the corner's supply
-* The band is 0.1 % of VX, and the last 50 us must stay within a fifth of it.
+* The band is 0.1 % of VX, and the last 50 us must stay within a fifth of
+* it. VX must end within the band of the operating point above, and on a
+* slow ramp it can settle before VDD is fully up, which reads as 0.
 alterparam ramped = 1
 reset
 tran 0.1u $tstop 0 0.5u
@@ -129,19 +133,19 @@ let tail = (time gt (time[last] - 50u))
 let tail_moves = vecmax(v(xdut.VX) * tail - 1e9 * (1 - tail)) - vecmin(v(xdut.VX) * tail + 1e9 * (1 - tail))
 let outside = (abs(v(xdut.VX) - final) gt band) and (time gt t0)
 let last_outside = vecmax(time * outside)
-let left = vecmax(outside)
-echo "vtoi: VX $&final V after the ramp, moving $&tail_moves V over the last 50 us"
+let from_op = abs(final - $vx_dc)
+echo "vtoi: VX $&final V after the ramp, $&from_op V from the operating point, moving $&tail_moves V over the last 50 us"
 set figure = 0
 if time[last] > $tstop - 0.1u
-  if left > 0.5 and tail_moves < band / 5
+  if tail_moves < band / 5 and from_op < band
     set figure = 1
   end
 end
 if $figure = 1
-  let startup_us = (last_outside - t0) * 1e6
+  let startup_us = max(0, last_outside - t0) * 1e6
   echo "startup_us = $&startup_us"
 else
-  echo "vtoi: the ramp run ended early, VX never left the band or was still moving, so there is no start-up figure"
+  echo "vtoi: the ramp run ended early, VX was still moving or away from the operating point, so there is no start-up figure"
 end
 destroy all
 alterparam ramped = 0

@@ -128,7 +128,7 @@ C {lab_pin.sym} 2620 420 0 1 {name=l74 lab=pair_left}
 C {lab_pin.sym} 2580 450 0 0 {name=l75 lab=VREF}
 C {lab_pin.sym} 2620 480 0 1 {name=l76 lab=converter_tail}
 C {lab_pin.sym} 2620 450 0 1 {name=l77 lab=VSS}
-T {pair in weak inversion at 100 nA each} 2760 430 0 0 0.2 0.2 {}
+T {pair in weak inversion, 100 nA each} 2760 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 600 0 0 {name=MAT l=60u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 570 0 1 {name=l78 lab=converter_tail}
 C {lab_pin.sym} 2580 600 0 0 {name=l79 lab=nbias}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 5620 -30 0 1 {name=l170 lab=VDD}
 C {lab_pin.sym} 5580 0 0 0 {name=l171 lab=pcas}
 C {lab_pin.sym} 5620 30 0 1 {name=l172 lab=pcas}
 C {lab_pin.sym} 5620 0 0 1 {name=l173 lab=VDD}
-T {cascode bias, leaves 0.4 V on every mirror unit} 5760 -20 0 0 0.2 0.2 {}
+T {cascode bias, leaves 0.42 to 0.51 V on every mirror unit} 5760 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5600 150 0 0 {name=MCN l=60u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 120 0 1 {name=l174 lab=pcas}
 C {lab_pin.sym} 5580 150 0 0 {name=l175 lab=nbias}
@@ -363,7 +363,7 @@ C {lab_pin.sym} 6620 570 0 1 {name=l226 lab=VGR}
 C {lab_pin.sym} 6580 600 0 0 {name=l227 lab=iref_gate}
 C {lab_pin.sym} 6620 630 0 1 {name=l228 lab=iref_source}
 C {lab_pin.sym} 6620 600 0 1 {name=l229 lab=VSS}
-T {cascode, two units of MIDC} 6760 580 0 0 0.2 0.2 {}
+T {cascode, two of MIDC's units, so MI and MID sit at one VDS} 6760 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6600 750 0 0 {name=MI l=200u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6620 720 0 1 {name=l230 lab=iref_source}
 C {lab_pin.sym} 6580 750 0 0 {name=l231 lab=iref_gate}
@@ -373,4 +373,4 @@ T {Iref = I0 / 100, one unit of MID} 6760 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6600 900 0 0 {name=CGR model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 6600 870 0 1 {name=l234 lab=VGR}
 C {lab_pin.sym} 6600 930 0 1 {name=l235 lab=VSS}
-T {1 pF against the replica's 3.6 MOhm} 6630 890 0 0 0.2 0.2 {}
+T {1 pF against the replica's 3.6 MOhm. VGR follows VX up while VDD ramps and only Iref pulls it back, so more C slows the start-up} 6630 890 0 0 0.2 0.2 {}

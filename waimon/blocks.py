@@ -60,7 +60,7 @@ def _bias_lines():
         f"iref 0 IREF {IREF}\n"
         "riref IREF 0 1G\n"
         "vbias_vref bias_vref 0 1.2\n"
-        "xbias IREF nbias ncas pbias bias_vref VW VDD 0 bias\n"
+        "xbias IREF nbias ncas pbias bias_vref VW bias_vx bias_vgr VDD 0 bias\n"
     )
 
 
@@ -413,7 +413,7 @@ def core_block(corner):
         f".include {Path('channel/waimon.spice').resolve()}",
         f".include {Path('benches/fixture.inc').resolve()}",
         SUPPLY.strip(),
-        "xbias IREF nbias ncas pbias VREF VW VDD 0 bias",
+        "xbias IREF nbias ncas pbias VREF VW VX VGR VDD 0 bias",
         "xcore VREF PD vo vo nbias pbias VDD 0 s1 s2 tail inp_s inn_s PD VDD VW tia_core",
         "xwells s1 s2 tail inp_s inn_s VW VDD 0 core_junctions",
         "cload vo 0 10p",
