@@ -43,10 +43,11 @@ end
 
 * start up at iph, overload, fall back to iph and run on
 * The operating-point transient starts the channel at 100 nA, whose charge
-* on Clog leaves well before the overload. The step limit of 0.2 us holds
-* any ringing at the overload's end to at least ten points a cycle up to
-* 500 kHz.
-tran 0.2u $&run_stop 0 0.2u
+* on Clog leaves well before the overload. The step limit of 0.5 us holds
+* any ringing to at least ten points a cycle up to 200 kHz, above the 150 kHz
+* at which the log loop without Rs oscillated; the source's corners are
+* breakpoints.
+tran 0.5u $&run_stop 0 0.5u
 let last = length(time) - 1
 let final = v(OUT)[last]
 let thermal_voltage = v(thermal)[0]

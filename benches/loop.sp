@@ -27,7 +27,7 @@ clightctl lightctl 0 10n
 * At 100 nA and above the light is iph from the start.
 * Below 0.1 nA the pull term takes OUT to a target level during start-up:
 * with the light at iph, it draws up to 200 nA more while fb is below the
-* target and less while above, 1 uS on a 15 pF node. It fades with pullctl
+* target and less while above, 1 uS on the 9 pF of Clog. It fades with pullctl
 * (400 us), so that it outlasts the start-up of the bias and the OTA. In a
 * DC solution pullctl is 1 V, so the term and its derivatives are zero.
 blight PD 0 i={logarithmic * iph} * pow({max(1, 100n / iph)}, 1 - max(v(pullen), min(1, max(0, (v(lightctl) - 0.5) / 0.45))))
@@ -71,23 +71,23 @@ alter iphoto acmag = 0
 * and settles in about 3 ms at 1 nA, so every light below 100 nA gets at
 * least 10 ms. In log test low the charge leaves through the 10 nA injector
 * (0.3 ms). The 300 us of the linear range leave OUT moving.
-* At 20 pA OUT settles with a time constant of 15 pF UT / I, 20 ms, and a
+* At 20 pA OUT settles with a time constant of Clog UT / I, 12 ms, and a
 * start-up transient (optran) of 150 ms took over 10 minutes, against about
-* a minute for a plain transient of the same length. So a 150 ms transient
+* a minute for a plain transient of the same length. So a 100 ms transient
 * finds OUT's level first, and the pull term then takes each later start-up
 * of 5 ms to that level.
 set pulled = 1
 if logarithmic > 0.5
   if photocurrent < 0.1n
     optran 0 0 0 1u 2m 0
-    tran 100u 150m 0 100u
+    tran 100u 100m 0 100u
     let last = length(time) - 1
     let tail = floor(length(time) * 0.9)
     let level = v(fb)[last]
     let drift = abs(v(fb)[last] - v(fb)[tail])
-    echo "log start-up: fb $&level V at 150 ms, moved $&drift V over the last tenth"
+    echo "log start-up: fb $&level V at 100 ms, moved $&drift V over the last tenth"
     set pulled = 0
-    if time[last] > 149.9m
+    if time[last] > 99.9m
       if drift < 20u
         set pulled = 1
       end
@@ -132,7 +132,7 @@ if time[last] > 49.9u
   end
 end
 if $pulled = 0
-  echo "the 150 ms start-up had not settled, so the pull target is wrong"
+  echo "the 100 ms start-up had not settled, so the pull target is wrong"
   set settled = 0
 end
 

@@ -11,6 +11,14 @@
 .option rshunt=1e10
 
 xdut VDD 0 IREF VREF PD vo fb LOG TM1 TM0 waimon_open
+
+* photocurrent for the gain points, on the fixture's soft start
+* With the fixture's source at 10 or 20 uA from the first time point, 2 of
+* 20 start-ups at slow_cold stopped there ("timestep too small" at VREF) once
+* the log element's source resistor and replica were in; the same seeds ran
+* with the light rising with the supply. In every DC solution soft is 1 V.
+vlight light 0 0
+blight PD 0 i=v(light) * v(soft)
 cload vo 0 10p
 
 * rlink closes the loop, rdrive takes fb over in the open-loop sweeps
@@ -38,7 +46,8 @@ save v(vo) v(VREF) v(xdut.inn) v(shape) v(xdut.xcore.x)
 set lowest_gain = 1e30
 set unsettled = 0
 foreach current 0 10u 20u
-  alter iphoto dc = $current
+  alter iphoto dc = 0
+  alter vlight dc = $current
   destroy all
   tran 1u 50u 0 1u
   let last = length(time) - 1
@@ -91,6 +100,7 @@ reset
 destroy all
 option itl2=200
 alter iphoto dc = 0
+alter vlight dc = 0
 optran 1 1 1 100n 10u 0
 dc vtri -1 2 0.01
 let input = v(VREF) - v(xdut.inn)
@@ -134,6 +144,7 @@ reset
 destroy all
 option itl2=1000
 alter iphoto dc = 0
+alter vlight dc = 0
 alter rlink = 1T
 alter rdrive = 1m
 optran 1 1 1 100n 10u 0

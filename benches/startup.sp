@@ -8,7 +8,11 @@
 * integration with "timestep too small"; gear with a tighter reltol runs.
 * Steps of 0.5 us at most: with 2 us the start of the injectors' second
 * mirror stage stopped the run at 136 us on two of twelve cases.
-.option method=gear reltol=1e-4
+* trtol = 1 rather than the default 7 shortens the steps where the
+* truncation error is large: once the log element's replica and its
+* reference were in, the typical case stopped at 55 us and slow_cold at
+* 20 uA at 57 us ("timestep too small" at VREF), and both ran with it.
+.option method=gear reltol=1e-4 trtol=1
 
 * VDD ramps from 0 after 10 us
 vsupply vdd_src 0 pwl(0 0 10u 0 {10u + tramp} {vdd})

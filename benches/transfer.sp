@@ -5,6 +5,15 @@
 .include benches/sweep.inc
 
 xdut VDD 0 IREF VREF PD OUT LOG TM1 TM0 waimon
+
+* A 10 GOhm shunt on every node for the supply ramp, where the sign-off sets
+* 1 TOhm, as in ota_dc: with the log element's source resistor and replica
+* in the channel, the ramp stopped at slow_cold near zero supply with a
+* singular Rf segment and "timestep too small" at VREF. The shunt's currents
+* are linear in the node voltages, so the endpoint transimpedance moved by
+* 1 Ohm in 54 kOhm there and the nonlinearity by under 1 uV (design notes,
+* "Supply ramps with the replica").
+.option rshunt=1e10
 cload OUT 0 10p
 
 .control

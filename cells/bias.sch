@@ -71,7 +71,7 @@ C {lab_pin.sym} 600 620 0 1 {name=l31 lab=pbias}
 C {lab_pin.sym} 600 680 0 1 {name=l32 lab=VSS}
 T {line to the OTA} 630 640 0 0 0.2 0.2 {}
 T {Log element well} 1600 -260 0 0 0.2 0.2 {}
-T {The log element's gate takes VREF itself in the log range, a low-impedance pin that needs no filter here.} 1600 -230 0 0 0.2 0.2 {}
+T {MLG and its replica MLGR share this well; MLG's gate takes VGR from the replica in the log range.} 1600 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 250 0 0 {name=MPW l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 1 {name=l44 lab=VDD}
 C {lab_pin.sym} 1580 250 0 0 {name=l45 lab=pbias}

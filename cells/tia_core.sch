@@ -130,8 +130,8 @@ T {50 kOhm transimpedance, 1 um wide for matching and low voltage coefficient} 1
 T {eight straight segments as drawn, each 35 Ohm head counted, 50.0 kOhm at typical with the 0.29 kOhm of the closed Rf T} 1800 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -480 0 0 {name=CF1 model=cap_cmim w=63.25u l=63.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -510 0 1 {name=l67 lab=fb}
-C {lab_pin.sym} 1800 -450 0 1 {name=l68 lab=inn}
-T {6 pF on inn beside Clog, 15 pF in both ranges: beta zero 1 / (2 pi Rf (Cf + Clog)) = 212 kHz below crossover, and no charge dump when LOG changes} 1960 -500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 -450 0 1 {name=l68 lab=rb}
+T {6 pF, with Clog 15 pF in the linear range: beta zero below crossover, 1 / (2 pi Rf (Cf + Clog)) = 212 kHz; on rb, not inn: on inn, start-ups at 20 uA stopped at their first time point} 1960 -500 0 0 0.2 0.2 {}
 T {one plate of 4,000 um2, one MIM device may not exceed 5,625 um2} 1960 -480 0 0 0.2 0.2 {}
 
 T {log element} 2400 -740 0 0 0.3 0.3 {}
@@ -151,10 +151,10 @@ C {lab_pin.sym} 2500 -450 0 1 {name=l87 lab=inn}
 T {9 pF, the log loop's only feedback at high frequency, on inn in both ranges} 2560 -500 0 0 0.2 0.2 {}
 T {3 pF gave 34 deg at 100 nA against MLG's pole and zero, 9 pF gives 61 deg} 2560 -480 0 0 0.2 0.2 {}
 T {source resistor} 2400 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2400 -240 0 0 {name=RS[1:40] w=1u l=23.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 -270 0 1 {name=l90 lab=fb,rs[1:39]}
-C {lab_pin.sym} 2400 -210 0 1 {name=l91 lab=rs[1:39],ls}
-T {40 Rf segments, 248 kOhm: MLG's gm / (1 + gm Rs) stays below 1 / Rs above 100 nA, and Rs (Clog + Cf) = 3.7 us keeps the log loop's zero under its crossover up to 20 uA} 2470 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 -240 0 0 {name=RS[1:66] w=1u l=23.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 -270 0 1 {name=l90 lab=fb,rs[1:65]}
+C {lab_pin.sym} 2400 -210 0 1 {name=l91 lab=rs[1:65],ls}
+T {66 Rf segments, 410 kOhm: MLG's gm / (1 + gm Rs) stays below 1 / Rs above 100 nA, and Rs Clog = 3.7 us keeps the log loop's zero under its crossover up to 20 uA} 2470 -260 0 0 0.2 0.2 {}
 T {same segment as Rf, so Rs follows the Rf that the linear calibration measures} 2470 -240 0 0 0.2 0.2 {}
 
 T {replica} 2400 -160 0 0 0.3 0.3 {}

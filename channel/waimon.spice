@@ -33,10 +33,11 @@ xwells s1 s2 tail inp_s inn_s VW VDD VSS core_junctions
 * Rf T: rb to inn in the linear range, midpoint at VREF in the log range
 xfb rb inn VREF lin linb VDD VSS fbswitch
 
-* log element's gate: VREF in the log range, VDD in the linear range
+* log element's gate: the replica's VGR in the log range, VDD in the linear
+* range
 * VDD rather than VW holds MLG off, since OUT reaches 2.2 V in the linear
-* range, above VW at fast_hot.
-* VREF passes through an NMOS alone and VDD through the tgate's PMOS alone,
+* range, above VW at fast_hot. The replica stays biased in both ranges.
+* VGR passes through an NMOS alone and VDD through the tgate's PMOS alone,
 * with its NMOS held off. With a tgate each the gate line had no DC path
 * while a .dc sweep ramped VDD from zero, and the sweep stopped near 0.4 V.
 xs_g1 VGR VG linb VSS nswitch

@@ -19,15 +19,15 @@ Block diagram
 
 ::
 
-   IREF 1 uA ->[ bias ]--nbias, ncas, pbias---------------------------+
-                  |                                                    |
-                  +--> [ testgen ] 100 nA, 10 uA, steered to inn or VDD |
+   IREF 1 uA ->[ bias ]--nbias, ncas, pbias, VW, VX, VGR-------------+
+   VREF ------>   |                                                    |
+                  +--> [ testgen ] 10 nA, 100 nA, 10 uA, to inn or VDD  |
                                                                        |
    VREF 1.2 V ----------------------------------+             +--------v-------------------+
                                                 +--> inp ---->| tia_core: PMOS shifters,   |
    PD --+--[S_PD1]--m--[S_PD2]-------------------+--> inn ---->| ota_stage1, stage 2,       |--> vo --+--> OUT, 10 pF
-        |            |                           |             | Cc, Rz                     |         |
-        |         [S_MID]-> VREF                 +-------------| Rf, Cf 6 pF, Clog 9 pF, MLG|<-- fb --+
+        |            |                           |             | Cc, Rz, Rs, MLG, MLGR      |         |
+        |         [S_MID]-> VREF                 +-------------| Rf, Cf 6 pF, Clog 9 pF     |<-- fb --+
         +--[S_PK1]--k--[S_PK2]-- VSS                           +----------------------------+
                     |
                  [S_KM]-> VREF
@@ -39,16 +39,18 @@ In the log range the feedback network is::
         +--[ Cf 6 pF    ]--+            |                        r held at VREF when LOG = 1
         |                            [S_RM]-> VREF
         +--[ Clog 9 pF ]------------------------------------ inn  always connected
-        +--[ MLG source ]  drain ---------------------------- inn gate: VREF when LOG = 1,
+        +--[ Rs 410 kOhm ]-- ls --[ MLG ] ------------------- inn  gate: VGR when LOG = 1,
                                                                   VDD when LOG = 0; n-well at VW
+   VX --[ MLGR ]-- VGR, gate and drain, Iref to VSS: the replica, n-well at VW
 
 ========== ==================================================== ============
 Cell       Contents                                             Drawn
 ========== ==================================================== ============
-tia_core   shifters, stage 1, stage 2, Cc and Rz, Rf, Cf, Clog  in Magic
-           and the log element MLG
+tia_core   shifters, stages 1 and 2, Cc, Rz, Rf, Cf, Clog, Rs,  in Magic
+           the log element MLG and its replica MLGR
 ota_stage1 stage 1 with partial positive feedback               inside tia_core
-bias       reference diode on IREF, the bias lines and VW       no
+bias       reference diode on IREF, the bias lines and VW,      no
+           V-to-I converter from VREF for VX and Iref
 testgen    10 nA, 100 nA and 10 uA injectors from the reference no
            unit, the 10 nA and 100 nA ones through a second
            mirror stage
@@ -74,14 +76,37 @@ source with an NMOS sink, compensated by 11 pF of cmim and a 5 kOhm rppd
 nulling resistor. Rf is a string of eight straight rppd segments of
 23.92 um by 1 um, which with the 0.29 kOhm of the closed Rf T gives 50 kOhm
 at typical. Cf (6 pF) is across Rf and Clog (9 pF, two plates) runs from fb
-to inn, so the linear range sees 15 pF.
+to inn, so the linear range sees 15 pF and the log range Clog alone.
 
 In the log range the Rf T opens and MLG, a 48u/0.5u sg13_hv PMOS, carries the
-photocurrent from fb to inn. Its source is on OUT and its gate and n-well
-sit on fixed potentials (VREF and VW), so it follows I = I0 exp(VS / UT)
-and the slope factor drops out. VW comes from a copy of the reference
-current into three NMOS diodes (2.0 to 2.7 V over the corners), above the
-log range's OUT. Clog alone sets the log loop's feedback at high frequency.
+photocurrent from fb to inn through a source resistor Rs of 66 Rf segments
+(410 kOhm at typical). Its gate and n-well sit on fixed potentials, so it
+follows I = I0 exp(VS / UT) and the slope factor drops out. Rs caps MLG's
+transconductance at 1 / Rs, so the log loop keeps its margin above the
+range's top and in overload. A replica MLGR of the same size, interdigitated
+with MLG on the same well, runs from VX = VREF + V0 with a reference current
+Iref and sets the gate line VGR. Then
+
+   OUT = VX + UT ln(I / Iref) + I Rs,
+
+in which MLG's threshold, specific current and well potential drop out. A
+V-to-I converter in the bias cell forces VREF across R1 (1.2 MOhm of rppd),
+so I0 = VREF / R1 (1 uA); a copy of I0 into R0 (R1 / 3) above VREF gives
+V0 = VREF R0 / R1 = 0.4 V, Iref = I0 / 100 comes from strong-inversion
+mirror units, and a sink returns I0 from VREF. The log reading then follows
+VREF and R1, not IREF. VW comes from a copy of the reference current into
+three NMOS diodes (2.0 to 2.7 V over the corners), above the log range's
+OUT.
+
+Light above the log range's top is ordinary, and the log range holds its
+loop margin up to 1 uA, where OUT is near 2.1 V. From a few microamps OUT
+reaches the upper rail and the OTA saturates, as in the linear range above
+its top. With 20 uA of light OUT sits at the rail without ringing, and once
+the light falls back to 100 nA OUT is within 1 % of that current in a few
+hundred microseconds (log_overload_recovery and log_overload_ripple in the
+results table). A falling step inside the log range settles by slew, since
+only the light discharges Clog: from 100 nA to 20 pA it takes tens of
+milliseconds, as recorded by ``make log-falling-step``.
 
 A narrow NMOS from x to inn, with its gate on VREF, conducts only while inn
 is far below VREF. It pulls x down and turns the output stage on, so that
@@ -199,8 +224,8 @@ OUT = a + b log10(I) through the two:
 ``calibrate_log`` takes the temperature at calibration, the VREF applied
 and the log element's source resistance Rs. ``source_resistance`` takes Rs
 from the linear transimpedance less the closed Rf T (0.285 kOhm at
-typical) by the ratio of their segments. The present channel has no source
-resistor, so Rs is 0. The fit removes I Rs from both readings and keeps
+typical) by the ratio of their segments, 66 to 8. The fit removes I Rs
+from both readings and keeps
 the intercept's fixed part, C = a - VREF + b log10(10 nA), as one voltage.
 It refuses readings that fall instead of rising, a slope outside 41.6 to
 78.2 mV per decade, which is UT ln 10 over -40 to 85 C with 10 % of margin,
@@ -219,14 +244,22 @@ temperature, and a temperature or field pair that puts the slope outside
 the window above. Log test zero has no settled reading and is not used.
 The log range reads the photodiode's whole current, light and dark, and its
 dark current (320 pA at 85 C) cannot be calibrated out.
-After the log fit the error from 20 pA to 100 nA is at most 4.49 % on
-nominal devices at the three corners of the CI run below, and at most
-7.31 % over 20 mismatch seeds at each corner in ``make
-log-calibration-seeds``. Calibrate at the temperature of use: the present
-log element's intercept drifts by about -1.9 mV/K, which the correction
-over temperature does not remove, since that drift is not proportional to
-absolute temperature. A part calibrated at 27 C reads 10 nA as 5.7 uA at
--40 C and as 0.16 nA at 85 C (drift bench, typical).
+After the log fit at the temperature of use, the error from 20 pA to
+100 nA is at most 4.76 % on nominal devices at the three corners (single
+runs of the log calibration bench on the new core). The 20-seed figure of
+``make log-calibration-seeds`` (7.31 % at most) is from the earlier core
+without Rs and the replica.
+
+One calibration at 27 C holds over temperature. Calibrated at 27 C and read
+at -40 C and 85 C with the same process and supply, the drift bench reads
+at most 8.22 % of the photodiode's whole current from 20 pA to 100 nA with
+the die temperature given, and 9.76 % with a field pair instead, whose
+difference put the die at -39.46 C and 84.75 C (drift bench, typical,
+nominal devices). The error grows towards 20 pA and towards cold: each
+kelvin of error in the temperature given costs about 2 % at 20 pA at 27 C
+and 2.7 % at -40 C, so give the die temperature to 1 K or take a field
+pair, which interrupts the monitor for about 1 ms plus the falling settle
+back to the light.
 
 Two errors stay after calibration and grow towards low currents. The
 photodiode's own leakage (5 pA at 25 C, 320 pA at 85 C) flows only in normal

@@ -857,3 +857,240 @@ More bench failures of the log range
 - In the CI run of 78fad2d the log transfer's first sweep stopped at fast_hot
   at 0.41 of the ramp. An earlier single run without the light ramp had run
   there (1.47 % conformance).
+
+The log loop above the range's top
+----------------------------------
+
+With MLG saturated, its current follows fb and ignores inn, so inn
+integrates and the log loop has two integrators (R22). The first cut's
+margin fell below 55 degrees near 120 nA, and with 20 uA of light it
+oscillated at about 150 kHz at every corner, OUT swinging 82 mV peak to
+peak and inn swinging from 0.25 to 2.0 V.
+
+A source resistor Rs between fb and MLG's source caps MLG's
+transconductance at gm / (1 + gm Rs) < 1 / Rs, so the zero of the feedback
+factor stays below 1 / (2 pi Rs C) at every current. The single-pole bound
+Rs C >= 2 / (beta wu) leaves out the OTA's excess phase, so Rs C is sized
+at about 3.5 to 4 us.
+
+The first try put Cf on inn beside Clog (C = 15 pF) with Rs of 40 Rf
+segments (248.5 kOhm, 3.73 us). The extracted core read 60.4 degrees at
+1 uA at fast_hot and every log figure was met, but in the whole sign-off run
+the linear benches' start-ups at 20 uA stopped at their first time point
+("timestep too small" at VREF) on 3 of 60 ota_dc runs and in the start-up
+bench at slow_cold and fast_hot. The same ota_dc seed ran with Cf moved back
+to rb, so Cf stays on rb and Clog (9 pF) alone is the log loop's C. Rs is
+66 Rf segments, 410 kOhm at typical, so that Rs Clog = 3.69 us; at fast_hot,
+with rppd and cmim both at bcs (0.9 of typical each), it is 3.0 us. The
+segments are Rf's own (w = 1 um, l = 23.92 um), so Rs tracks the Rf that
+the linear calibration measures. The law becomes OUT = VS + I Rs, 41 mV at
+100 nA, and the correction carries I Rs with Rs from the measured Rf. With
+Cf on rb, LOG still moves Cf's charge when it changes (range_settling).
+
+Intercept from a replica
+------------------------
+
+MLGR, a copy of MLG interdigitated with it in one row of two-finger units
+on the same well, carries Iref from VX and sets MLG's gate. Its gate is
+tied to its drain. Its VSD is then its VSG, about 0.6 V, against MLG's 0.2
+to 0.5 V, and the difference in drain-induced barrier lowering is counted
+in the drift budget. A loop that holds MLGR's drain at VREF would remove
+it, at the cost of an amplifier whose stability and start-up need their
+own rows.
+
+The start-up of the log loop bench at 20 pA
+-------------------------------------------
+
+At 20 pA OUT approaches its level with the time constant C UT / I, about
+12 ms with Clog alone and 20 ms with the 15 pF of the first try, so the
+loop bench's start-up transient (optran) ran for 150 ms. Such an optran took
+over 10 minutes of CPU with 15 pF, and a 20 ms one more than 5 minutes,
+against 76 s for a plain transient of 150 ms. The bench now runs a plain
+transient of 100 ms after a 2 ms optran and reads OUT's level at its end.
+For each later analysis a pull term in the light source takes OUT to that
+level during a 5 ms optran (1 uS, fading with a 400 us time constant) and
+is zero in the DC solution. In a single run with 15 pF at typical, OUT then
+moved 1.4 nV over the 50 us after the start-up, and the run took 93 s.
+
+Overload above the log range
+----------------------------
+
+With 20 uA of light in log normal the first cut's log loop oscillated at
+every corner, at typical with a period of about 6.6 us, OUT swinging 1.986
+to 2.068 V and inn swinging 0.25 to 2.0 V (inn reached -0.074 V on the
+rising edge), as R22 predicts. It still recovered to within 1 % of 100 nA
+in 62 to 118 us. With Rs and Cf on inn OUT goes to the rail without
+ringing: the ripple over the last 50 us at 20 uA reads about 1e-7 mV, and
+the recovery takes 235 to 320 us at typical, set by x slewing back across
+Cc from the rail.
+
+At 20 uA in the log range inn sits at about -0.44 V on its junctions, and
+MSU pulls the stage 1 output x down to -0.34 V. After LOG falls, inn rises
+to 2.19 V within 5 us, but x must slew back to 2.6 V across Cc at about
+20 mV/us before OUT leaves the rail. range_settling_20u therefore reads 145
+to 195 us over the corners, where it read 9 us on the first cut, and OUT
+lands on its linear level with no latch.
+
+Reference current and the log reading
+-------------------------------------
+
+On the first cut OUT at 1 nA moved 0.46 mV for 1 % of IREF at typical,
+against 0.2 mV allowed. VW comes from three diodes fed by a mirror of IREF
+and moved 1.62 mV for 1 % of IREF, of which about 0.28 reached OUT through
+MLG's body. With the replica on the same well VW drops out, and VX and Iref
+come from VREF / R1, so the reading follows VREF rather than IREF:
+log_iref_sensitivity reads 0.004 mV at typical.
+
+The log range's falling step
+----------------------------
+
+A falling step in the log range settles by slew and then with the loop's
+time constant C (UT / I + Rs). From 100 nA to 20 pA the first cut settled
+within 1 % in 41.8 ms at typical, not the 0.1 s that C dV / I predicts,
+since MLG's excess current discharges Clog quickly while VS is still high
+and the tail's time constant C UT / I (about 9 ms at 25.7 pA with the dark
+current) sets the rest. ``make log-falling-step`` records it at every corner
+in doc/log_falling_step.md.
+
+Mode settling in the log range with Rs
+--------------------------------------
+
+With Cf on inn and Rs in MLG's source, mode_settling_log read 111.2 us at
+typical, 124.5 us at fast_hot and 91.6 us at slow_cold against 100 us
+(single signoff sim runs on the new core with the stand-in reference). The
+worst change is now log normal at 20 nA into log test low (10 nA): OUT
+falls about 20 mV with a time constant of roughly (Clog + Cf + Cin)(UT / I
++ Rs), about 50 us at 10 nA. The change back from log test high settles in
+80 to 88 us (118.9 to 129.8 us before). The row stays open; a falling change
+of mode in the log range is slew-limited by the smaller current, and no
+design attempt has been made on it. Leakage into inn in log normal at
+fast_hot reads 10.48 pA (10.45 pA before), log test low 5.12 pA and log
+test high 8.01 pA.
+
+Staircase holds with Rs
+-----------------------
+
+The log staircase's holds of 20 us x (100 nA / I) were sized for 9 pF on
+inn. With 15 pF and Rs every level but 20 pA still moved 15 to 413 uV over
+the last fifth of its hold at typical. The loop's time constant is about
+(Clog + Cf)(UT / I + Rs), and Rs about doubles it at 100 nA. Level k is now
+held t0 r^k + t1 r^(k / 2), with t0 = 30 us and t1 = 40 us, and the half
+power keeps each level's start time in closed form. With t1 = 25 us the
+first fall at slow_cold still moved 23.5 uV; the chosen holds leave at most
+9.1 uV at all three corners. The log transfer's staircase then runs in 14
+to 16 s.
+
+The log transfer bench used to run a second staircase at tenfold tighter
+tolerances in CI. On the new core it took 173 s of CPU at typical and more
+than 11 minutes at fast_hot, against about 15 s at the bench's own
+tolerances, so it runs only in ``make tolerance-check``, where at typical it
+moved OUT by at most 3.3 uV.
+
+The conformance row now reads the source voltage VS = OUT - I Rs, with I Rs
+read across Rs in the bench (net ls, which the extracted core keeps). I Rs
+read that way agrees with Rs from the linear calibration times the current
+to within 0.1 %.
+
+The log calibration bench takes linear test zero and test high readings as
+well, for Rs. At the log tolerances the two linear start-ups cost 17 s of
+analysis; at the calibration bench's own tolerances they cost 7 s and gave
+the same readings to ten digits.
+
+Range settling cost
+-------------------
+
+With its rows at every corner, range_settle took 2.4 to 2.6 CPU-minutes per
+corner at steps of at most 0.1 us. The LOG edge now comes from a PWL
+source, whose breakpoints keep the steps short through the change, and the
+rest of the run takes steps of up to 1 us. The figures agree within 0.8 us
+at all three corners (typical 416.49, 24.04 and 173.92 us against 417.29,
+24.017 and 173.94 us), and at tenfold tighter tolerances read 416.76, 24.033
+and 173.93 us. A corner now takes 59 to 70 CPU-s.
+
+A shorter start-up step that lost operating points
+---------------------------------------------------
+
+To cut CI time the sign-off's start-up transient was tried with steps of at
+most 1 us instead of 200 ns. ota_dc at typical took 23 s instead of 43 s
+and the calibration bench 10 s instead of 21 s, with the same figures on the
+nominal devices. Over seeds, however, the start-up at 20 uA failed on 5 of
+the first 20 ota_dc runs ("The operating point could not be simulated
+successfully"), so the step stays at 200 ns.
+
+Bench slips of the drift bench
+------------------------------
+
+- optran set in a control section does not survive a reset. The first drift
+  decks set it there, and after each reset the start-up fell back to
+  ngspice's own path, in which every node carried a 1 TOhm shunt despite
+  rshunt = 1e30. The log readings sat up to 5.4 mV high at 20 pA while
+  every level still passed the settle check. The deck's start-up file now
+  sets optran, as signoff's does.
+- A change of mode inside one transient (linear test low to test high, log
+  normal to log test low) stopped with "timestep too small" at VREF. Each
+  test mode gets its own start-up, as in the calibration benches.
+- ``tran ... $&stair_stop`` takes the stop time as printed to six digits,
+  so the run ended 0.16 us short of the staircase's stop and the run-end
+  check failed. The staircase now runs 100 us past its stop.
+- The model benches' fatal pattern included "singular matrix", which the
+  gmin stepping before every transient operating point prints. Decks that
+  rely on optran use a pattern without it; a real failure still shows as an
+  error or "timestep too small".
+- ngspice pastes a braced expression into a B source without parentheses,
+  so ``{stair_root - 1}`` multiplied wrongly and every start-up of the log
+  calibration stopped with "out of range for sqrt". The B sources take single
+  parameters, each in parentheses.
+
+The replica's reference
+-----------------------
+
+The bias cell's V-to-I converter forces VREF across R1 (24 rppd segments of
+1u/193.2u, 1.2 MOhm) through a follower, so I0 = VREF / R1 = 1 uA. Copies
+of I0 from mirror units of 1u/20u at 100 nA go into VX, down R0 (8 of the
+same segments) into VREF, and into a sink that returns I0 from VREF. Iref =
+I0 / 100 comes from a chain of strong-inversion units (ten 1u/200u units at
+10 nA). VGR carries 1 pF. The failures on the way:
+
+- VX followed the supply. The first amplifier, an 8u/4u NMOS pair with a
+  PMOS mirror load and no cascodes, moved VX by 0.25 mV from 3.0 to 3.6 V
+  against the 0.2 mV row, since the load's diode side sits at VDD - VSG and
+  the pair's VDS changed with VDD. Cascodes on both pair drains and both
+  loads cut it to 0.003 mV.
+- The supply ramps of the .dc benches stopped. With the pair's cascodes
+  biased from pcas, the transfer bench stopped with "timestep too small"
+  at VREF near VDD = 0.6 V at typical, and the bias cell alone with ideal
+  sources stopped at all three corners. Below 1.3 V pcas sits at 0, so the
+  cascodes were off and two inner nodes were held only by leakage and the
+  1 TOhm shunt. The pair's cascodes now take VX, a fixed 1.6 V node that
+  also exists during the ramp, which leaves 0.33 V on the pair at every
+  corner, and the transfer bench runs at all three corners. The ramp is
+  still sensitive: 6 of 12 single-node 10 GOhm shunts, tried by hand at
+  slow_cold, stopped it.
+- VGR held back the start-up. While VDD ramps, VGR follows VX up to about
+  1.2 V because VW is still low, and only Iref pulls it back. With 1.5 pF on
+  VGR, VX took 153 us at slow_cold; with 1 pF, 135 us.
+- The Iref cascode, biased from ncas, had 5 mV of margin at slow_cold. MI
+  and MID are now self-cascoded with weak-inversion cascodes, which leaves
+  at least 61 mV.
+- With 2u/40u loads the converter's margin fell to 63 degrees, since the
+  load diode's pole came close to the crossover; 1u/20u loads give 74
+  degrees.
+
+The converter adds 3.4 uA of supply current (47.85 uA in normal mode at
+typical, against 44.43 uA before), and R1 and R0 take 6,182 um2 of poly
+before spacing.
+
+Supply ramps with the replica
+-----------------------------
+
+In the whole sign-off run with the source resistor, the replica and its
+reference, the transfer bench's .dc supply ramp stopped at slow_cold near
+zero supply (a singular Rf segment, then "timestep too small" at VREF).
+A 10 GOhm resistor from VGR to VSS let it run on the first channel with Cf
+on inn, but not once Cf was back on rb, and a 1 GOhm one did not either. A
+10 GOhm shunt on every node, as in ota_dc, ran it at all three corners. The
+shunt's currents are linear in the node voltages, so at slow_cold the
+endpoint transimpedance read 54.449 kOhm against 54.448 kOhm without it on
+the earlier channel, and the nonlinearity moved by under 1 uV. The shunt
+stays in the transfer bench until the linear benches start up without a
+supply ramp (R32).

@@ -251,9 +251,9 @@ Review of the plan for three-point calibration and the log range
        and the leakage budget of the linear range does not fit the log
        range.
      - serious
-     - The gate takes VREF and the well a reference-derived VW, and the
-       inner switch of every T on inn is an NMOS. Log benches switch the
-       sign-off shunt off.
+     - The gate takes VREF (now the replica's VGR, R23) and the well a
+       reference-derived VW, and the inner switch of every T on inn is an
+       NMOS. Log benches switch the sign-off shunt off.
      - log_supply_sensitivity with the planted fault mlg_well_on_vdd;
        leakage_inn_log at fast_hot
    * - R20
@@ -275,8 +275,9 @@ Review of the plan for three-point calibration and the log range
 Review of the first cut of the log range
 ----------------------------------------
 
-Findings R22, R23 and R26 to R32 of the same review belong to the log
-range's stability and temperature work, which follows this one.
+The review of the first cut found R22 to R26 in the log range as built, and
+a second reviewer's hand work on the planned fix added R27 to R31. R32 came
+from a later run on the same landing.
 
 .. list-table::
    :header-rows: 1
@@ -287,28 +288,95 @@ range's stability and temperature work, which follows this one.
      - Severity
      - Fix
      - Covered by
+   * - R22
+     - Log normal with light above the range's top: with MLG saturated, inn
+       integrates, and the margin fell below 55 degrees near 120 nA; at
+       20 uA the loop oscillated.
+     - serious
+     - A source resistor Rs of 66 Rf segments (410 kOhm) between fb and
+       MLG's source. Cf stays on rb: on inn it stopped the linear
+       start-ups at 20 uA (design notes, "The log loop above the range's
+       top").
+     - log_phase_margin at 20 pA, 1 nA, 100 nA and 1 uA and
+       log_loop_probe_opens at every corner; log_overload_recovery and
+       log_overload_ripple at every corner
+   * - R23
+     - Calibrated at 27 C and read at another temperature, 10 nA read as
+       about 0.07 nA at 85 C.
+     - serious
+     - A replica MLGR from VX with Iref sets MLG's gate; the correction
+       takes the die temperature or a field pair of log test readings.
+     - log_drift, log_drift_field
    * - R24
-     - The log transfer and log calibration benches ramped VDD from zero
-       by .dc and stopped at slow_cold and fast_hot, so five log rows had
-       no figure there.
+     - The log benches' .dc ramps of VDD stopped at slow_cold and fast_hot.
      - serious
-     - No VDD ramps in the log benches: a start-up transient at the
-       corner's supply with 100 nA of light, then a staircase of light
-       down to 20 pA, each level held in proportion to 1 / I and read at
-       its end (design notes, "A DC method for the log range"). ota_dc
-       keeps its 10 GOhm shunt; that part of the fix is open.
+     - Start-up at the corner's supply, then a staircase of light (design
+       notes, "A DC method for the log range"), with holds that follow C
+       (UT / I + Rs) on the new core. ota_dc keeps its 10 GOhm shunt; that
+       part of the fix is open.
      - log_out_low, log_out_high, log_conformance, log_supply_sensitivity
-       and log_calibration_error_nominal at every corner
+       and log_calibration_error_nominal at every corner; ota_dc_shunt
+       (signoff/pending)
    * - R25
-     - Log normal at fast_hot: 10.45 pA of net leakage against 10 pA, from
-       PMOS drain junctions of the tgates on PD and pd_mid.
+     - Log normal at fast_hot: 10.45 pA of net leakage against 10 pA.
      - serious
-     - Not in: with the photodiode T's two switches and the park T's
-       switch on PD as NMOS switches alone the net leakage read 4.20 pA,
-       but the linear transfer bench's supply ramp then stopped at
-       slow_cold (design notes, "Leakage in the log range"). The switches
-       stay tgates.
-     - leakage_inn_log, open at 10.45 pA (signoff/pending)
+     - Not in: NMOS switches alone on PD and pd_mid read 4.20 pA but
+       stopped the linear transfer bench's supply ramp (design notes,
+       "Leakage in the log range").
+     - leakage_inn_log, open at 10.48 pA (signoff/pending)
+   * - R26
+     - A falling step in the log range settles by slew, far longer than the
+       rows hold.
+     - moderate
+     - Recorded by ``make log-falling-step`` at every corner and stated in
+       the datasheet.
+     - doc/log_falling_step.md
+   * - R27
+     - The single-pole bound for Rs Clog left out the OTA's excess phase.
+     - serious
+     - Rs Clog of 3.69 us at typical; 3.0 us at fast_hot with rppd and
+       cmim at bcs.
+     - log_phase_margin at 1 uA at every corner, on the extracted core
+   * - R28
+     - Fixed offsets scaled by T / T_cal, and the replica's drain-induced
+       barrier lowering.
+     - serious
+     - The correction keeps C = a_cal - VREF + b_cal log10(Iref,nom) as
+       one fixed voltage and scales only b(T). MLGR's gate is tied to its
+       drain, and its DIBL term is left in the drift budget (design notes,
+       "Intercept from a replica").
+     - log_drift; tests/test_correction.py
+   * - R29
+     - V0 and Iref from IREF tie the log reading to the tester's IREF.
+     - serious
+     - A V-to-I converter in the bias cell makes I0 = VREF / R1; VX = VREF
+       + I0 R0 and Iref = I0 / 100 follow VREF, and a sink from VREF
+       returns I0.
+     - log_iref_sensitivity; vtoi_phase_margin, vtoi_startup and the
+       converter's supply rows
+   * - R30
+     - Rs from the measured Rf carries the T's share and the injector's
+       error.
+     - serious
+     - Rs = (66 / 8)(Rf - R_T), with R_T from the switch's block run at
+       typical (285 Ohm). The injector's share stays in the log budget; the
+       20-seed log calibration runs outside CI.
+     - log_calibration_error_nominal; log_calibration_error
+       (signoff/pending, make log-calibration-seeds)
+   * - R31
+     - The correction needs the die temperature to about 1 K.
+     - serious
+     - correct_log also takes a later field pair of log test readings,
+       whose difference gives b(T) and so T / T_cal. The datasheet states
+       both uses and the temperature accuracy needed.
+     - log_drift_field; tests/test_correction.py; datasheet
+   * - R32
+     - The linear benches' start-up transient stopped at three of ten corner
+       crossings with worst-case passives.
+     - serious
+     - Not in. The crossings of ``make crossings`` were not rerun on this
+       channel.
+     - open (signoff/pending, linear_startup_crossings)
 
 Review of the drawn core and the model
 --------------------------------------
@@ -326,9 +394,10 @@ Review of the drawn core and the model
        bench runs again at tenfold tighter tolerances and gives no figure
        if OUT moves by more than 20 uV; every other log bench takes a tight
        parameter for ``make tolerance-check``.
-     - log_transfer's tolerance_shift_uv; ``make tolerance-check``, whose
-       earlier runs are in the design notes ("A DC method for the log
-       range"); the leakage bench's tight run stops (signoff/pending)
+     - ``make tolerance-check``, which now holds the log transfer's tighter
+       staircase too and whose earlier runs are in the design notes ("A DC
+       method for the log range"); not run on this channel; the leakage
+       bench's tight run stops (signoff/pending)
    * - calibrate() refused a good part calibrated with IREF 2 % high.
      - The transimpedance window is widened by the 2 % IREF tolerance of
        the datasheet, to 43.12 to 57.12 kOhm.

@@ -210,12 +210,12 @@ for {set i 1} {$i <= 8} {incr i} {
 lappend rf_row {gap {} 3} {res RZ {19} {vo nz}} {gap {} 3} {cap CLOG2 {54.77} {fb inn}}
 set rf_row [linsert $rf_row 0 {gap {} 1}]
 
-# Source resistor: 40 Rf segments in series from fb to MLG's source
+# Source resistor: 66 Rf segments in series from fb to MLG's source
 set rs_nets [list fb]
-for {set i 1} {$i < 40} {incr i} {lappend rs_nets rs$i}
+for {set i 1} {$i < 66} {incr i} {lappend rs_nets rs$i}
 lappend rs_nets ls
 set rs_row {{gap {} 1}}
-for {set i 1} {$i <= 40} {incr i} {
+for {set i 1} {$i <= 66} {incr i} {
     set a [lindex $rs_nets [expr {$i - 1}]]
     set b [lindex $rs_nets $i]
     set nets [expr {$i % 2 ? [list $a $b] : [list $b $a]}]
@@ -268,7 +268,7 @@ set rows [list \
              {gap {} 4}} $shifters] \
     [concat $quad_lower {{gap {} 4}} $loads] \
     [concat $quad_upper {{gap {} 4}} $rf_row] \
-    [list {cap CF1 {63.25} {fb inn}} {gap {} 3} {cap CLOG1 {54.77} {fb inn}} {gap {} 3} \
+    [list {cap CF1 {63.25} {fb rb}} {gap {} 3} {cap CLOG1 {54.77} {fb inn}} {gap {} 3} \
           {cap CC1 {60.53} {nz x}} {gap {} 3} {cap CC2 {60.53} {nz x}}] \
     $rs_row \
 ]

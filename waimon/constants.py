@@ -33,7 +33,7 @@ RPPD_TNOM_C = 27.0
 
 # Segments of Rf and of the log element's source resistor Rs, all of one size
 RF_SEGMENTS = 8
-RS_SEGMENTS = 40
+RS_SEGMENTS = 66
 
 # Closed Rf T at typical, from the model's switch block run (waimon
 # datasheet, Model figures), which the linear transimpedance holds besides Rf

@@ -13,6 +13,18 @@ a production tester can calibrate each range and correct later readings with
 the Python code in `waimon/`: a two-point or three-point fit in the linear
 range and a log fit in the log range.
 
+The log range stays stable above its top: a source resistor of 410 kOhm on
+the log element caps its transconductance, so the log loop keeps at least
+55 degrees of margin from 20 pA to 1 uA at every corner, and with 20 uA of
+light OUT goes to the rail without ringing and returns to within 1 % of a
+100 nA reading in a few hundred microseconds. A replica of the log element,
+run at VREF + 0.4 V with a reference current of VREF / R1 / 100 from a V-to-I
+converter in the bias cell, sets the element's gate, so OUT =
+VX + UT ln(I / Iref) + I Rs. The element's threshold and well drop out, the
+reading follows VREF rather than the tester's IREF, and one calibration at
+27 C holds from -40 to 85 C when the correction is given the die temperature
+or a later pair of log test readings.
+
 After correction the linear range holds 3 % of reading from 200 nA to 20 uA
 over the corners and 20 mismatch seeds. The 5 nA figure in the results is
 from nominal devices: over mismatch the two-point fit reads 38 to 40 % off at
@@ -27,15 +39,16 @@ over the corners and seeds of the CI run below from a two-stage Miller OTA
 with 1 uA of stage 1 tail current.
 
 ```
-   IREF 1 uA ->[ bias ]--nbias, ncas, pbias, VW--------------------------+
+   IREF 1 uA ->[ bias ]--nbias, ncas, pbias, VW, VX, VGR-----------------+
                   |                                                       |
                   +--> [ testgen ] 10 nA, 100 nA, 10 uA, steered to inn or VDD
                                                                           |
    VREF 1.2 V ----------------------------------+             +-----------v----------------+
                                                 +--> inp ---->| tia_core: PMOS shifters,   |
    PD --+--[S_PD1]--m--[S_PD2]-------------------+--> inn ---->| ota_stage1, stage 2,       |--> vo --+--> OUT, 10 pF
-        |            |                           |             | Cc, Rz, Clog 9 pF, MLG     |         |
+        |            |                           |             | Cc, Rz, Clog 9 pF, Rs, MLG |         |
         |         [S_MID]-> VREF                 +--<-[fbswitch T]--- rb: Rf 50 kOhm, Cf 6 pF |<-- fb --+
+        |                                                      | replica MLGR               |
         +--[S_PK1]--k--[S_PK2]-- VSS                           +----------------------------+
                     |
                  [S_KM]-> VREF
@@ -44,8 +57,9 @@ with 1 uA of stage 1 tail current.
 
 In the linear range the fbswitch T joins rb to inn, and Rf with Cf and Clog
 (15 pF) is the feedback. In the log range the T opens with its midpoint at
-VREF, and the log element MLG (source on fb, drain on inn, gate at VREF, well
-at VW) carries the photocurrent, with Clog alone across it.
+VREF, and the log element MLG (source on fb through Rs, drain on inn, gate on
+the replica's VGR, well at VW) carries the photocurrent, with Clog alone
+across it.
 
 ## Pins
 
@@ -54,9 +68,9 @@ at VW) carries the photocurrent, with Clog alone across it.
 | VDD | supply | 3.0 V to 3.6 V | analog supply |
 | VSS | ground | 0 V | ground and substrate |
 | IREF | input | 1 uA into the pin | reference current |
-| VREF | input | 1.2 V | OTA non-inverting input |
+| VREF | input | 1.2 V | OTA non-inverting input and the log range's reference, about 10 to 20 nA drawn |
 | PD | input | 1.2 V | photodiode cathode, anode at VSS |
-| OUT | output | 1.2 V to 2.2 V | linear: OUT = VREF + offset + Iph Rf; log: OUT = a + b log10(Iph) |
+| OUT | output | 1.2 V to 2.2 V | linear: OUT = VREF + offset + Iph Rf; log: OUT = VX + UT ln(Iph / Iref) + Iph Rs |
 | LOG | input | 0 or VDD, static | 0: linear range, 1: log range; an open pin reads 0 |
 | TM1, TM0 | input | 0 or VDD, static | mode select; open pins read 0 |
 
