@@ -16,7 +16,7 @@ CORNER   ?= typical
 CONFIG   := signoff/waimon.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots records crossings tolerance-check log-calibration-seeds log-falling-step logic-bench logic-flow mlg-sweep $(BENCHES) clean
+.PHONY: all netlists venv layout layout-rules layout-png sim signoff test main plots records crossings tolerance-check log-calibration-seeds log-corners log-falling-step logic-bench logic-flow mlg-sweep $(BENCHES) clean
 
 all: netlists venv
 
@@ -154,6 +154,15 @@ log-calibration-seeds: netlists venv layout
 	  -j $(JOBS) --out build/log_calibration_seeds
 	{ echo '<!-- written by make log-calibration-seeds from build/log_calibration_seeds/spec/table.md -->'; \
 	  cat build/log_calibration_seeds/spec/table.md; } > doc/log_calibration_seeds.md
+
+# The log rows of signoff/waimon.toml at slow_cold and fast_hot, outside CI
+# (log_corners/waimon.toml); a run that fails shows as "no value"
+log-corners: netlists venv layout
+	rm -rf build/log_corners
+	-signoff sim log_corners/waimon.toml loop log_overload vtoi range_settle \
+	  --corner slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/log_corners
+	{ echo '<!-- written by make log-corners from build/log_corners/spec/table.md -->'; \
+	  cat build/log_corners/spec/table.md; } > doc/log_corners.md
 
 # The log range's falling step from 100 nA to 20 pA at every corner, outside
 # CI (falling_step/waimon.toml); a run that fails is listed in the record

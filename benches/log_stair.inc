@@ -1,14 +1,15 @@
 * waimon log range light staircase
 
 * levels and their holds
-* A falling step settles with the loop's time constant (Clog + Cf) (UT / I +
-* Rs), so level k, at 100 nA / r^k with r = 10^stair_step, is held for
+* A falling step settles with the loop's time constant C (UT / I + Rs), so
+* level k, at 100 nA / r^k with r = 10^stair_step, is held for
 * stair_t0 r^k + stair_t1 r^(k/2). The first term follows UT / I, the second
 * covers Rs near 100 nA and is under 2 % of the hold at 20 pA; r^(k/2) rather
 * than a constant keeps the start of each level in closed form. The last
 * level is clamped at 20 pA and held as 20 pA would be. The post script reads
 * OUT at the end of each level and refuses a level still moving over the last
-* fifth of its hold (design notes, "A DC method for the log range").
+* fifth of its hold (design notes, "A DC method for the log range"). The
+* holds were sized with C = 15 pF and serve Clog alone (9 pF) as well.
 * A bench may set stair_step, stair_t0 and stair_t1 after this file, since
 * ngspice takes the last definition of a parameter, also in the expressions
 * below.

@@ -67,10 +67,13 @@ end
 alter iphoto acmag = 0
 
 * lengthen the start-up transient in the log range
-* The light source reaches iph by 3 ms. OUT then follows it down by slew
-* and settles in about 3 ms at 1 nA, so every light below 100 nA gets at
-* least 10 ms. In log test low the charge leaves through the 10 nA injector
-* (0.3 ms). The 300 us of the linear range leave OUT moving.
+* The light source reaches iph by 3 ms. OUT then follows it down and
+* settles with Clog (UT / I + Rs), 0.24 ms at 1 nA, so 1 nA gets 6 ms in
+* steps of at most 2 us. At 100 nA the light is iph from the start and
+* Clog's charge from the start-up leaves within a millisecond, and in log
+* test low it leaves through the 10 nA injector (0.3 ms); both get 2 ms.
+* The 300 us of the linear range leave OUT moving there. At 100 nA the
+* test is against 999n, since 100n itself may not compare equal.
 * At 20 pA OUT settles with a time constant of Clog UT / I, 12 ms, and a
 * start-up transient (optran) of 150 ms took over 10 minutes, against about
 * a minute for a plain transient of the same length. So a 100 ms transient
@@ -97,11 +100,15 @@ if logarithmic > 0.5
     alter vpullen dc = 1
     optran 0 0 0 1u 5m 0
   else
-    if photocurrent < 100n
-      optran 0 0 0 1u 10m 0
+    if photocurrent < 10n
+      optran 0 0 0 2u 6m 0
     else
-      if test_low > 0.5
+      if photocurrent < 999n
         optran 0 0 0 1u 2m 0
+      else
+        if test_low > 0.5
+          optran 0 0 0 1u 2m 0
+        end
       end
     end
   end

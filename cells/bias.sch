@@ -174,104 +174,20 @@ C {lab_pin.sym} 4580 0 0 0 {name=l103 lab=drive}
 C {lab_pin.sym} 4620 30 0 1 {name=l104 lab=force}
 C {lab_pin.sym} 4620 0 0 1 {name=l105 lab=VSS}
 T {follower, W/L 5 keeps drive at 2.2 V at slow_cold} 4760 -20 0 0 0.2 0.2 {}
-T {R1, 24 units of 50 kOhm: I0 = 1 uA at typical} 4600 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4600 200 0 0 {name=R1_1 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R1, three segments of 400 kOhm: I0 = 1 uA at typical; drawn later as 24 straight units of 193.2 um} 4600 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4600 200 0 0 {name=R1_1 w=1u l=1545.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4600 170 0 1 {name=l106 lab=force}
 C {lab_pin.sym} 4600 230 0 1 {name=l107 lab=r1_1}
-C {sg13g2_pr/rppd.sym} 4600 300 0 0 {name=R1_2 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4600 270 0 1 {name=l108 lab=r1_1}
-C {lab_pin.sym} 4600 330 0 1 {name=l109 lab=r1_2}
-C {sg13g2_pr/rppd.sym} 4600 400 0 0 {name=R1_3 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4600 370 0 1 {name=l110 lab=r1_2}
-C {lab_pin.sym} 4600 430 0 1 {name=l111 lab=r1_3}
-C {sg13g2_pr/rppd.sym} 4600 500 0 0 {name=R1_4 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4600 470 0 1 {name=l112 lab=r1_3}
-C {lab_pin.sym} 4600 530 0 1 {name=l113 lab=r1_4}
-C {sg13g2_pr/rppd.sym} 4600 600 0 0 {name=R1_5 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4600 570 0 1 {name=l114 lab=r1_4}
-C {lab_pin.sym} 4600 630 0 1 {name=l115 lab=r1_5}
-C {sg13g2_pr/rppd.sym} 4600 700 0 0 {name=R1_6 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4600 670 0 1 {name=l116 lab=r1_5}
-C {lab_pin.sym} 4600 730 0 1 {name=l117 lab=r1_6}
-C {sg13g2_pr/rppd.sym} 4600 800 0 0 {name=R1_7 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4600 770 0 1 {name=l118 lab=r1_6}
-C {lab_pin.sym} 4600 830 0 1 {name=l119 lab=r1_7}
-C {sg13g2_pr/rppd.sym} 4600 900 0 0 {name=R1_8 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4600 870 0 1 {name=l120 lab=r1_7}
-C {lab_pin.sym} 4600 930 0 1 {name=l121 lab=r1_8}
-C {sg13g2_pr/rppd.sym} 4720 200 0 0 {name=R1_9 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4720 170 0 1 {name=l122 lab=r1_8}
-C {lab_pin.sym} 4720 230 0 1 {name=l123 lab=r1_9}
-C {sg13g2_pr/rppd.sym} 4720 300 0 0 {name=R1_10 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4720 270 0 1 {name=l124 lab=r1_9}
-C {lab_pin.sym} 4720 330 0 1 {name=l125 lab=r1_10}
-C {sg13g2_pr/rppd.sym} 4720 400 0 0 {name=R1_11 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4720 370 0 1 {name=l126 lab=r1_10}
-C {lab_pin.sym} 4720 430 0 1 {name=l127 lab=r1_11}
-C {sg13g2_pr/rppd.sym} 4720 500 0 0 {name=R1_12 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4720 470 0 1 {name=l128 lab=r1_11}
-C {lab_pin.sym} 4720 530 0 1 {name=l129 lab=r1_12}
-C {sg13g2_pr/rppd.sym} 4720 600 0 0 {name=R1_13 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4720 570 0 1 {name=l130 lab=r1_12}
-C {lab_pin.sym} 4720 630 0 1 {name=l131 lab=r1_13}
-C {sg13g2_pr/rppd.sym} 4720 700 0 0 {name=R1_14 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4720 670 0 1 {name=l132 lab=r1_13}
-C {lab_pin.sym} 4720 730 0 1 {name=l133 lab=r1_14}
-C {sg13g2_pr/rppd.sym} 4720 800 0 0 {name=R1_15 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4720 770 0 1 {name=l134 lab=r1_14}
-C {lab_pin.sym} 4720 830 0 1 {name=l135 lab=r1_15}
-C {sg13g2_pr/rppd.sym} 4720 900 0 0 {name=R1_16 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4720 870 0 1 {name=l136 lab=r1_15}
-C {lab_pin.sym} 4720 930 0 1 {name=l137 lab=r1_16}
-C {sg13g2_pr/rppd.sym} 4840 200 0 0 {name=R1_17 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4840 170 0 1 {name=l138 lab=r1_16}
-C {lab_pin.sym} 4840 230 0 1 {name=l139 lab=r1_17}
-C {sg13g2_pr/rppd.sym} 4840 300 0 0 {name=R1_18 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4840 270 0 1 {name=l140 lab=r1_17}
-C {lab_pin.sym} 4840 330 0 1 {name=l141 lab=r1_18}
-C {sg13g2_pr/rppd.sym} 4840 400 0 0 {name=R1_19 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4840 370 0 1 {name=l142 lab=r1_18}
-C {lab_pin.sym} 4840 430 0 1 {name=l143 lab=r1_19}
-C {sg13g2_pr/rppd.sym} 4840 500 0 0 {name=R1_20 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4840 470 0 1 {name=l144 lab=r1_19}
-C {lab_pin.sym} 4840 530 0 1 {name=l145 lab=r1_20}
-C {sg13g2_pr/rppd.sym} 4840 600 0 0 {name=R1_21 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4840 570 0 1 {name=l146 lab=r1_20}
-C {lab_pin.sym} 4840 630 0 1 {name=l147 lab=r1_21}
-C {sg13g2_pr/rppd.sym} 4840 700 0 0 {name=R1_22 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4840 670 0 1 {name=l148 lab=r1_21}
-C {lab_pin.sym} 4840 730 0 1 {name=l149 lab=r1_22}
-C {sg13g2_pr/rppd.sym} 4840 800 0 0 {name=R1_23 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4840 770 0 1 {name=l150 lab=r1_22}
-C {lab_pin.sym} 4840 830 0 1 {name=l151 lab=r1_23}
-C {sg13g2_pr/rppd.sym} 4840 900 0 0 {name=R1_24 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4840 870 0 1 {name=l152 lab=r1_23}
-C {lab_pin.sym} 4840 930 0 1 {name=l153 lab=VSS}
-T {R0, 8 units of R1's: V0 = VREF R0 / R1 = 0.4 V} 5100 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5100 200 0 0 {name=R0_1 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4720 200 0 0 {name=R1_2 w=1u l=1545.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4720 170 0 1 {name=l122 lab=r1_1}
+C {lab_pin.sym} 4720 230 0 1 {name=l123 lab=r1_2}
+C {sg13g2_pr/rppd.sym} 4840 200 0 0 {name=R1_3 w=1u l=1545.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4840 170 0 1 {name=l138 lab=r1_2}
+C {lab_pin.sym} 4840 230 0 1 {name=l139 lab=VSS}
+T {R0, one segment of R1's: V0 = VREF R0 / R1 = 0.4 V} 5100 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5100 200 0 0 {name=R0_1 w=1u l=1545.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5100 170 0 1 {name=l154 lab=VX}
-C {lab_pin.sym} 5100 230 0 1 {name=l155 lab=r0_1}
-C {sg13g2_pr/rppd.sym} 5100 300 0 0 {name=R0_2 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5100 270 0 1 {name=l156 lab=r0_1}
-C {lab_pin.sym} 5100 330 0 1 {name=l157 lab=r0_2}
-C {sg13g2_pr/rppd.sym} 5100 400 0 0 {name=R0_3 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5100 370 0 1 {name=l158 lab=r0_2}
-C {lab_pin.sym} 5100 430 0 1 {name=l159 lab=r0_3}
-C {sg13g2_pr/rppd.sym} 5100 500 0 0 {name=R0_4 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5100 470 0 1 {name=l160 lab=r0_3}
-C {lab_pin.sym} 5100 530 0 1 {name=l161 lab=r0_4}
-C {sg13g2_pr/rppd.sym} 5100 600 0 0 {name=R0_5 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5100 570 0 1 {name=l162 lab=r0_4}
-C {lab_pin.sym} 5100 630 0 1 {name=l163 lab=r0_5}
-C {sg13g2_pr/rppd.sym} 5100 700 0 0 {name=R0_6 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5100 670 0 1 {name=l164 lab=r0_5}
-C {lab_pin.sym} 5100 730 0 1 {name=l165 lab=r0_6}
-C {sg13g2_pr/rppd.sym} 5100 800 0 0 {name=R0_7 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5100 770 0 1 {name=l166 lab=r0_6}
-C {lab_pin.sym} 5100 830 0 1 {name=l167 lab=r0_7}
-C {sg13g2_pr/rppd.sym} 5100 900 0 0 {name=R0_8 w=1u l=193.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5100 870 0 1 {name=l168 lab=r0_7}
-C {lab_pin.sym} 5100 930 0 1 {name=l169 lab=VREF}
+C {lab_pin.sym} 5100 230 0 1 {name=l155 lab=VREF}
 T {I0 mirror, 1u/20u units at 100 nA} 5600 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5600 0 0 0 {name=MCB l=120u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 -30 0 1 {name=l170 lab=VDD}

@@ -119,7 +119,7 @@ typical.
 The log benches take their DC figures from transients at the corner's own
 supply: a start-up with 100 nA of light, then a staircase of light down to
 20 pA in which each level is held in proportion to the loop's time
-constant, (Clog + Cf) (UT / I + Rs), and read at its end
+constant, Clog (UT / I + Rs), and read at its end
 (`benches/log_stair.inc`). They run without the sign-off shunt, at abstol
 1e-15 and reltol 1e-6. The log conformance row reads the law on MLG's
 source voltage VS = OUT - I Rs, with I Rs taken across Rs in the extracted
