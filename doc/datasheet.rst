@@ -196,7 +196,7 @@ intercept and serves only in the ratio check. Use it below about 200 nA.
 The injectors are mirrors of IREF, so an error of the tester's reference
 current passes one for one into the fitted transimpedance and into every
 corrected reading, and no check of the readings can see it. The corrected
-error of the channel itself is at most 0.73 % over the corners and seeds of
+error of the channel itself is at most 0.56 % over the corners and seeds of
 the CI run below, so IREF must be within 2 % of 1 uA during calibration to
 keep the corrected error under 3 %.
 
@@ -279,9 +279,13 @@ Electrical characteristics
 
 The figures below are the spec/table.md of ``signoff run
 signoff/waimon.toml`` as ``.ci/run`` ran it in a clean clone of commit
-a758a74, at the typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C,
+5bd68a3, at the typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C,
 passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs) corners, with 20
-mismatch seeds where a row names mismatch. Every channel bench simulates
+mismatch seeds where a row names mismatch. The log loop, log test mode,
+overload, V-to-I converter and range-settling rows stand at typical there;
+their slow_cold and fast_hot runs are in ``make log-corners``, and in the
+CI run of cc12a9d, which ran them at all three corners, they were met
+except the probe row at 20 pA. Every channel bench simulates
 tia_core as extracted from its drawn layout (capacitance only, with the
 isolated-well junctions attached at its ports). The bias, injector, decoder
 and switch cells are not drawn and stay schematic, which is why signoff
@@ -304,7 +308,7 @@ with LOG high, against the photodiode's whole current, light and dark.
      - Status
    * - Transimpedance, 20 nA to 20 uA endpoints, typical
      - at least 49.5, at most 50.5
-     - 50.007
+     - 50.008
      - kOhm
      - typical
      - met on the schematic
@@ -316,55 +320,55 @@ with LOG high, against the photodiode's whole current, light and dark.
      - met on the schematic
    * - Endpoint-fit nonlinearity, 20 nA to 20 uA, extracted core
      - at most 1
-     - 0.007108
+     - 0.0076247
      - mV
      - fast_hot
      - met on the schematic
    * - Endpoint-fit nonlinearity, stretch
      - at most 0.3
-     - 0.007108
+     - 0.0076247
      - mV
      - fast_hot
      - met on the schematic (stretch)
    * - OTA DC gain over an output of 1.2 V to 2.2 V, schematic, mismatch
      - at least 70
-     - 76.837
+     - 78.024
      - dB
-     - fast_hot sample 1
+     - fast_hot sample 15
      - met on the schematic
    * - Up and down sweeps differ by less than 1 mV input-referred, mismatch
      - at most 0.999
-     - 0.0013066
+     - 0.0010937
      - mV
-     - fast_hot sample 1
+     - fast_hot sample 16
      - met on the schematic
    * - Loop phase margin with the photodiode and 10 pF, extracted
      - at least 55
-     - 70.526
+     - 70.362
      - deg
      - fast_hot iph=20n
      - met on the schematic
    * - Closed-loop -3 dB bandwidth at 200 nA and 20 uA, extracted
      - at least 20
-     - 146.46
+     - 146.47
      - kHz
      - slow_cold iph=20u
      - met on the schematic
    * - Output noise, 10 Hz to 100 kHz, typical, from .noise
      - at most 60
-     - 42.271
+     - 42.278
      - uV
      - typical iph=20u
      - met on the schematic
    * - Photocurrent error after two-point correction, 200 nA to 20 uA, mismatch
      - at most 3
-     - 0.74852
+     - 0.559
      - %
-     - fast_hot sample 7
+     - fast_hot sample 2
      - met on the schematic
    * - Photocurrent error after two-point correction at 5 nA, stretch
      - at most 10
-     - 5.843
+     - 5.8434
      - %
      - fast_hot
      - met on the schematic (stretch)
@@ -376,21 +380,21 @@ with LOG high, against the photodiode's whole current, light and dark.
      - measured on the schematic (stretch)
    * - Supply current in normal mode, photocurrent excluded, typical
      - at most 100
-     - 44.43
+     - 47.853
      - uA
      - typical
      - met on the schematic
    * - Output settled within 1 mV after VDD ramps from 0
      - at most 200
-     - 98.752
+     - 99.194
      - us
      - fast_hot
      - met on the schematic
    * - Model output within 0.5 mV of the transistors at 20 nA, 2 uA and 20 uA
      - at most 0.5
-     - 0.017401
+     - 0.014333
      - mV
-     - slow_cold
+     - fast_hot
      - met on the schematic
    * - Decoder RTL bench and reset test failures
      - at most 0
@@ -418,25 +422,25 @@ with LOG high, against the photodiode's whole current, light and dark.
      - met on the schematic
    * - Area of the drawn core, reported
      - no limit
-     - 73056
+     - 87471
      - um2
      - the bounding box of tia_core
      - measured (stretch)
    * - Loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop
      - at least 60
-     - 85.125
+     - 85.114
      - dB
      - fast_hot
      - met on the schematic
    * - Loop phase margin in every mode, photodiode parked in the test modes
      - at least 55
-     - 70.836
+     - 70.676
      - deg
      - fast_hot tm0=0 tm1=0
      - met on the schematic
    * - Start-up with light present, fast and 20 ms VDD ramps
      - at most 200
-     - 102.43
+     - 102.75
      - us
      - fast_hot iph=20n tramp=10u
      - met on the schematic
@@ -448,169 +452,223 @@ with LOG high, against the photodiode's whole current, light and dark.
      - met on the schematic
    * - OUT within 1 mV of its new level after each mode change, normal to test low, high, zero and back
      - at most 100
-     - 65.391
+     - 65.392
      - us
      - slow_cold iph=20u
      - met on the schematic
    * - Movement of the reference line nbias over every mode change
      - at most 10
-     - 0.5819
+     - 0.5285
      - mV
      - fast_hot iph=20u
      - met on the schematic
    * - Log range: OUT within 1 mV of its new level after each mode change, log normal to log test low, log test high and back
      - at most 100
-     - 129.84
+     - 78.3
      - us
      - fast_hot iph=20n logarithmic=1
-     - missed on the schematic
+     - met on the schematic
    * - Log range: movement of the reference line nbias over every mode change
      - at most 10
-     - 0.4458
+     - 0.4063
      - mV
      - fast_hot iph=20n logarithmic=1
      - met on the schematic
    * - Current into inn from everything but the photodiode, dark, every mode
      - at most 50
-     - 19.791
+     - 19.744
      - pA
      - fast_hot tm0=0 tm1=0
      - met on the schematic
    * - Stage 1 closed form against the DC sweep of ota_stage1 over +-60 mV, worst output-current difference as a share of full scale
      - at most 15
-     - 5.9044
+     - 5.8919
      - %
      - fast_hot
      - met on the schematic
    * - Log range: OUT at 20 pA of light
      - at least 1.32
-     - 1.4574
+     - 1.4435
      - V
-     - fast_hot
+     - typical
      - met on the schematic
    * - Log range: OUT at 100 nA of light
      - at most 2.15
-     - 2.062
+     - 1.7015
      - V
-     - slow_cold
+     - fast_hot
      - met on the schematic
-   * - Log range: current read through the line of OUT at 10 nA and 100 nA, worst error from 20 pA to 100 nA, nominal
+   * - Log range: current read through the line of VS = OUT - I Rs (MLG's source, I Rs read across Rs) at 10 nA and 100 nA, worst error from 20 pA to 100 nA, nominal
      - at most 5
-     - 4.4047
+     - 4.7751
      - %
      - slow_cold
      - met on the schematic
    * - Log range: OUT at 1 nA across VDD 3.0, 3.3 and 3.6 V, typical process and temperature
      - at most 1
-     - 0.11848
+     - 0.0044553
      - mV
      - typical
      - met on the schematic
    * - Log range: OUT at 1 nA across VDD 3.0, 3.3 and 3.6 V
      - at most 1
-     - 0.212
+     - 0.078299
      - mV
-     - slow_cold
+     - fast_hot
+     - met on the schematic
+   * - Replica reference: phase margin of the V-to-I converter's loop
+     - at least 55
+     - 74.272
+     - deg
+     - typical
+     - met on the schematic
+   * - Replica reference: VX within 0.1 % of its final value after VDD ramps from 0
+     - at most 200
+     - 111.27
+     - us
+     - typical
+     - met on the schematic
+   * - Replica reference: VX across VDD 3.0, 3.3 and 3.6 V
+     - at most 0.2
+     - 0.0030849
+     - mV
+     - typical
+     - met on the schematic
+   * - Replica reference: Iref across VDD 3.0, 3.3 and 3.6 V
+     - at most 1
+     - 0.00024554
+     - %
+     - typical
+     - met on the schematic
+   * - Log range: OUT within 1 % of current after 20 uA of light for 200 us falls back to 100 nA
+     - at most 1000
+     - 284.49
+     - us
+     - typical
+     - met on the schematic
+   * - Log range: OUT peak to peak over the last 50 us at 20 uA of light
+     - at most 10
+     - 1.4941e-07
+     - mV
+     - typical
+     - met on the schematic
+   * - Log range: OUT at 1 nA with IREF at 0.99 and 1.01 uA against 1.00 uA, larger magnitude
+     - at most 0.2
+     - 0.0040686
+     - mV
+     - typical
      - met on the schematic
    * - Log range: OUT within 1 % of the final current after light steps from 1 nA to 100 pA
      - at most 20
-     - 9.9375
+     - 9.9872
      - ms
      - typical
      - met on the schematic
    * - Log range: magnitude of the net leakage into inn, MLG's drain junction included, log normal, dark
      - at most 10
-     - 10.454
+     - 10.51
      - pA
      - fast_hot logarithmic=1 tm0=0 tm1=0
      - missed on the schematic
    * - Log range: current into inn from everything but the photodiode, log test low
      - at most 50
-     - 5.0996
+     - 5.1451
      - pA
      - fast_hot logarithmic=1 tm0=1 tm1=0
      - met on the schematic
    * - Log range: current into inn from everything but the photodiode, log test high
      - at most 50
-     - 7.7504
+     - 8.0767
      - pA
      - fast_hot logarithmic=1 tm0=0 tm1=1
      - met on the schematic
    * - OUT within 1 mV (linear) or 1 % of current (log) of its final level after LOG goes 0 to 1 and 1 to 0 at 20 nA, and 1 to 0 at 20 uA
      - at most 1000
-     - 321.91
+     - 255.17
      - us
      - typical iph=20n transition=1
      - met on the schematic
    * - OUT within 1 mV of its final level after LOG goes 1 to 0 at 20 uA, no latch on the way back
      - at most 1000
-     - 8.9649
+     - 173.67
      - us
      - typical iph=20u transition=3
      - met on the schematic
-   * - Log range: loop phase margin with the photodiode and 10 pF
+   * - Log range: loop phase margin with the photodiode and 10 pF, 20 pA to 1 uA, above the range's top included
      - at least 55
-     - 56.267
+     - 64.782
      - deg
-     - typical iph=100n logarithmic=1
+     - typical iph=1u logarithmic=1
      - met on the schematic
    * - Log range: loop gain at 10 Hz through the vo to fb probe, so the probe opens the loop
      - at least 60
-     - 69.212
+     - 55.494
      - dB
      - typical iph=20p logarithmic=1
-     - met on the schematic
+     - missed on the schematic
    * - Log range: loop phase margin in log test low, photodiode parked
      - at least 55
-     - 74.783
+     - 75.141
      - deg
      - typical logarithmic=1 tm0=1 tm1=0
      - met on the schematic
    * - Log range: loop phase margin in log test high, photodiode parked
      - at least 55
-     - 57.59
+     - 69.039
      - deg
      - typical logarithmic=1 tm0=0 tm1=1
      - met on the schematic
    * - Log range: supply current in log normal mode at 100 nA, photocurrent excluded
      - at most 100
-     - 44.526
+     - 47.925
      - uA
      - typical iph=100n logarithmic=1
      - met on the schematic
    * - Photocurrent error after three-point correction, 200 nA to 20 uA, DC, mismatch
      - at most 3
-     - 0.4847
+     - 0.40683
      - %
-     - fast_hot sample 6
+     - fast_hot sample 12
      - met on the schematic
    * - Photocurrent error after three-point correction at 5 nA, DC, mismatch
      - at most 10
-     - 6.6853
+     - 6.6045
      - %
-     - fast_hot sample 6
+     - fast_hot sample 1
      - met on the schematic
    * - Log range: current error after the log fit through the 10 nA and 100 nA test readings, 20 pA to 100 nA, nominal, every corner
      - at most 10
-     - 4.4874
+     - 4.6953
      - %
      - slow_cold
      - met on the schematic
    * - Log range: current error after the log fit through the 10 nA and 100 nA test readings, 20 pA to 100 nA, nominal
      - at most 10
-     - 2.9064
+     - 3.2476
+     - %
+     - typical
+     - met on the schematic
+   * - Log range: current error after calibration at 27 C, read at -40 C and 85 C with the die temperature, 20 pA to 100 nA, nominal
+     - at most 10
+     - 8.245
+     - %
+     - typical
+     - met on the schematic
+   * - Log range: current error after calibration at 27 C, read at -40 C and 85 C with a field pair of log test readings instead of the temperature, 20 pA to 100 nA, nominal
+     - at most 10
+     - 9.9229
      - %
      - typical
      - met on the schematic
    * - Start-up with LOG high and 100 nA of light, OUT within 1 % of current after VDD ramps from 0
      - at most 1000
-     - 130.56
+     - 137.41
      - us
      - typical
      - met on the schematic
    * - OUT within 10 uV (0.2 nA at 50 kOhm) of its new level after each mode change, reported for the calibration wait
      - no limit
-     - 47.242
+     - 47.527
      - us
      - typical iph=20n
      - measured on the schematic (stretch)

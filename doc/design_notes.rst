@@ -955,17 +955,15 @@ in doc/log_falling_step.md.
 Mode settling in the log range with Rs
 --------------------------------------
 
-With Cf on inn and Rs in MLG's source, mode_settling_log read 111.2 us at
-typical, 124.5 us at fast_hot and 91.6 us at slow_cold against 100 us
-(single signoff sim runs on the new core with the stand-in reference). The
-worst change is now log normal at 20 nA into log test low (10 nA): OUT
+In the first try, with Cf on inn and Rs of 40 segments, mode_settling_log
+read 111.2 us at typical, 124.5 us at fast_hot and 91.6 us at slow_cold
+against 100 us (single signoff sim runs with the stand-in reference). The
+worst change was log normal at 20 nA into log test low (10 nA), where OUT
 falls about 20 mV with a time constant of roughly (Clog + Cf + Cin)(UT / I
-+ Rs), about 50 us at 10 nA. The change back from log test high settles in
-80 to 88 us (118.9 to 129.8 us before). The row stays open; a falling change
-of mode in the log range is slew-limited by the smaller current, and no
-design attempt has been made on it. Leakage into inn in log normal at
-fast_hot reads 10.48 pA (10.45 pA before), log test low 5.12 pA and log
-test high 8.01 pA.
++ Rs), about 50 us at 10 nA. With Cf back on rb the log loop's C is Clog
+alone, and the CI run of cc12a9d read 60.5 to 78.3 us at the three corners,
+so the row is met. Leakage into inn in log normal at fast_hot reads 10.48 pA
+(10.45 pA before), log test low 5.12 pA and log test high 8.01 pA.
 
 Staircase holds with Rs
 -----------------------
@@ -1094,3 +1092,29 @@ endpoint transimpedance read 54.449 kOhm against 54.448 kOhm without it on
 the earlier channel, and the nonlinearity moved by under 1 uV. The shunt
 stays in the transfer bench until the linear benches start up without a
 supply ramp (R32).
+
+Bench cost with the replica's reference
+---------------------------------------
+
+.ci/run on a clean clone of cc12a9d took 35 min 25 s on 8 cores, 240
+CPU-minutes, with 1795 s in the channel's spec check and 184 s in the
+planted faults. ota_dc's 60 runs took 86 CPU-minutes and the calibration
+bench's 63 runs 34, read from the times of each run's files. A nominal ota_dc
+run at typical took 67 s with the bias cell's V-to-I converter and 39 s with
+the earlier bias cell and ideal VX and Iref, with the same figure (84.74
+dB); in its open-loop sweep the converter's bias cell took 16,540 Newton
+iterations against 5,021. Merging R0 and R1 into long segments in the
+schematic saved 1 s, and lumping Rs into one resistor none.
+
+Two changes tried to cut ota_dc's start-ups failed: start-up steps of 1 us
+lost the gain points on about half of the seeds at typical, also with the
+light on the soft start. So the log rows added at slow_cold and fast_hot in
+this work (the log loop, probe, log test modes, overload, V-to-I converter
+and range settling) run at typical in CI and at the two other corners in
+``make log-corners`` (log_corners/waimon.toml), and the log loop's
+start-ups at 1 nA and 100 nA are shorter (58 s and 42 s a run at typical
+against 125 s and 137 s, with the same margins to the printed digits).
+
+.ci/run on a clean clone of 5bd68a3, with those rows at typical only,
+took 29 min 33 s and 200 CPU-minutes, with 1485 s in the channel's spec
+check and 149 s in the planted faults.

@@ -297,9 +297,9 @@ from a later run on the same landing.
        MLG's source. Cf stays on rb: on inn it stopped the linear
        start-ups at 20 uA (design notes, "The log loop above the range's
        top").
-     - log_phase_margin at 20 pA, 1 nA, 100 nA and 1 uA and
-       log_loop_probe_opens at every corner; log_overload_recovery and
-       log_overload_ripple at every corner
+     - log_phase_margin at 20 pA, 1 nA, 100 nA and 1 uA,
+       log_loop_probe_opens, log_overload_recovery and log_overload_ripple:
+       typical in CI, slow_cold and fast_hot in ``make log-corners``
    * - R23
      - Calibrated at 27 C and read at another temperature, 10 nA read as
        about 0.07 nA at 85 C.
@@ -336,7 +336,8 @@ from a later run on the same landing.
      - serious
      - Rs Clog of 3.69 us at typical; 3.0 us at fast_hot with rppd and
        cmim at bcs.
-     - log_phase_margin at 1 uA at every corner, on the extracted core
+     - log_phase_margin at 1 uA, on the extracted core (59.3 degrees at
+       fast_hot in the CI run of cc12a9d)
    * - R28
      - Fixed offsets scaled by T / T_cal, and the replica's drain-induced
        barrier lowering.
@@ -353,7 +354,8 @@ from a later run on the same landing.
        + I0 R0 and Iref = I0 / 100 follow VREF, and a sink from VREF
        returns I0.
      - log_iref_sensitivity; vtoi_phase_margin, vtoi_startup and the
-       converter's supply rows
+       converter's supply rows (typical in CI, the other corners in ``make
+       log-corners``)
    * - R30
      - Rs from the measured Rf carries the T's share and the injector's
        error.
