@@ -283,8 +283,8 @@ signoff/waimon.toml`` as ``.ci/run`` ran it in a clean clone of commit
 passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs) corners, with 20
 mismatch seeds where a row names mismatch. The log loop, log test mode,
 overload, V-to-I converter and range-settling rows stand at typical there;
-their slow_cold and fast_hot runs are in ``make log-corners``, and in the
-CI run of cc12a9d, which ran them at all three corners, they were met
+their slow_cold and fast_hot runs are in ``make log-corners``
+(doc/log_corners.md, on the sources of 5bd68a3), where they were met
 except the probe row at 20 pA. Every channel bench simulates
 tia_core as extracted from its drawn layout (capacitance only, with the
 isolated-well junctions attached at its ports). The bias, injector, decoder

@@ -108,10 +108,10 @@ temperature given, and to 9.92 % with a field pair of log test readings
 instead (typical process and supply). The log reading moves 0.004 mV for
 1 % of IREF. The log loop, probe, log test mode, overload, V-to-I converter
 and range-settling rows run at typical in CI, and at slow_cold and fast_hot
-in `make log-corners`, since with them `.ci/run` took 35 min 25 s; in that
-earlier CI run (cc12a9d) all of them were met at all three corners, with
-59.3 degrees of log margin at worst (fast_hot, 1 uA), except the probe row
-at 20 pA. Two rows miss and stand in `signoff/pending` with their figures:
+in `make log-corners`, since with them `.ci/run` took 35 min 25 s. That
+target, run on the sources of 5bd68a3 (`doc/log_corners.md`), met all of
+them at slow_cold and fast_hot, with 59.3 degrees of log margin at worst
+(fast_hot, 1 uA), except the probe row at 20 pA. Two rows miss and stand in `signoff/pending` with their figures:
 the net leakage into inn in log normal at fast_hot (10.51 pA against 10 pA),
 and the loop gain at 10 Hz through the probe at 20 pA (55.5 dB against 60 dB
 on the extracted core, 88 dB on the schematic core). The list also records
