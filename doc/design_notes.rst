@@ -950,7 +950,9 @@ within 1 % in 41.8 ms at typical, not the 0.1 s that C dV / I predicts,
 since MLG's excess current discharges Clog quickly while VS is still high
 and the tail's time constant C UT / I (about 9 ms at 25.7 pA with the dark
 current) sets the rest. ``make log-falling-step`` records it at every corner
-in doc/log_falling_step.md.
+in doc/log_falling_step.md: on the sources of 5bd68a3, 41.9 ms at typical,
+46.0 ms at slow_cold and 3.5 ms at fast_hot, where the 320 pA of dark
+current shortens the tail.
 
 Mode settling in the log range with Rs
 --------------------------------------
