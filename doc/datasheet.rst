@@ -245,17 +245,18 @@ the window above. Log test zero has no settled reading and is not used.
 The log range reads the photodiode's whole current, light and dark, and its
 dark current (320 pA at 85 C) cannot be calibrated out.
 After the log fit at the temperature of use, the error from 20 pA to
-100 nA is at most 4.76 % on nominal devices at the three corners (single
-runs of the log calibration bench on the new core). The 20-seed figure of
+100 nA is at most 4.70 % on nominal devices at the three corners (CI run of
+5bd68a3). The 20-seed figure of
 ``make log-calibration-seeds`` (7.31 % at most) is from the earlier core
 without Rs and the replica.
 
 One calibration at 27 C holds over temperature. Calibrated at 27 C and read
 at -40 C and 85 C with the same process and supply, the drift bench reads
-at most 8.22 % of the photodiode's whole current from 20 pA to 100 nA with
-the die temperature given, and 9.76 % with a field pair instead, whose
-difference put the die at -39.46 C and 84.75 C (drift bench, typical,
-nominal devices). The error grows towards 20 pA and towards cold: each
+at most 8.25 % of the photodiode's whole current from 20 pA to 100 nA with
+the die temperature given, and 9.92 % with a field pair instead, whose
+difference put the die at -39.41 C and 84.72 C (drift bench, typical,
+nominal devices, CI run of 5bd68a3; its log shows the devices at 27, -40
+and 85 C). The error grows towards 20 pA and towards cold: each
 kelvin of error in the temperature given costs about 2 % at 20 pA at 27 C
 and 2.7 % at -40 C, so give the die temperature to 1 K or take a field
 pair, which interrupts the monitor for about 1 ms plus the falling settle

@@ -921,8 +921,9 @@ to 2.068 V and inn swinging 0.25 to 2.0 V (inn reached -0.074 V on the
 rising edge), as R22 predicts. It still recovered to within 1 % of 100 nA
 in 62 to 118 us. With Rs and Cf on inn OUT goes to the rail without
 ringing: the ripple over the last 50 us at 20 uA reads about 1e-7 mV, and
-the recovery takes 235 to 320 us at typical, set by x slewing back across
-Cc from the rail.
+the recovery takes 284 us at typical (CI run of 5bd68a3) and 273 to 290 us
+at slow_cold and fast_hot (make log-corners on the same sources), set by x
+slewing back across Cc from the rail.
 
 At 20 uA in the log range inn sits at about -0.44 V on its junctions, and
 MSU pulls the stage 1 output x down to -0.34 V. After LOG falls, inn rises
@@ -979,6 +980,11 @@ power keeps each level's start time in closed form. With t1 = 25 us the
 first fall at slow_cold still moved 23.5 uV; the chosen holds leave at most
 9.1 uV at all three corners. The log transfer's staircase then runs in 14
 to 16 s.
+
+The figures of this section come from single signoff sim and scratch
+runs on the core of the first try (Cf on inn, Rs of 40 segments); the
+holds were kept for the final core, where every level read settled in the
+CI run of 5bd68a3.
 
 The log transfer bench used to run a second staircase at tenfold tighter
 tolerances in CI. On the new core it took 173 s of CPU at typical and more
