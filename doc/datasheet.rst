@@ -5,14 +5,14 @@ waimon is a DC-coupled transimpedance front end for the monitor photodiode
 of an optical-link transceiver, on IHP SG13G2 with sg13_hv devices only. It
 holds the photodiode cathode at VREF (1.2 V) and gives
 OUT = VREF + offset + Iph Rf with Rf = 50 kOhm, so 20 nA to 20 uA of
-photocurrent reads as 1.2 V to 2.2 V on the 10 pF sampling capacitor of the
-monitor ADC. A third static pin, LOG, selects a logarithmic range from
-20 pA to 100 nA, in which a PMOS log element replaces Rf in the feedback and
-OUT rises by UT ln 10 (46 to 71 mV) per decade. Two static pins select test
-modes in which the photodiode is parked and a mirror of the reference
-current is injected instead, so that you can measure the offset and
-transimpedance (or the log slope) of each part and correct later readings
-with the Python code in ``waimon/``.
+photocurrent reads as 1.2 V to 2.2 V at the typical corner on the 10 pF
+sampling capacitor of the monitor ADC. A third static pin, LOG, selects a
+logarithmic range from 20 pA to 100 nA, in which a PMOS log element replaces
+Rf in the feedback and OUT rises by UT ln 10 (46 to 71 mV) per decade. Two
+static pins select test modes in which the photodiode is parked and a mirror
+of the reference current is injected instead, so that you can measure the
+offset and transimpedance (or the log slope) of each part and correct later
+readings with the Python code in ``waimon/``.
 
 Block diagram
 -------------
@@ -117,18 +117,20 @@ under "Electrical characteristics".
 Pins
 ----
 
-=========  =========  =================  ==========================================
-Pin        Direction  Level              Function
-=========  =========  =================  ==========================================
-VDD        supply     3.0 V to 3.6 V     analog supply
-VSS        ground     0 V                ground and substrate
-IREF       input      1 uA into the pin  reference current for bias and injectors
-VREF       input      1.2 V              non-inverting input and T-switch midpoints
-PD         input      1.2 V              photodiode cathode, anode at VSS
-OUT        output     1.2 V to 2.2 V     to the ADC sampling capacitor
-TM1, TM0   input      0 or VDD, static   mode select, open pins read 0
-LOG        input      0 or VDD, static   0: linear range, 1: log range, open reads 0
-=========  =========  =================  ==========================================
+=========  =========  =========================  ============================================
+Pin        Direction  Level                      Function
+=========  =========  =========================  ============================================
+VDD        supply     3.0 V to 3.6 V             analog supply
+VSS        ground     0 V                        ground and substrate
+IREF       input      1 uA into the pin          reference current for bias and injectors
+VREF       input      1.2 V                      non-inverting input and T-switch midpoints
+PD         input      1.2 V                      photodiode cathode, anode at VSS
+OUT        output     1.2 V to 2.2 V at typical  to the ADC sampling capacitor; at 20 uA,
+                                                 about 2.11 V (fast_hot) to 2.29 V
+                                                 (slow_cold), CI run of 5bd68a3
+TM1, TM0   input      0 or VDD, static           mode select, open pins read 0
+LOG        input      0 or VDD, static           0: linear range, 1: log range, open reads 0
+=========  =========  =========================  ============================================
 
 Modes
 -----

@@ -3,15 +3,15 @@
 waimon is a DC-coupled receive-power monitor for the monitor photodiode of an
 optical-link transceiver, on IHP SG13G2 with sg13_hv devices only. A
 transimpedance amplifier holds the photodiode cathode at 1.2 V and turns 20 nA
-to 20 uA of photocurrent into 1.2 V to 2.2 V on the 10 pF sampling capacitor of
-the transceiver's monitor ADC. A third static pin, LOG, selects a logarithmic
-range from 20 pA to 100 nA, in which a PMOS log element driven at its source
-takes the place of the 50 kOhm feedback resistor, and OUT rises by UT ln 10
-(46 to 71 mV) per decade. Two static mode pins disconnect the photodiode and
-inject 10 nA, 100 nA or 10 uA from mirrors of the reference current, so that
-a production tester can calibrate each range and correct later readings with
-the Python code in `waimon/`: a two-point or three-point fit in the linear
-range and a log fit in the log range.
+to 20 uA of photocurrent into 1.2 V to 2.2 V at the typical corner on the 10 pF
+sampling capacitor of the transceiver's monitor ADC. A third static pin, LOG,
+selects a logarithmic range from 20 pA to 100 nA, in which a PMOS log element
+driven at its source takes the place of the 50 kOhm feedback resistor, and OUT
+rises by UT ln 10 (46 to 71 mV) per decade. Two static mode pins disconnect the
+photodiode and inject 10 nA, 100 nA or 10 uA from mirrors of the reference
+current, so that a production tester can calibrate each range and correct later
+readings with the Python code in `waimon/`: a two-point or three-point fit in
+the linear range and a log fit in the log range.
 
 The log range stays stable above its top: a source resistor of 410 kOhm on
 the log element caps its transconductance, so the log loop keeps at least
@@ -71,7 +71,7 @@ across it.
 | IREF | input | 1 uA into the pin | reference current |
 | VREF | input | 1.2 V | OTA non-inverting input and the log range's reference, about 10 to 20 nA drawn |
 | PD | input | 1.2 V | photodiode cathode, anode at VSS |
-| OUT | output | 1.2 V to 2.2 V | linear: OUT = VREF + offset + Iph Rf; log: OUT = VX + UT ln(Iph / Iref) + Iph Rs |
+| OUT | output | 1.2 V to 2.2 V at typical; at 20 uA, about 2.11 V (fast_hot) to 2.29 V (slow_cold), CI run of 5bd68a3 | linear: OUT = VREF + offset + Iph Rf; log: OUT = VX + UT ln(Iph / Iref) + Iph Rs |
 | LOG | input | 0 or VDD, static | 0: linear range, 1: log range; an open pin reads 0 |
 | TM1, TM0 | input | 0 or VDD, static | mode select; open pins read 0 |
 
