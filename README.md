@@ -95,8 +95,10 @@ and fast_hot (ff, 3.6 V, 85 C, passives bcs) corners, with 20 mismatch
 seeds for the gain, hysteresis and calibration rows. That whole run of
 `.ci/run` took 29 min 33 s on the 8 cores of this machine, 27 s inside the
 30 minutes and far over the 15 aimed at (design notes, "Bench cost with the
-replica's reference"). The commit after it changes documents and
-`signoff/pending` only.
+replica's reference"). The commits after it change documents and
+`signoff/pending` only. `.ci/run` of 8154df4, on the same sources, gave the
+same table and ended green, but took 48 min 13 s (328 CPU-minutes), past the
+30 minutes (`ci_time` in `signoff/pending`).
 
 Every locked row of the specification is met at every corner with the
 source resistor, the replica and its reference in place. The log range's
