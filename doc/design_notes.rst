@@ -1126,3 +1126,12 @@ against 125 s and 137 s, with the same margins to the printed digits).
 .ci/run on a clean clone of 5bd68a3, with those rows at typical only,
 took 29 min 33 s and 200 CPU-minutes, with 1485 s in the channel's spec
 check and 149 s in the planted faults.
+
+.ci/run on a clean clone of 8154df4, whose sources differ from 5bd68a3's in
+documents only, ended green with the same results table but took 48 min
+13 s and 328 CPU-minutes, with 2427 s in the channel's spec check and 229 s
+in the planted faults: about 1.6 times the CPU time of the 5bd68a3 run on
+the same benches and points. Only the machine and the day differ between
+the two runs, but the cause of the slower runs was not measured. No bench
+was cut for it; CI is past the 30 minutes and stays open as ci_time in the
+pending list.
